@@ -1,0 +1,54 @@
+* pga_ota two-stage Miller OTA
+* Folded cascode first stage with a pfet_01v8_lvt pair, common-source second stage.
+* Junction areas assume interdigitated fingers with shared drains (0.15 um2 per um of width).
+
+.subckt pga_ota inp inn outp outn cmctl nbias ncas pbias pcas ptail vdd vss
+
+* tail, 200 uA, V_DS,sat under 0.15 V at ss_cold
+xm0 tail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=1 ad=36 as=36 pd=240 ps=240
+
+* input pair, 250 um2 each for offset, n-well tied to the common source
+xm1 foldp inp tail tail sky130_fd_pr__pfet_01v8_lvt w=500 l=0.5 ad=75 as=75 pd=500 ps=500
+xm2 foldn inn tail tail sky130_fd_pr__pfet_01v8_lvt w=500 l=0.5 ad=75 as=75 pd=500 ps=500
+
+* folding sinks, fixed part 100 uA
+xm5a foldn nbias vss vss sky130_fd_pr__nfet_01v8 w=53 l=2 ad=8 as=8 pd=53 ps=53
+xm6a foldp nbias vss vss sky130_fd_pr__nfet_01v8 w=53 l=2 ad=8 as=8 pd=53 ps=53
+
+* folding sinks, 150 uA steered by the CMFB (60% of each sink)
+xm5b foldn cmctl vss vss sky130_fd_pr__nfet_01v8 w=86 l=2 ad=13 as=13 pd=86 ps=86
+xm6b foldp cmctl vss vss sky130_fd_pr__nfet_01v8 w=86 l=2 ad=13 as=13 pd=86 ps=86
+
+* NMOS cascodes, 150 uA
+xm3 o1n ncas foldn vss sky130_fd_pr__nfet_01v8 w=60 l=1 ad=9 as=9 pd=60 ps=60
+xm4 o1p ncas foldp vss sky130_fd_pr__nfet_01v8 w=60 l=1 ad=9 as=9 pd=60 ps=60
+
+* PMOS cascodes, LVT so that pcas sits above the second-stage gate range
+xm9 o1n pcas ldn vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 ad=24 as=24 pd=160 ps=160
+xm10 o1p pcas ldp vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 ad=24 as=24 pd=160 ps=160
+
+* PMOS loads, 150 uA, gm near 0.5 gm1
+xm7 ldn pbias vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=2 ad=18 as=18 pd=120 ps=120
+xm8 ldp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=2 ad=18 as=18 pd=120 ps=120
+
+* output drivers, 525 uA (400 uA load plus 125 uA into the ladder)
+xm11 outn o1n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=1 ad=11 as=11 pd=72 ps=72
+xm12 outp o1p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=1 ad=11 as=11 pd=72 ps=72
+
+* output loads, 400 uA
+xm13 outn nbias vss vss sky130_fd_pr__nfet_01v8 w=212 l=2 ad=32 as=32 pd=212 ps=212
+xm14 outp nbias vss vss sky130_fd_pr__nfet_01v8 w=212 l=2 ad=32 as=32 pd=212 ps=212
+
+* Miller capacitors, 6 pF, with nulling resistors for a left half-plane zero
+xcc1 o1n zn sky130_fd_pr__cap_mim_m3_1 w=54 l=54
+xcc2 o1p zp sky130_fd_pr__cap_mim_m3_1 w=54 l=54
+xrz1 zn outn vss sky130_fd_pr__res_high_po w=1.41 l=3.5
+xrz2 zp outp vss sky130_fd_pr__res_high_po w=1.41 l=3.5
+
+* wire loads, estimated until the core is drawn
+cwf1 foldn vss 20f
+cwf2 foldp vss 20f
+cwo1 o1n vss 15f
+cwo2 o1p vss 15f
+cwt tail vss 30f
+.ends pga_ota
