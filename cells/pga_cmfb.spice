@@ -5,11 +5,11 @@
 
 .subckt pga_cmfb sensep sensen vocm cmctl ntail vdd vss
 
-* sense resistors, 40 kOhm each, bypassed for a zero near 40 MHz
+* sense resistors, 40 kOhm each, bypassed so that the sense gate load does not add a pole below the crossover
 xrs1 sensep vs vss sky130_fd_pr__res_high_po w=0.69 l=84
 xrs2 sensen vs vss sky130_fd_pr__res_high_po w=0.69 l=84
-xcs1 sensep vs sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xcs2 sensen vs sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcs1 sensep vs sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcs2 sensen vs sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * error pair, 100 uA each, weak inversion so the common source can sit at 0.15 V
 xmc1 da vs cs vss sky130_fd_pr__nfet_01v8 w=100 l=1 ad=15 as=15 pd=100 ps=100
