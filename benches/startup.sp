@@ -1,0 +1,75 @@
+startup: whole circuit at 0 dB from three starts, and its power at rest
+
+* start 1, supply and bench current ramped in 1 us
+vdd1 vdd1 0 pwl(0 0 1u {vdd})
+ib1 vdd1 ibias1 pwl(0 0 1u 20u)
+vrst1 rst1_src 0 pwl(0 0 1.2u 0 1.201u {vdd})
+
+* start 2, supply and bench current ramped in 100 us
+vdd2 vdd2 0 pwl(0 0 100u {vdd})
+ib2 vdd2 ibias2 pwl(0 0 100u 20u)
+vrst2 rst2_src 0 pwl(0 0 100.2u 0 100.201u {vdd})
+
+* start 3, supply up and both outputs preset to it
+vdd3 vdd3 0 {vdd}
+ib3 vdd3 ibias3 20u
+vrst3 rst3_src 0 pwl(0 0 0.2u 0 0.201u {vdd})
+.ic v(outp3)={vdd} v(outn3)={vdd}
+
+* common references; the clock stays low, since reset alone selects 0 dB
+vvocm vocm_src 0 0.9
+vcm cm 0 0.4
+vlow low 0 0
+
+.include $ROOT/cells/pga_top.spice
+
+* three copies of the whole circuit, inputs at 0.4 V through 25 ohm per side
+rvocm1 vocm_src vocm1 1k
+rsp1 cm inp1 25
+rsn1 cm inn1 25
+rrst1 rst1_src rst1 50
+rclk1 low clk1 50
+rgain1 low gain1 50
+xtop1 inp1 inn1 outp1 outn1 vocm1 ibias1 clk1 rst1 gain1 gain1 vdd1 0 pga_top
+xclp1 outp1 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xcln1 outn1 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+
+rvocm2 vocm_src vocm2 1k
+rsp2 cm inp2 25
+rsn2 cm inn2 25
+rrst2 rst2_src rst2 50
+rclk2 low clk2 50
+rgain2 low gain2 50
+xtop2 inp2 inn2 outp2 outn2 vocm2 ibias2 clk2 rst2 gain2 gain2 vdd2 0 pga_top
+xclp2 outp2 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xcln2 outn2 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+
+rvocm3 vocm_src vocm3 1k
+rsp3 cm inp3 25
+rsn3 cm inn3 25
+rrst3 rst3_src rst3 50
+rclk3 low clk3 50
+rgain3 low gain3 50
+xtop3 inp3 inn3 outp3 outn3 vocm3 ibias3 clk3 rst3 gain3 gain3 vdd3 0 pga_top
+xclp3 outp3 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xcln3 outn3 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+
+.control
+set num_threads=1
+tran 1n 110u 0 20n
+
+* output common mode of each start
+let vcm1 = (v(outp1) + v(outn1))/2
+let vcm2 = (v(outp2) + v(outn2))/2
+let vcm3 = (v(outp3) + v(outn3))/2
+wrdata startup1.dat vcm1
+wrdata startup2.dat vcm2
+wrdata startup3.dat vcm3
+
+* power at rest of the first start, bench current included
+meas tran supply_a avg i(vdd1) from=105u to=110u
+meas tran supply_v avg v(vdd1) from=105u to=110u
+let power_mw = -supply_a*supply_v*1000
+print power_mw
+.endc
+.end

@@ -1,0 +1,86 @@
+# nisa-pga
+
+nisa-pga is a fully differential programmable-gain ADC driver for SKY130. It gives 0, 6, 12 or 18 dB of gain in front of a 2 pF switched-capacitor converter input, with the output common mode at 0.9 V, from 1.62 to 1.98 V and -40 to 125 °C. The inputs are driven at a 0.4 V common mode by a low-impedance stage.
+
+The amplifier is an inverting resistive-feedback stage around a two-stage Miller OTA. Each side has one res_high_po string of 4 kΩ from its input pin to the opposite output. The OTA input of that side sits on one tap of the string through a transmission gate, which carries no signal current, so its on-resistance never enters the gain. The first stage is a folded cascode with a pfet_01v8_lvt input pair, the second a common-source LVT driver. Continuous-time common-mode feedback senses both outputs through res_high_po resistors and steers 60% of each folding sink. A wide-swing bias generator copies a 20 µA bench current, and a small SystemVerilog register selects the gain.
+
+```
+            +--------------------- pga_ladder ---------------------+
+ inp ---+---| string p (inp to outn), taps R_T/9, /5, /3, /2        |
+ inn ---+---| string n (inn to outp), Kelvin gates, local drivers   |
+            +-----------+------------------------------^------------+
+                   tapp | tapn                   outp  | outn
+            +-----------v------------------------------+------------+
+            | pga_core: pga_ota (folded cascode + CS, Miller RC)    |---> outp, outn
+ vocm ----->|           pga_cmfb (sense resistors, error pair)     |     2 pF each
+            +-----------^------------------------------^------------+
+                        | nbias ncas pbias pcas ptail  | sel3..sel0
+ ibias ---> pga_bias ---+ ntail              pga_ctrl -+<--- clk rst_n gain1 gain0
+```
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| inp, inn | input | differential input at 0.4 V common mode |
+| outp, outn | output | differential output at 0.9 V common mode, 2 pF load each |
+| vocm | input | output common-mode reference, 0.9 V (gate input) |
+| ibias | input | 20 µA into the pin, from a source referred to VDD |
+| clk | input | register clock, up to 50 MHz |
+| rst_n | input | asynchronous reset, active low, selects 0 dB |
+| gain1, gain0 | input | gain code, loaded when two successive samples agree |
+| vdd, vss | supply | 1.62 to 1.98 V |
+
+| Code (gain1 gain0) | Gain | Tap from the input pin |
+|---|---|---|
+| 00 | 0 dB (1) | R_T/2 |
+| 01 | 6 dB (2) | R_T/3 |
+| 10 | 12 dB (4) | R_T/5 |
+| 11 | 18 dB (8) | R_T/9 |
+
+A new code reaches the selects on the third rising clock edge after it is applied.
+
+## Results
+
+Every figure below comes from `signoff run signoff/nisa-pga.toml` on the schematic (no block is drawn yet), as the worst over the five corners unless a corner is named. Gain figures divide by the voltage measured at the input pins.
+
+| Row | Limit | Worst | Where | Bench |
+|---|---|---|---|---|
+| Gain error, whole circuit, four codes through the logic | ≤ 1% | 0.34% | ss_hot | function |
+| Start-up to 20 mV of vocm, worst of three starts | ≤ 5 µs | 0.13 µs | ss_hot | startup |
+| Open-loop DC gain, 18 dB ladder and 2 pF | ≥ 66 dB | 70.1 dB | ff_hot | loop |
+| Phase margin, differential loop at 0 dB | ≥ 55° | 83.3° | ff_hot | stab |
+| Phase margin, common-mode loop, worst setting | ≥ 50° | 59.5° | ff_hot | stab |
+| Settling of a 1 V step at 6 dB to 0.1% | ≤ 200 ns | 134 ns | ss_hot | settle |
+| Input-referred noise at 1 MHz, 18 dB (.noise estimate) | ≤ 18 nV/√Hz | 16.6 nV/√Hz | ss_hot | noise |
+| Gain error at the four settings | ≤ 1% | 0.31% | ss_hot | gain |
+| Input offset sigma at 0 dB, 30 mismatch samples | ≤ 3 mV | 1.99 mV | tt | offset |
+| Power at rest | ≤ 4.7 mW | 3.91 mW | tt | startup |
+| THD at 1.2 Vpp, 100 kHz, 12 dB (stretch) | ≤ -66 dBc | -84.9 dBc | tt | thd |
+| Output noise 1 kHz to 10 MHz over the gain (stretch, .noise estimate) | ≤ 60 µVrms | 32.1 µVrms | tt | noise |
+| Differential output swing at 0 dB | printed | 1.74 Vpp | ss_hot | swing |
+
+The model, the logic bench, the logic flow and the drawn core are not built yet. They stand in `signoff/pending`, which CI prints, so `signoff run` ends in SIGNOFF OPEN.
+
+## Using it
+
+You need the machine's EDA tools on PATH: `signoff` (the project's sign-off command), ngspice, Yosys with the sky130_fd_sc_hd Liberty, and tclsh with tcllib, with `PDK_ROOT` pointing at the kit. Only a `signoff run` that ends in SIGNOFF PASS is signed off.
+
+```
+make sim     # the whole circuit's function bench at typical, with its figures
+make test    # the measurement tests, then signoff run on each configuration
+```
+
+`make sim CORNER=ss_cold` runs another corner. `make cells` regenerates the two typed-out netlists, `cells/pga_ladder.spice` from `scripts/ladder.tcl` and `cells/pga_ctrl.spice` from `rtl/pga_ctrl.sv` through `scripts/synth.tcl`.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| cells/ | one SPICE subcircuit a file: pga_bias, pga_ota, pga_cmfb, pga_core, pga_ladder (generated), pga_ctrl (generated), pga_top |
+| rtl/ | pga_ctrl.sv |
+| benches/ | one ngspice deck a bench |
+| scripts/ | Tcl generators and the measurement scripts that the benches call |
+| tests/ | tests of the measurement scripts (`tclsh tests/run.tcl`), inputs in tests/cases/, planted faults in tests/faults/ |
+| signoff/ | the configuration, the locked limits and the pending list |
+| doc/ | design review table and design failures |
