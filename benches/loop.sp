@@ -42,6 +42,16 @@ let fold_level_v = v(xcore.xota.foldp)
 let cm_error_mv = 1000*((v(outp)+v(outn))/2 - v(vocm))
 print o1_level_v fold_level_v cm_error_mv
 
+* folding pole from the cascode's transconductance and the folding node's capacitance
+let gm_cascode = @m.xcore.xota.xm4.msky130_fd_pr__nfet_01v8[gm] + @m.xcore.xota.xm4.msky130_fd_pr__nfet_01v8[gmbs]
+let c_cascode = abs(@m.xcore.xota.xm4.msky130_fd_pr__nfet_01v8[cgs]) + @m.xcore.xota.xm4.msky130_fd_pr__nfet_01v8[capbs]
+let c_pair = abs(@m.xcore.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[cgd]) + @m.xcore.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[capbd]
+let c_sinks = abs(@m.xcore.xota.xm6a.msky130_fd_pr__nfet_01v8[cgd]) + @m.xcore.xota.xm6a.msky130_fd_pr__nfet_01v8[capbd] + abs(@m.xcore.xota.xm6b.msky130_fd_pr__nfet_01v8[cgd]) + @m.xcore.xota.xm6b.msky130_fd_pr__nfet_01v8[capbd]
+let c_fold = c_cascode + c_pair + c_sinks + 20e-15
+let fold_pole_mhz = gm_cascode/(2*pi*c_fold)/1e6
+set fold_pole = "$&fold_pole_mhz"
+print c_fold fold_pole_mhz
+
 * loaded gain, output over OTA input, and the stage gains
 ac dec 20 1 1g
 let ota_in = v(tapp) - v(tapn)
@@ -51,6 +61,10 @@ let a_second = db((v(outp) - v(outn))/(v(xcore.xota.o1n) - v(xcore.xota.o1p)))
 meas ac a0_db find a_total at=10
 meas ac a1_db find a_first at=10
 meas ac a2_db find a_second at=10
+meas ac ugf when a_total=0
+let ugf_mhz = ugf/1e6
+let fold_ratio = $fold_pole/ugf_mhz
+print ugf_mhz fold_ratio
 
 * tail and pair headroom at 0 dB, where the OTA input sits highest
 alter vs3 dc = 0

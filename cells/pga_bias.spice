@@ -1,5 +1,4 @@
 * pga_bias wide-swing cascode bias
-* Every branch carries 20 uA, copied from the bench current into ibias.
 
 .subckt pga_bias ibias nbias ncas pbias pcas ptail ntail vdd vss
 

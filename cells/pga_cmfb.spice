@@ -1,7 +1,4 @@
 * pga_cmfb common-mode feedback
-* Resistive sense of both outputs and an nfet_01v8 pair near weak inversion.
-* The vocm-side branch is turned round and mirrored into cmctl, which
-* steers 60% of each folding sink.
 
 .subckt pga_cmfb sensep sensen vocm cmctl ntail vdd vss
 
@@ -23,6 +20,8 @@ xmpa da da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=3 as=3 pd=20 ps=20
 xmpb db db vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=3 as=3 pd=20 ps=20
 
 * turn-round mirror into the cmctl diode, 100 uA
+* The vocm-side branch feeds cmctl, so a rising output common mode lowers
+* the folding sinks and raises the first-stage outputs.
 xmpm cmctl db vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=3 as=3 pd=20 ps=20
 xmnd cmctl cmctl vss vss sky130_fd_pr__nfet_01v8 w=53 l=2 ad=8 as=8 pd=53 ps=53
 

@@ -1,13 +1,15 @@
 * pga_ota two-stage Miller OTA
-* Folded cascode first stage with a pfet_01v8_lvt pair, common-source second stage.
-* Junction areas assume interdigitated fingers with shared drains (0.15 um2 per um of width).
 
 .subckt pga_ota inp inn outp outn cmctl nbias ncas pbias pcas ptail vdd vss
+
+* Junction areas assume interdigitated fingers with shared drains,
+* 0.15 um2 and 1 um of perimeter per um of width.
 
 * tail, 200 uA, V_DS,sat under 0.15 V at ss_cold
 xm0 tail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=1 ad=36 as=36 pd=240 ps=240
 
-* input pair, 250 um2 each for offset, n-well tied to the common source
+* input pair, 250 um2 each for offset, n-well tied to the common source;
+* L = 0.5 um gives gm/I_D near 16 and leaves the tail 0.35 V at ss_cold
 xm1 foldp inp tail tail sky130_fd_pr__pfet_01v8_lvt w=500 l=0.5 ad=75 as=75 pd=500 ps=500
 xm2 foldn inn tail tail sky130_fd_pr__pfet_01v8_lvt w=500 l=0.5 ad=75 as=75 pd=500 ps=500
 

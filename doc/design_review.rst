@@ -6,8 +6,9 @@ with no simulation. A second review of the plan added one case. Each fault
 below was shown with a failing case, and the circuit was built with its fix
 from the start. The last column names the bench or test that covers the
 fault. Every bench named there runs in ``signoff run signoff/nisa-pga.toml``
-at all five corners, on the schematic. Nothing has been run yet on an
-extracted layout, because no block is drawn.
+on the schematic, at all five corners except the offset bench, which runs 30
+mismatch samples at typical. Nothing has been run yet on an extracted
+layout, because no block is drawn.
 
 .. list-table::
    :header-rows: 1
