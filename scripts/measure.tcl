@@ -9,17 +9,23 @@ proc measure::is_number {text} {
     return [regexp $number_pattern $text]
 }
 
-# Read a table of numbers as written by wrdata
-#
-# A first line made only of names is the header that wr_vecnames adds and is
-# skipped. Every other line must hold the same count of finite numbers.
-proc measure::read_table {path} {
+# Read a whole text file
+proc measure::read_text {path} {
     if {![file isfile $path] || ![file readable $path]} {
         error "cannot read $path"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# Read a table of numbers as written by wrdata
+#
+# A first line made only of names is the header that wr_vecnames adds and is
+# skipped. Every other line must hold the same count of finite numbers.
+proc measure::read_table {path} {
+    set text [read_text $path]
 
     set rows {}
     set width 0
@@ -381,12 +387,7 @@ proc measure::tian_file {path} {
 # Each line is "setting nominal vin1 vout1 vin2 vout2" and lines that begin
 # with # are comments.
 proc measure::gain_errors {path} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path]
 
     set errors {}
     set line_number 0
