@@ -103,6 +103,6 @@ layout, because no block is drawn.
        and 0 dB.
      - serious
      - The tail has its own bias, ``ptail``, from pga_bias through pga_core.
-       At ss_cold and 0 dB it keeps 0.23 V above its V_DS,sat.
+       At ss_cold and 0 dB it keeps 0.22 V above its V_DS,sat.
      - loop bench prints the tail's and the pair's V_SD beside V_DS,sat at
        0 dB; tail_saturation and pair_saturation rows

@@ -60,6 +60,14 @@ Every figure below comes from `signoff run signoff/nisa-pga.toml` on the schemat
 | Output noise 1 kHz to 10 MHz over the gain (stretch, .noise estimate) | ≤ 60 µVrms | 32.1 µVrms | tt | noise |
 | Differential output swing at 0 dB | printed | 1.74 Vpp | ss_hot | swing |
 
+The project adds three rows of its own, also from the loop bench on the schematic.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| Tail V_SD above its V_DS,sat at 0 dB | ≥ 0 mV | 225 mV | ss_cold |
+| Input pair V_SD above its V_DS,sat at 0 dB | ≥ 0 mV | 340 mV | ff_hot |
+| Folding pole over the OTA's unity-gain frequency | ≥ 3 | 6.9 | ss_cold |
+
 The model, the logic bench, the logic flow and the drawn core are not built yet. They stand in `signoff/pending`, which CI prints, so `signoff run` ends in SIGNOFF OPEN.
 
 ## Using it
