@@ -6,32 +6,32 @@
 * 0.15 um2 and 1 um of perimeter per um of width.
 
 * tail, 200 uA, V_DS,sat under 0.15 V at ss_cold
-xm0 tail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=1 ad=36 as=36 pd=240 ps=240
+xm0 tail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=360 l=1 ad=54 as=54 pd=360 ps=360
 
 * input pair, 250 um2 each for offset, n-well tied to the common source;
 * L = 0.5 um gives gm/I_D near 16 and leaves the tail 0.35 V at ss_cold
-xm1 foldp inp tail tail sky130_fd_pr__pfet_01v8_lvt w=500 l=0.5 ad=75 as=75 pd=500 ps=500
-xm2 foldn inn tail tail sky130_fd_pr__pfet_01v8_lvt w=500 l=0.5 ad=75 as=75 pd=500 ps=500
+xm1 foldp inp tail tail sky130_fd_pr__pfet_01v8_lvt w=600 l=0.5 ad=90 as=90 pd=600 ps=600
+xm2 foldn inn tail tail sky130_fd_pr__pfet_01v8_lvt w=600 l=0.5 ad=90 as=90 pd=600 ps=600
 
 * folding sinks, fixed part 100 uA
-xm5a foldn nbias vss vss sky130_fd_pr__nfet_01v8 w=53 l=2 ad=8 as=8 pd=53 ps=53
-xm6a foldp nbias vss vss sky130_fd_pr__nfet_01v8 w=53 l=2 ad=8 as=8 pd=53 ps=53
+xm5a foldn nbias vss vss sky130_fd_pr__nfet_01v8 w=120 l=2 ad=18 as=18 pd=120 ps=120
+xm6a foldp nbias vss vss sky130_fd_pr__nfet_01v8 w=120 l=2 ad=18 as=18 pd=120 ps=120
 
 * folding sinks, 150 uA steered by the CMFB (60% of each sink)
-xm5b foldn cmctl vss vss sky130_fd_pr__nfet_01v8 w=86 l=2 ad=13 as=13 pd=86 ps=86
-xm6b foldp cmctl vss vss sky130_fd_pr__nfet_01v8 w=86 l=2 ad=13 as=13 pd=86 ps=86
+xm5b foldn cmctl vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=12 as=12 pd=80 ps=80
+xm6b foldp cmctl vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=12 as=12 pd=80 ps=80
 
 * NMOS cascodes, 150 uA
-xm3 o1n ncas foldn vss sky130_fd_pr__nfet_01v8 w=60 l=1 ad=9 as=9 pd=60 ps=60
-xm4 o1p ncas foldp vss sky130_fd_pr__nfet_01v8 w=60 l=1 ad=9 as=9 pd=60 ps=60
+xm3 o1n ncas foldn vss sky130_fd_pr__nfet_01v8 w=90 l=1 ad=13.5 as=13.5 pd=90 ps=90
+xm4 o1p ncas foldp vss sky130_fd_pr__nfet_01v8 w=90 l=1 ad=13.5 as=13.5 pd=90 ps=90
 
 * PMOS cascodes, LVT so that pcas sits above the second-stage gate range
-xm9 o1n pcas ldn vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 ad=24 as=24 pd=160 ps=160
-xm10 o1p pcas ldp vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 ad=24 as=24 pd=160 ps=160
+xm9 o1n pcas ldn vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=1 ad=36 as=36 pd=240 ps=240
+xm10 o1p pcas ldp vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=1 ad=36 as=36 pd=240 ps=240
 
 * PMOS loads, 150 uA, gm near 0.5 gm1
-xm7 ldn pbias vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=2 ad=18 as=18 pd=120 ps=120
-xm8 ldp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=2 ad=18 as=18 pd=120 ps=120
+xm7 ldn pbias vdd vdd sky130_fd_pr__pfet_01v8 w=180 l=2 ad=27 as=27 pd=180 ps=180
+xm8 ldp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=180 l=2 ad=27 as=27 pd=180 ps=180
 
 * output drivers, 525 uA (400 uA load plus 125 uA into the ladder)
 xm11 outn o1n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=1 ad=11 as=11 pd=72 ps=72
