@@ -34,7 +34,8 @@ xcln outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 .control
 set num_threads=1
-tran 1n 5u 0 2n
+* resolve the clock edges, so that every flop sees each edge
+tran 0.05n 5u 0 0.25n
 let vin_pins = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
 
@@ -55,6 +56,17 @@ meas tran vi_a3 find vin_pins at=4.45u
 meas tran vo_a3 find vout at=4.45u
 meas tran vi_b3 find vin_pins at=4.95u
 meas tran vo_b3 find vout at=4.95u
+
+* time from each code change to its select, three clock edges expected
+meas tran vdd_level find v(vdd) at=1u
+let half = vdd_level/2
+meas tran t_sel1 when v(xtop.sel1)=$&half rise=1
+meas tran t_sel2 when v(xtop.sel2)=$&half rise=1
+meas tran t_sel3 when v(xtop.sel3)=$&half rise=1
+let sel1_delay_ns = (t_sel1 - 1.4u)*1e9
+let sel2_delay_ns = (t_sel2 - 2.6u)*1e9
+let sel3_delay_ns = (t_sel3 - 3.8u)*1e9
+print sel1_delay_ns sel2_delay_ns sel3_delay_ns
 
 * write the gain table, one line a code
 echo "# code nominal vin1 vout1 vin2 vout2" > gain.dat

@@ -26,6 +26,15 @@ xladder inp inn outp outn tapp tapn sel3 sel2 sel1 sel0 vdd 0 pga_ladder
 cwnb nbias 0 40f
 cwpb pbias 0 40f
 
+* replicas of the tail and one input device, for their V_DS,sat and current
+* Their drains and sources are held by sources set from the operating
+* point, so they draw nothing from the circuit.
+vrtail rtail_d 0 0
+xrtail rtail_d ptail vdd vdd sky130_fd_pr__pfet_01v8 w=360 l=1 ad=54 as=54 pd=360 ps=360
+vrpair_s rpair_s 0 0
+vrpair_d rpair_d 0 0
+xrpair rpair_d tapp rpair_s rpair_s sky130_fd_pr__pfet_01v8_lvt w=600 l=0.5 ad=90 as=90 pd=600 ps=600
+
 * converter input, 2 pF per side
 xclp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xcln outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
@@ -42,18 +51,8 @@ let fold_level_v = v(xcore.xota.foldp)
 let cm_error_mv = 1000*((v(outp)+v(outn))/2 - v(vocm))
 print o1_level_v fold_level_v cm_error_mv
 
-* folding pole from the cascode's transconductance and the folding node's capacitance
-let gm_cascode = @m.xcore.xota.xm4.msky130_fd_pr__nfet_01v8[gm] + @m.xcore.xota.xm4.msky130_fd_pr__nfet_01v8[gmbs]
-let c_cascode = abs(@m.xcore.xota.xm4.msky130_fd_pr__nfet_01v8[cgs]) + @m.xcore.xota.xm4.msky130_fd_pr__nfet_01v8[capbs]
-let c_pair = abs(@m.xcore.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[cgd]) + @m.xcore.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[capbd]
-let c_sinks = abs(@m.xcore.xota.xm6a.msky130_fd_pr__nfet_01v8[cgd]) + @m.xcore.xota.xm6a.msky130_fd_pr__nfet_01v8[capbd] + abs(@m.xcore.xota.xm6b.msky130_fd_pr__nfet_01v8[cgd]) + @m.xcore.xota.xm6b.msky130_fd_pr__nfet_01v8[capbd]
-let c_fold = c_cascode + c_pair + c_sinks + 20e-15
-let fold_pole_mhz = gm_cascode/(2*pi*c_fold)/1e6
-set fold_pole = "$&fold_pole_mhz"
-print c_fold fold_pole_mhz
-
 * loaded gain, output over OTA input, and the stage gains
-ac dec 20 1 1g
+ac dec 40 1 10g
 let ota_in = v(tapp) - v(tapn)
 let a_total = db((v(outp) - v(outn))/ota_in)
 let a_first = db((v(xcore.xota.o1n) - v(xcore.xota.o1p))/ota_in)
@@ -63,20 +62,41 @@ meas ac a1_db find a_first at=10
 meas ac a2_db find a_second at=10
 meas ac ugf when a_total=0
 let ugf_mhz = ugf/1e6
-let fold_ratio = $fold_pole/ugf_mhz
-print ugf_mhz fold_ratio
+
+* folding pole, where the folding node's gain falls 3 dB below its level at ugf/10
+* Above the dominant pole the cascode's source looks like 1/gm, so the
+* folding node follows gm1/gm3 until gm3/C_fold takes over.
+let a_fold = db((v(xcore.xota.foldp) - v(xcore.xota.foldn))/ota_in)
+let f_ref = ugf/10
+meas ac fold_ref_db find a_fold at=$&f_ref
+let fold_corner_db = fold_ref_db - 3.0103
+meas ac fold_pole when a_fold=$&fold_corner_db fall=1 from=$&f_ref
+let fold_pole_mhz = fold_pole/1e6
+let fold_ratio = fold_pole_mhz/ugf_mhz
+print ugf_mhz fold_pole_mhz fold_ratio
 
 * tail and pair headroom at 0 dB, where the OTA input sits highest
 alter vs3 dc = 0
 alter vs0 dc = $vsupply
 op
+let tail_v = v(xcore.xota.tail)
+let fold_v = v(xcore.xota.foldp)
+set tail_level = "$&tail_v"
+set fold_level = "$&fold_v"
+
+* bias the replicas at the tail's and the pair's terminal voltages, and solve again
+alter vrtail dc = $tail_level
+alter vrpair_s dc = $tail_level
+alter vrpair_d dc = $fold_level
+op
+let tail_current_ua = 1e6*i(vrtail)
 let tail_vsd_v = v(vdd) - v(xcore.xota.tail)
-let tail_vdsat_v = abs(@m.xcore.xota.xm0.msky130_fd_pr__pfet_01v8[vdsat])
+let tail_vdsat_v = abs(@m.xrtail.msky130_fd_pr__pfet_01v8[vdsat])
 let tail_margin_mv = 1000*(tail_vsd_v - tail_vdsat_v)
 let pair_vsd_v = v(xcore.xota.tail) - v(xcore.xota.foldp)
-let pair_vdsat_v = abs(@m.xcore.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let pair_vdsat_v = abs(@m.xrpair.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let pair_margin_mv = 1000*(pair_vsd_v - pair_vdsat_v)
 let tap_level_v = v(tapp)
-print tap_level_v tail_vsd_v tail_vdsat_v tail_margin_mv pair_vsd_v pair_vdsat_v pair_margin_mv
+print tap_level_v tail_current_ua tail_vsd_v tail_vdsat_v tail_margin_mv pair_vsd_v pair_vdsat_v pair_margin_mv
 .endc
 .end

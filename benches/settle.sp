@@ -31,7 +31,15 @@ xcln outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 .control
 set num_threads=1
-tran 0.2n 1.5u 0 0.5n
+* resolve the clock edges, so that every flop sees each edge
+tran 0.05n 1.5u 0 0.25n
+
+* time from reset release to the 6 dB select, three clock edges expected
+meas tran vdd_level find v(vdd) at=0.4u
+let half = vdd_level/2
+meas tran t_sel1 when v(xtop.sel1)=$&half rise=1
+let sel1_delay_ns = (t_sel1 - 0.1u)*1e9
+print sel1_delay_ns
 let vout = v(outp) - v(outn)
 meas tran vout_low find vout at=0.49u
 meas tran vout_high find vout at=0.99u

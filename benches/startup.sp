@@ -56,7 +56,15 @@ xcln3 outn3 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 .control
 set num_threads=1
+
+* The clock stays low, so the flops change only on the reset edges, which
+* are breakpoints of their sources. A 20 ns step is enough for that.
 tran 1n 110u 0 20n
+
+* select level of each start after reset, 0 dB expected
+meas tran sel0_1_v find v(xtop1.sel0) at=109u
+meas tran sel0_2_v find v(xtop2.sel0) at=109u
+meas tran sel0_3_v find v(xtop3.sel0) at=109u
 
 * output common mode of each start
 let vcm1 = (v(outp1) + v(outn1))/2

@@ -12,14 +12,14 @@ xcs2 vs sensen sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xmc1 da vs cs vss sky130_fd_pr__nfet_01v8 w=150 l=1 ad=22.5 as=22.5 pd=150 ps=150
 xmc2 db vocm cs vss sky130_fd_pr__nfet_01v8 w=150 l=1 ad=22.5 as=22.5 pd=150 ps=150
 
-* tail, 200 uA with V_DS,sat under 0.08 V
+* tail, 196 uA with V_DS,sat under 0.08 V
 xmct cs ntail vss vss sky130_fd_pr__nfet_01v8 w=420 l=1 ad=63 as=63 pd=420 ps=420
 
 * branch loads, LVT diodes
 xmpa da da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=9 as=9 pd=60 ps=60
 xmpb db db vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=9 as=9 pd=60 ps=60
 
-* turn-round mirror into the cmctl diode, 100 uA
+* turn-round mirror into the cmctl diode, 3:1, 300 uA
 * The vocm-side branch feeds cmctl, so a rising output common mode lowers
 * the folding sinks and raises the first-stage outputs.
 xmpm cmctl db vdd vdd sky130_fd_pr__pfet_01v8_lvt w=180 l=1 ad=27 as=27 pd=180 ps=180

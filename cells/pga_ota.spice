@@ -5,7 +5,7 @@
 * Junction areas assume interdigitated fingers with shared drains,
 * 0.15 um2 and 1 um of perimeter per um of width.
 
-* tail, 200 uA, V_DS,sat under 0.15 V at ss_cold
+* tail, 290 uA, V_DS,sat near 0.15 V
 xm0 tail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=360 l=1 ad=54 as=54 pd=360 ps=360
 
 * input pair, 250 um2 each for offset, n-well tied to the common source;
@@ -13,15 +13,15 @@ xm0 tail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=360 l=1 ad=54 as=54 pd=360 ps=3
 xm1 foldp inp tail tail sky130_fd_pr__pfet_01v8_lvt w=600 l=0.5 ad=90 as=90 pd=600 ps=600
 xm2 foldn inn tail tail sky130_fd_pr__pfet_01v8_lvt w=600 l=0.5 ad=90 as=90 pd=600 ps=600
 
-* folding sinks, fixed part 100 uA
+* folding sinks, fixed part 220 uA
 xm5a foldn nbias vss vss sky130_fd_pr__nfet_01v8 w=120 l=2 ad=18 as=18 pd=120 ps=120
 xm6a foldp nbias vss vss sky130_fd_pr__nfet_01v8 w=120 l=2 ad=18 as=18 pd=120 ps=120
 
-* folding sinks, 150 uA steered by the CMFB (60% of each sink)
+* folding sinks, 137 uA steered by the CMFB (40% of each sink)
 xm5b foldn cmctl vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=12 as=12 pd=80 ps=80
 xm6b foldp cmctl vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=12 as=12 pd=80 ps=80
 
-* NMOS cascodes, 150 uA
+* NMOS cascodes, 213 uA
 xm3 o1n ncas foldn vss sky130_fd_pr__nfet_01v8 w=90 l=1 ad=13.5 as=13.5 pd=90 ps=90
 xm4 o1p ncas foldp vss sky130_fd_pr__nfet_01v8 w=90 l=1 ad=13.5 as=13.5 pd=90 ps=90
 
@@ -29,15 +29,15 @@ xm4 o1p ncas foldp vss sky130_fd_pr__nfet_01v8 w=90 l=1 ad=13.5 as=13.5 pd=90 ps
 xm9 o1n pcas ldn vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=1 ad=36 as=36 pd=240 ps=240
 xm10 o1p pcas ldp vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=1 ad=36 as=36 pd=240 ps=240
 
-* PMOS loads, 150 uA, gm near 0.5 gm1
+* PMOS loads, 212 uA, L = 2 um for low flicker noise
 xm7 ldn pbias vdd vdd sky130_fd_pr__pfet_01v8 w=180 l=2 ad=27 as=27 pd=180 ps=180
 xm8 ldp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=180 l=2 ad=27 as=27 pd=180 ps=180
 
-* output drivers, 525 uA (400 uA load plus 125 uA into the ladder)
+* output drivers, 534 uA (409 uA load plus 125 uA into the ladder)
 xm11 outn o1n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=1 ad=11 as=11 pd=72 ps=72
 xm12 outp o1p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=1 ad=11 as=11 pd=72 ps=72
 
-* output loads, 400 uA
+* output loads, 409 uA
 xm13 outn nbias vss vss sky130_fd_pr__nfet_01v8 w=212 l=2 ad=32 as=32 pd=212 ps=212
 xm14 outp nbias vss vss sky130_fd_pr__nfet_01v8 w=212 l=2 ad=32 as=32 pd=212 ps=212
 

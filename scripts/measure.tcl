@@ -170,6 +170,18 @@ proc measure::last_entry {times values center half_width start end} {
     return $entry
 }
 
+# Measure a step from its level at start to its final value
+#
+# The final value is the average over the last 2% of the window.
+proc measure::step_size {times values start end} {
+    if {$end <= $start} {
+        error "window $start to $end is empty"
+    }
+    set tail_start [expr {$end - 0.02 * ($end - $start)}]
+    set final [average $times $values $tail_start $end]
+    return [expr {$final - [value_at $times $values $start]}]
+}
+
 # Measure the settling time of a step that starts at start
 #
 # The final value is the average over the last 2% of the window. Settling
@@ -180,7 +192,7 @@ proc measure::settling_time {times values band start end} {
     }
     set tail_start [expr {$end - 0.02 * ($end - $start)}]
     set final [average $times $values $tail_start $end]
-    set step [expr {$final - [value_at $times $values $start]}]
+    set step [step_size $times $values $start $end]
     if {abs($step) < 1e-3} {
         error "step of [format %.3g $step] V in window $start to $end is under 1 mV"
     }

@@ -4,17 +4,20 @@
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 proc main {arguments} {
-    set windows [lassign $arguments path band]
+    set windows [lassign $arguments path band expected]
     if {$path eq "" || [llength $windows] == 0 || [llength $windows] % 2} {
-        error "usage: settle.tcl FILE BAND T0 T1 \[T0 T1 ...\]"
+        error "usage: settle.tcl FILE BAND STEP T0 T1 \[T0 T1 ...\]"
     }
-    foreach number [list $band {*}$windows] {
+    foreach number [list $band $expected {*}$windows] {
         if {![measure::is_number $number]} {
             error "not a number: $number"
         }
     }
     if {$band <= 0 || $band >= 1} {
         error "band $band must be a fraction between 0 and 1"
+    }
+    if {$expected <= 0} {
+        error "step $expected V must be positive"
     }
 
     # measure each window
@@ -24,7 +27,14 @@ proc main {arguments} {
     set index 0
     foreach {start end} $windows {
         incr index
+
         set time [expr {1e9 * [measure::settling_time $times $values $band $start $end]}]
+
+        # refuse a settled step of the wrong size, such as one at the wrong gain
+        set step [expr {abs([measure::step_size $times $values $start $end])}]
+        if {abs($step - $expected) > 0.03 * $expected} {
+            error "step of [format %.4g $step] V in window $start to $end is not the expected $expected V within 3%"
+        }
         lappend results $time
         lappend lines [measure::figure settle_${index}_ns $time]
     }
