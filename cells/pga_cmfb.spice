@@ -25,7 +25,4 @@ xmpb db db vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=9 as=9 pd=60 ps=60
 xmpm cmctl db vdd vdd sky130_fd_pr__pfet_01v8_lvt w=180 l=1 ad=27 as=27 pd=180 ps=180
 xmnd cmctl cmctl vss vss sky130_fd_pr__nfet_01v8 w=168 l=2 ad=25.2 as=25.2 pd=168 ps=168
 
-* wire loads, estimated
-cwvs vs vss 10f
-cwcm cmctl vss 30f
 .ends pga_cmfb

@@ -41,16 +41,17 @@ xm12 outp o1p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=1 ad=11 as=11 pd=72 ps=
 xm13 outn nbias vss vss sky130_fd_pr__nfet_01v8 w=212 l=2 ad=32 as=32 pd=212 ps=212
 xm14 outp nbias vss vss sky130_fd_pr__nfet_01v8 w=212 l=2 ad=32 as=32 pd=212 ps=212
 
-* Miller capacitors, 6 pF, with nulling resistors for a left half-plane zero
-xcc1 o1n zn sky130_fd_pr__cap_mim_m3_1 w=54 l=54
-xcc2 o1p zp sky130_fd_pr__cap_mim_m3_1 w=54 l=54
+* Miller capacitors, 6 pF, with nulling resistors for a left half-plane zero;
+* four units each, since a MIM is at most 30 um on a side
+xcc1a o1n zn sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xcc1b o1n zn sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xcc1c o1n zn sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xcc1d o1n zn sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xcc2a o1p zp sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xcc2b o1p zp sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xcc2c o1p zp sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xcc2d o1p zp sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 xrz1 zn outn vss sky130_fd_pr__res_high_po w=1.41 l=3.5
 xrz2 zp outp vss sky130_fd_pr__res_high_po w=1.41 l=3.5
 
-* wire loads, estimated until the core is drawn
-cwf1 foldn vss 20f
-cwf2 foldp vss 20f
-cwo1 o1n vss 15f
-cwo2 o1p vss 15f
-cwt tail vss 30f
 .ends pga_ota

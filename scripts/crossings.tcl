@@ -44,6 +44,9 @@ proc collect {channel item} {
     if {[catch {close $channel} message]} {
         append logs($item) "\nexit: $message"
     }
+    set channel [open build/crossings/[join $item _].log w]
+    puts -nonewline $channel $logs($item)
+    close $channel
     incr running -1
     incr done
     puts "crossings: $done of $total done ([join $item { at }])"
@@ -88,7 +91,7 @@ set channel [open $output w]
 puts $channel $rule
 puts $channel [format "%-16s %-8s %-22s %-26s %s" Corner Bench Row Verdict Figure]
 puts $channel $rule
-foreach row [lsort -index 0 -stable $rows] {
+foreach row [lsort -index 0 $rows] {
     puts $channel [format "%-16s %-8s %-22s %-26s %s" {*}$row]
 }
 puts $channel $rule
