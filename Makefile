@@ -3,7 +3,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all cells check-cells sim test unit signoff layout crossings headroom function-steps clean
+.PHONY: all cells check-cells sim test unit signoff layout extract layout-png crossings headroom function-steps clean
 
 all: cells
 
@@ -23,16 +23,29 @@ sim:
 # Draw the core and write its GDS
 layout:
 	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/pga_core.tcl < /dev/null
+	rm -f build/layout/pga_core.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/pga_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	@grep -i 'error' build/layout/magic.log && exit 1 || true
+	@test -s build/layout/pga_core.gds || { tail -n 20 build/layout/magic.log; exit 1; }
+	@echo "layout: wrote build/layout/pga_core.gds"
+
+# Extract the drawn core with its parallel fingers merged
+extract: layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/pga_core_extract.tcl < /dev/null > build/layout/extract.log 2>&1
+	@grep -i 'error' build/layout/extract.log && exit 1 || true
+	@grep 'extract:' build/layout/extract.log
+	@grep -q '^.subckt pga_core ' build/layout/pga_core.spice
+
+# Draw the layout picture for the documents
+layout-png: layout
+	klayout -zz -r scripts/layout_png.py
 
 # Recorded runs outside CI: crossings of the ranges, schematic headroom, two time steps
 crossings:
 	tclsh scripts/crossings.tcl
 
 headroom:
-	@for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
-		signoff sim review/review.toml headroom --schematic --corner $$corner --out build/headroom/$$corner -j 1 || exit 1; \
-	done
+	tclsh scripts/headroom.tcl
 
 function-steps:
 	tclsh scripts/steps.tcl ff_hot
@@ -43,7 +56,7 @@ test: unit signoff
 unit:
 	tclsh tests/run.tcl
 
-signoff:
+signoff: extract
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \

@@ -30,10 +30,10 @@ cwpb pbias 0 40f
 * Their drains and sources are held by sources set from the operating
 * point, so they draw nothing from the circuit.
 vrtail rtail_d 0 0
-xrtail rtail_d ptail vdd vdd sky130_fd_pr__pfet_01v8 w=360 l=1 ad=54 as=54 pd=360 ps=360
+xrtail rtail_d ptail vdd vdd sky130_fd_pr__pfet_01v8 w=360 l=1 nf=60 ad=54 as=54 pd=360 ps=360
 vrpair_s rpair_s 0 0
 vrpair_d rpair_d 0 0
-xrpair rpair_d tapp rpair_s rpair_s sky130_fd_pr__pfet_01v8_lvt w=600 l=0.5 ad=90 as=90 pd=600 ps=600
+xrpair rpair_d tapp rpair_s rpair_s sky130_fd_pr__pfet_01v8_lvt w=600 l=0.5 nf=96 ad=90 as=90 pd=600 ps=600
 
 * converter input, 2 pF per side
 xclp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6

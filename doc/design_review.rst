@@ -6,9 +6,9 @@ with no simulation. A second review of the plan added one case. Each fault
 below was shown with a failing case, and the circuit was built with its fix
 from the start. The last column names the bench or test that covers the
 fault. Every bench named there runs in ``signoff run signoff/nisa-pga.toml``
-on the schematic, at all five corners except the offset bench, which runs 30
-mismatch samples at typical. Nothing has been run yet on an extracted
-layout, because no block is drawn.
+at all five corners except the offset bench, which runs 30 mismatch samples
+at typical. Since pga_core was drawn, those benches simulate its extracted
+netlist.
 
 .. list-table::
    :header-rows: 1
@@ -106,3 +106,178 @@ layout, because no block is drawn.
        At ss_cold and 0 dB it keeps 0.22 V above its V_DS,sat.
      - loop bench prints the tail's and the pair's V_SD beside V_DS,sat at
        0 dB; tail_saturation and pair_saturation rows
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed by reading its netlists and waveforms and by
+running operating points, .noise with device contributions, and the benches
+at other conditions. Each finding below was repaired on the schematic
+before the core was drawn. A figure marked extracted comes from the drawn
+pga_core through ``signoff sim signoff/nisa-pga.toml`` or ``signoff run``;
+the others come from the schematic in the run named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 12
+     - The function bench stepped up to 2 ns over clock edges of 1 ns. At
+       ff_hot the 18 dB code reached its select two edges late, and under a
+       small change of the bench it never loaded, so the gain error read
+       50%. The settle bench had the same logic and could have passed on a
+       wrong gain.
+     - serious
+     - Every deck that holds pga_ctrl runs at a 0.25 ns maximum step and
+       prints when each code reaches its select. The settling measurement
+       refuses an output step more than 3% away from 1 V.
+     - function and settle rows; ``make function-steps`` (ff_hot at 0.25 and
+       1 ns, in doc/recorded_runs.rst); tests/test_settle.tcl, case
+       settle_wrong_step
+   * - 13
+     - Input noise of 16.56 nV/√Hz at ss_hot, 18 dB and 1 MHz, 8% under the
+       limit. By power the CMFB-steered sinks gave 44%, the nbias sinks 25%,
+       the pair 10%, the ladder 9% and the PMOS loads 9%.
+     - serious
+     - The pair is 600/0.5 µm at 288 µA (from 500 µm at 242 µA), so gm1
+       rises, and the sinks are 120 + 80 µm at L = 2 µm, with more area for
+       less flicker. The CMFB mirror is 3:1 so that ``cmctl`` keeps its
+       pole (failure note in doc/failures.rst). The schematic gives
+       15.30 nV/√Hz at ss_hot, the extracted core 14.52 nV/√Hz, under the
+       16.2 nV/√Hz aim.
+     - noise row; the noise_parts run of review/review.toml, before and
+       after in doc/recorded_runs.rst
+   * - 14
+     - The LVT mirrors at L = 0.5 µm carried 25 µA for 21 µA in their diode,
+       so the tail drew 242 µA at tt (200 µA planned) and moved 219, 240,
+       261 µA at 1.62, 1.8 and 1.98 V.
+     - moderate
+     - The mirrors are pfet_01v8 at L = 2 µm from their own diodes, and the
+       tail has its own ``ptail`` diode. The tail is budgeted at 290 µA and
+       the core draws 2.39 mA at tt (4.31 mW). The tail moves 281.5, 287.6,
+       292.8 µA over the supply at tt, and 272 to 291 µA over the corners
+       (extracted).
+     - loop bench prints tail_current_ua; loop at tt with ``--at vdd`` on
+       the schematic
+   * - 15
+     - The first-stage loads xm7/xm8 had 62 mV above V_DS,sat at ff_cold.
+       ``pcas`` came from a 1 µm LVT diode driven at 0.6 to 0.9 V of
+       overdrive, which did not track the loads.
+     - serious
+     - ``pcas`` is an LVT diode at the cascode density under 21 kΩ of
+       res_high_po, so the loads keep 20 µA times that resistor across them.
+       Every signal-path device of the OTA and CMFB now keeps at least
+       115 mV above V_DS,sat at every corner and at 0 and 18 dB.
+     - ``make headroom``, table in doc/headroom.rst (schematic, device
+       parameters)
+   * - 16
+     - The CMFB bypass capacitors put the MIM bottom plate (met3, with its
+       substrate parasitic) on the high-impedance sense node.
+     - moderate
+     - The top plate is on the sense node and the bottom plate on the
+       outputs.
+     - stab rows pm_cm; LVS of pga_core, which compares the MIM terminals
+       in order
+   * - 17
+     - The pair's n-well, tied to the tail, adds 0.2 to 0.3 pF that the
+       schematic's 30 fF left out.
+     - moderate
+     - None needed beyond drawing it. The extracted netlist holds 191 fF
+       from the tail to ground (the well) and 35.5 fF to vdd, and 43.5 fF
+       from each folding node to the tail. The estimated wire loads are
+       gone from the schematic.
+     - ``signoff run signoff/pga-core.toml`` (pex); the stab and settle rows
+       on the extracted core
+   * - 18
+     - The five corners leave out the crossings of the ranges: slow and
+       cold, fast and hot at 1.62 V, and passives against transistors.
+     - moderate
+     - Eight more corners in review/crossings.toml.
+     - ``make crossings``, table in doc/crossings.rst
+   * - 19
+     - Gain error is specified untrimmed, and every strip of the ladder has
+       its own mismatch draw.
+     - moderate
+     - Wide repeated ladder units. The worst of 30 samples is 0.38% at tt
+       (extracted).
+     - own row gain_error_mismatch, 30 fixed-seed samples at tt; the
+       offset bench prints the output common-mode error beside the offset
+
+Review of the changed bias scheme
+---------------------------------
+
+The repair of row 14 changed the bias generator, so the new scheme was
+reviewed again against the specification: headroom of every signal-path
+device, start-up from the ibias pin, resistor spread against the transistor
+corners, the crossings of the ranges and the current at the ibias pin. The
+review ran the schematic at the five corners, the crossings of
+review/crossings.toml and nine more corners of its own. It found no
+failing row. Its findings are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 20
+     - The NMOS cascodes xm3/xm4 leave saturation inside the output swing
+       at sf, 1.62 V, 125 °C, resistors low, 18 dB. At rest they keep
+       85 mV and A0 is 66.8 dB. At ±0.47 V of differential output (the end
+       of the 1 V step) xm4 keeps 18 mV and A0 falls to 57.1 dB, and at
+       ±0.56 V (the THD level) xm4 is 5 mV into triode and A0 is 51.1 dB.
+       The second stage has about 13 dB of gain, so the first-stage output
+       moves about 50 mV for every 0.24 V at the output.
+     - moderate
+     - None in the bias. A longer ``ncas`` diode took the folding sinks out
+       of saturation at ss_hot, because sink and cascode share about 0.3 V
+       under the first-stage output. The rows that the swing touches are
+       met there (gain error 0.50%, 0.68% for the worst of 30 samples, and
+       settling in 80 ns). The a0 row and the headroom run judge the
+       amplifier at rest only. Wider sinks with a lower ``ncas``, or more
+       second-stage gain, would widen the window and are not yet tried.
+     - gain and settle benches at sf_rclow_hot (schematic); open-loop gain
+       against output level, a deck of the review's own
+   * - 21
+     - The PMOS cascodes xm9/xm10 reach zero margin at the end of the step
+       at ff, 1.98 V, 125 °C, resistors high, where the drop across the
+       loads (20 µA on the ``pcas`` resistor) reaches 0.52 V. They keep
+       41 mV at rest, 0 mV at ±0.48 V and -8 mV at ±0.57 V. A0 moves only
+       from 76.6 to 75.3 dB.
+     - low
+     - None. A smaller resistor would take the loads to about 27 mV at ss,
+       resistors low, hot. This is the other edge of the window of row 20.
+     - headroom bench at that corner (schematic)
+   * - 22
+     - review/crossings.toml left out the worst corner of the ``pcas``
+       scheme, ff at 1.98 V and 125 °C with resistors high.
+     - low
+     - The corner ff_rchigh_hot_high is added.
+     - ``make crossings``, doc/crossings.rst
+   * - 23
+     - The power budget of the plan (1.77 mA, 3.2 mW) is out of date.
+     - low
+     - The core now draws 2.39 mA at tt (4.31 mW), 8% under the 4.7 mW
+       limit. The bias draws 118.7 µA of the 120 µA planned.
+     - startup bench (power row); ``make headroom`` prints the supply
+       current
+
+The review found no fault in the bias devices' own saturation (at least
+116 mV), the current at the ibias pin (exactly 20 µA, with the pin at 0.70
+to 0.82 V), start-up with ibias applied 3 µs after the supply (back within
+20 mV in 0.56 µs at ss_cold), the resistor spread (an ideal 21.13 kΩ in
+place of the kit resistor moved A0 by 0.2 dB), stability (pm_dm at least
+79.1°, pm_cm at least 53.3°), settling (at most 113 ns at 13 corners),
+noise (the bias adds about 1e-19 V²/Hz at the output), offset (sigma
+1.52 mV at tt) and swing (at least 1.80 Vpp at 1.62 V). The output
+common-mode error reaches 10.65 mV at fs, resistors low, hot, inside the
+20 mV row, and stays at 10.0 mV with an ideal resistor, so it comes from
+the OTA and CMFB and not from the bias.

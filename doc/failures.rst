@@ -43,3 +43,53 @@ The CMFB mirror ratio set the sink current at balance. With a ratio of 1.5
 the sinks needed more current than the balanced pair gives, and the error
 was -12 mV at ff_cold, and 14 mV at ss_hot with a ratio of 1.74. A ratio of
 1.62 (86 µm sinks on a 53 µm diode) brings it within -2.6 to 5.6 mV.
+
+Common-mode phase margin of 47° after the noise repair
+------------------------------------------------------
+
+Wider folding sinks, drawn for lower noise, raised the gate load on
+``cmctl``. With the old 1:1 mirror into a 112/2 µm diode the common-mode
+margin fell to 46.9° at ff_hot. A 3:1 mirror (180 µm on 60 µm) into a
+168/2 µm diode lowered the diode's 1/gm but gave only 47.2°, because the
+steered sinks were still the larger part of each sink. Steering 40% of each
+sink (80 µm of 200 µm, the rest on ``nbias``) cut the ``cmctl`` load and
+brought the margin to 55.0° at ff_hot on the schematic.
+
+Miller capacitor over the largest MIM
+-------------------------------------
+
+The 6 pF Miller capacitors were one 54 µm MIM each, but the kit's generator
+draws a MIM of at most 30 µm a side. Each is now four 27 µm units in a
+2 by 2 array, joined on met3 (bottom plate, towards the nulling resistor)
+and met4 (top plate, towards the first-stage output).
+
+Folding-stage outline twice its size
+------------------------------------
+
+The folding stage set its fixed outline from ``box values``, which Magic
+reports in internal units, so the cell claimed 290 by 118 µm for a 145 by
+59 µm drawing. DRC and LVS passed, but the layout picture and the top
+cell's outline were wrong. The outline is now given in µm.
+
+Input stage supply left off the rail
+------------------------------------
+
+The first top-level LVS found a second supply net holding the folding
+stage and the CMFB, apart from the labelled ``vdd``. The stub from the input
+stage's supply pin stopped on met3 under the met4 rail, with no via. The
+script now drops a via at the rail.
+
+Output common mode 25 mV low on the drawn core
+----------------------------------------------
+
+The first extracted core held the output common mode 25 mV under vocm at
+tt and 29 mV under at ss_cold, against 2.4 mV on the schematic, which
+would fail the 20 mV band of the start-up row. The extracted netlist
+simulates every drawn finger (6 µm in the tail, 9 µm in the loads) as a
+device of its own, and the kit's models are binned by finger width, so the
+wide single devices of the schematic and the bias diodes did not mirror as
+drawn. The tail drew 328 µA for 288 µA on the schematic, and the steered
+sinks had to carry the difference. Every OTA and CMFB device now gives its
+drawn finger count (nf), and the bias diodes are split into fingers near
+their mirrors' width. The schematic and the extraction then agree, and the
+error is -0.2 to -8.9 mV over the corners (extracted).

@@ -438,8 +438,7 @@ proc draw_ota_fold {} {
     fold_paint via1 [expr {$center - 0.8}] 3.275 [expr {$center + 0.8}] 3.535
 
     # Pin the cell outline to the origin, since the drawn shapes start inside it
-    fold_box 0 0 $width $height
-    property FIXED_BBOX [box values]
+    property FIXED_BBOX [format "0um 0um %.3fum %.3fum" $width $height]
     select clear
     fold_box 0 0 0 0
     set pins [dict create \

@@ -38,6 +38,7 @@ proc top_route {width points} {
 
 # Label a net on a 2 um met3 square, as a port unless it is an inner net
 proc top_label {net x y {port 1}} {
+    lappend ::labels [list $net $x $y $port]
     top_rect metal3 [expr {$x - 1}] [expr {$y - 1}] [expr {$x + 1}] [expr {$y + 1}]
     label $net c metal3
     if {$port} {
@@ -188,4 +189,14 @@ foreach {net part} {foldn fold foldp fold o1n fold o1p fold tail input} {
 # Write the GDS before any check, which would drop the resistor marker
 select top cell
 gds write build/layout/pga_core.gds
+
+# Write a flat copy for the merged extraction, with the top cell's labels
+# only, so that its nets take the port names
+flatten -nolabels pga_core_flat
+load pga_core_flat
+foreach item $labels {
+    lassign $item net x y port
+    top_label $net $x $y $port
+}
+gds write build/layout/pga_core_flat.gds
 quit -noprompt

@@ -5,9 +5,9 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 set config review/crossings.toml
 set benches {loop stab gain noise settle}
-set corners {ss_rclow_cold ss_rclow_hot ff_rchigh_hot ff_rchigh_cold ss_cold_high ff_hot_high sf_hot fs_cold}
+set corners {ss_rclow_cold ss_rclow_hot ff_rchigh_hot ff_rchigh_cold ff_rchigh_hot_high ss_cold_high ff_hot_high sf_hot fs_cold}
 set jobs [expr {[info exists env(JOBS)] ? $env(JOBS) : 8}]
-set output [expr {[llength $argv] ? [lindex $argv 0] : "build/crossings/crossings.rst"}]
+set output [expr {[llength $argv] ? [lindex $argv 0] : "doc/crossings.rst"}]
 file mkdir build/crossings
 
 # queue one signoff sim for each bench and corner
@@ -88,6 +88,12 @@ foreach width $widths {
 }
 set rule [string trimright $rule]
 set channel [open $output w]
+puts $channel "Crossings of the ranges\n=======================\n"
+puts $channel "Written by \`\`make crossings\`\` (scripts/crossings.tcl), which runs the loop,"
+puts $channel "stab, gain, noise and settle benches of review/crossings.toml at the corners"
+puts $channel "that it adds, on the same netlists as signoff/nisa-pga.toml. The gain bench's"
+puts $channel "mismatch row is not run here (\`\`--samples 0\`\`). A run that printed no row is"
+puts $channel "listed as such.\n"
 puts $channel $rule
 puts $channel [format "%-16s %-8s %-22s %-26s %s" Corner Bench Row Verdict Figure]
 puts $channel $rule

@@ -1,0 +1,59 @@
+Recorded runs
+=============
+
+These runs are made outside CI, from make targets or single ``signoff sim``
+commands, and back the rows of the design review. The headroom table is in
+doc/headroom.rst and the crossings table in doc/crossings.rst.
+
+Function bench at two time steps
+--------------------------------
+
+``make function-steps`` runs the function bench of review/review.toml at
+ff_hot twice, at its own 0.25 ns maximum step and at 1 ns (the deck
+build/review/function_1n.sp, written by scripts/steps.tcl). Both runs
+simulate the extracted pga_core. Each code must reach its select on the
+same clock edge at both steps, and give the same gain error.
+
+FUNCTION_STEPS_TABLE
+
+Noise by device group
+---------------------
+
+The noise_parts bench of review/review.toml splits the output noise at
+1 MHz and 18 dB into device groups, at ss_hot on the schematic
+(``signoff sim review/review.toml noise_parts --schematic --corner ss_hot``).
+The shares are of the output noise power. The first column is the cut
+before the repairs of the design review, the second the frozen design.
+
+================================= ============== ==============
+Group                             First cut      Frozen design
+================================= ============== ==============
+Folding sinks on ``cmctl``        44%            26.6%
+Folding sinks on ``nbias``        25%            40.6%
+Input pair                        10%            9.4%
+Ladder strings                    9%             14.0%
+First-stage PMOS loads            9%             8.8%
+Source resistors                  not split      0.44%
+Cascodes                          not split      0.20%
+Input noise at 1 MHz (nV/√Hz)     16.56          15.17
+================================= ============== ==============
+
+The input noise is the noise row's figure at ss_hot on the schematic
+(``signoff sim signoff/nisa-pga.toml noise --schematic --corner ss_hot``).
+On the extracted core the same row gives 15.20 nV/√Hz at ss_hot, its worst
+corner. The two agree once the schematic gives every device its drawn
+finger count (see doc/failures.rst).
+
+Tail current against the supply
+-------------------------------
+
+The loop bench at tt with ``--at vdd`` on the schematic prints the tail
+current at each supply.
+
+=========== ==================
+Supply (V)  Tail current (µA)
+=========== ==================
+1.62        281.5
+1.80        287.6
+1.98        292.8
+=========== ==================
