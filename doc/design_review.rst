@@ -148,7 +148,7 @@ the others come from the schematic in the run named.
        rises, and the sinks are 120 + 80 µm at L = 2 µm, with more area for
        less flicker. The CMFB mirror is 3:1 so that ``cmctl`` keeps its
        pole (failure note in doc/failures.rst). The schematic gives
-       15.30 nV/√Hz at ss_hot, the extracted core 14.52 nV/√Hz, under the
+       15.17 nV/√Hz at ss_hot, the extracted core 15.20 nV/√Hz, under the
        16.2 nV/√Hz aim.
      - noise row; the noise_parts run of review/review.toml, before and
        after in doc/recorded_runs.rst
@@ -158,12 +158,13 @@ the others come from the schematic in the run named.
        261 µA at 1.62, 1.8 and 1.98 V.
      - moderate
      - The mirrors are pfet_01v8 at L = 2 µm from their own diodes, and the
-       tail has its own ``ptail`` diode. The tail is budgeted at 290 µA and
-       the core draws 2.39 mA at tt (4.31 mW). The tail moves 281.5, 287.6,
-       292.8 µA over the supply at tt, and 272 to 291 µA over the corners
+       tail has its own ``ptail`` diode, each diode in fingers near its
+       mirror's drawn width. The tail is budgeted at 295 µA, and the whole
+       circuit draws 4.35 mW at tt. The tail moves 289.0, 295.1 and
+       300.3 µA over the supply at tt, and 280 to 297 µA over the corners
        (extracted).
-     - loop bench prints tail_current_ua; loop at tt with ``--at vdd`` on
-       the schematic
+     - loop bench prints tail_current_ua; loop at tt with ``--at vdd``,
+       in doc/recorded_runs.rst
    * - 15
      - The first-stage loads xm7/xm8 had 62 mV above V_DS,sat at ff_cold.
        ``pcas`` came from a 1 µm LVT diode driven at 0.6 to 0.9 V of
@@ -203,7 +204,7 @@ the others come from the schematic in the run named.
      - Gain error is specified untrimmed, and every strip of the ladder has
        its own mismatch draw.
      - moderate
-     - Wide repeated ladder units. The worst of 30 samples is 0.38% at tt
+     - Wide repeated ladder units. The worst of 30 samples is 0.25% at tt
        (extracted).
      - own row gain_error_mismatch, 30 fixed-seed samples at tt; the
        offset bench prints the output common-mode error beside the offset
@@ -216,8 +217,10 @@ reviewed again against the specification: headroom of every signal-path
 device, start-up from the ibias pin, resistor spread against the transistor
 corners, the crossings of the ranges and the current at the ibias pin. The
 review ran the schematic at the five corners, the crossings of
-review/crossings.toml and nine more corners of its own. It found no
-failing row. Its findings are below.
+review/crossings.toml and nine more corners of its own, all on the
+schematic and before the bias diodes were split into fingers (see
+doc/failures.rst), so its figures are of that version. It found no failing
+row. Its findings are below.
 
 .. list-table::
    :header-rows: 1
@@ -265,8 +268,8 @@ failing row. Its findings are below.
    * - 23
      - The power budget of the plan (1.77 mA, 3.2 mW) is out of date.
      - low
-     - The core now draws 2.39 mA at tt (4.31 mW), 8% under the 4.7 mW
-       limit. The bias draws 118.7 µA of the 120 µA planned.
+     - The whole circuit now draws 4.35 mW at tt (extracted), 7% under the
+       4.7 mW limit. The bias draws 118.7 µA of the 120 µA planned.
      - startup bench (power row); ``make headroom`` prints the supply
        current
 

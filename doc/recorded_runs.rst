@@ -14,7 +14,16 @@ build/review/function_1n.sp, written by scripts/steps.tcl). Both runs
 simulate the extracted pga_core. Each code must reach its select on the
 same clock edge at both steps, and give the same gain error.
 
-FUNCTION_STEPS_TABLE
+================ ============== ============== ============== ===============
+Maximum step     6 dB select    12 dB select   18 dB select   Gain error
+================ ============== ============== ============== ===============
+0.25 ns          111.15 ns      111.15 ns      111.06 ns      0.24984%
+1 ns             111.13 ns      111.19 ns      111.03 ns      0.24984%
+================ ============== ============== ============== ===============
+
+Each delay is from the code change to its select crossing half the supply,
+three clock edges of 50 ns with the two-sample code register. Both steps
+load every code on the same edge and give the same gain error.
 
 Noise by device group
 ---------------------
@@ -47,13 +56,14 @@ finger count (see doc/failures.rst).
 Tail current against the supply
 -------------------------------
 
-The loop bench at tt with ``--at vdd`` on the schematic prints the tail
-current at each supply.
+The loop bench at tt on the extracted core, with the supply set by
+``--at vdd=1.62`` and ``--at vdd=1.98``, prints the tail current at each
+supply. The tail follows the supply by 3.9% over the range.
 
-=========== ==================
-Supply (V)  Tail current (µA)
-=========== ==================
-1.62        281.5
-1.80        287.6
-1.98        292.8
-=========== ==================
+=========== ================== ============================
+Supply (V)  Tail current (µA)  Output common-mode error (mV)
+=========== ================== ============================
+1.62        289.0              -5.3
+1.80        295.1              -6.1
+1.98        300.3              -6.5
+=========== ================== ============================

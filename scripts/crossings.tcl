@@ -81,7 +81,7 @@ foreach item [lsort [array names logs]] {
 }
 
 # write the table, grouped by corner
-set widths {16 8 22 26 60}
+set widths {20 8 22 26 60}
 set rule ""
 foreach width $widths {
     append rule "[string repeat = $width] "
@@ -92,13 +92,15 @@ puts $channel "Crossings of the ranges\n=======================\n"
 puts $channel "Written by \`\`make crossings\`\` (scripts/crossings.tcl), which runs the loop,"
 puts $channel "stab, gain, noise and settle benches of review/crossings.toml at the corners"
 puts $channel "that it adds, on the same netlists as signoff/nisa-pga.toml. The gain bench's"
-puts $channel "mismatch row is not run here (\`\`--samples 0\`\`). A run that printed no row is"
+puts $channel "mismatch row is not run here (\`\`--samples 0\`\`). pga_core is its extracted"
+puts $channel "layout, and the other blocks are their schematics, which is why signoff"
+puts $channel "words each verdict \"on the schematic\". A run that printed no row is"
 puts $channel "listed as such.\n"
 puts $channel $rule
-puts $channel [format "%-16s %-8s %-22s %-26s %s" Corner Bench Row Verdict Figure]
+puts $channel [format "%-20s %-8s %-22s %-26s %s" Corner Bench Row Verdict Figure]
 puts $channel $rule
 foreach row [lsort -index 0 $rows] {
-    puts $channel [format "%-16s %-8s %-22s %-26s %s" {*}$row]
+    puts $channel [format "%-20s %-8s %-22s %-26s %s" {*}$row]
 }
 puts $channel $rule
 close $channel

@@ -2,7 +2,7 @@
 
 nisa-pga is a fully differential programmable-gain ADC driver for SKY130. It gives 0, 6, 12 or 18 dB of gain in front of a 2 pF switched-capacitor converter input, with the output common mode at 0.9 V, from 1.62 to 1.98 V and -40 to 125 °C. The inputs are driven at a 0.4 V common mode by a low-impedance stage.
 
-The amplifier is an inverting resistive-feedback stage around a two-stage Miller OTA. Each side has one res_high_po string of 4 kΩ from its input pin to the opposite output. The OTA input of that side sits on one tap of the string through a transmission gate, which carries no signal current, so its on-resistance never enters the gain. The first stage is a folded cascode with a pfet_01v8_lvt input pair, the second a common-source LVT driver. Continuous-time common-mode feedback senses both outputs through res_high_po resistors and steers 60% of each folding sink. A wide-swing bias generator copies a 20 µA bench current, and a small SystemVerilog register selects the gain.
+The amplifier is an inverting resistive-feedback stage around a two-stage Miller OTA. Each side has one res_high_po string of 4 kΩ from its input pin to the opposite output. The OTA input of that side sits on one tap of the string through a transmission gate, which carries no signal current, so its on-resistance never enters the gain. The first stage is a folded cascode with a pfet_01v8_lvt input pair, the second a common-source LVT driver. Continuous-time common-mode feedback senses both outputs through res_high_po resistors and steers 40% of each folding sink (80 of 200 µm). A wide-swing bias generator copies a 20 µA bench current, and a small SystemVerilog register selects the gain.
 
 ```
             +--------------------- pga_ladder ---------------------+
@@ -42,53 +42,75 @@ A new code reaches the selects on the third rising clock edge after it is applie
 
 ## Results
 
-Every figure below comes from `signoff run signoff/nisa-pga.toml` on the schematic (no block is drawn yet), as the worst over the five corners unless a corner is named. Gain figures divide by the voltage measured at the input pins.
+Every figure below comes from `signoff run signoff/nisa-pga.toml` on the committed design, with pga_core simulated from its extracted layout and pga_bias, pga_ladder and pga_ctrl from their schematics (they are not drawn). signoff words each row as "met on the schematic" because those three blocks have no layout. Each figure is the worst over the five corners unless a corner is named. Gain figures divide by the voltage measured at the input pins.
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
-| Gain error, whole circuit, four codes through the logic | ≤ 1% | 0.34% | ss_hot | function |
-| Start-up to 20 mV of vocm, worst of three starts | ≤ 5 µs | 0.13 µs | ss_hot | startup |
-| Open-loop DC gain, 18 dB ladder and 2 pF | ≥ 66 dB | 70.1 dB | ff_hot | loop |
-| Phase margin, differential loop at 0 dB | ≥ 55° | 83.3° | ff_hot | stab |
-| Phase margin, common-mode loop, worst setting | ≥ 50° | 59.5° | ff_hot | stab |
-| Settling of a 1 V step at 6 dB to 0.1% | ≤ 200 ns | 134 ns | ss_hot | settle |
-| Input-referred noise at 1 MHz, 18 dB (.noise estimate) | ≤ 18 nV/√Hz | 16.6 nV/√Hz | ss_hot | noise |
-| Gain error at the four settings | ≤ 1% | 0.31% | ss_hot | gain |
-| Input offset sigma at 0 dB, 30 mismatch samples | ≤ 3 mV | 1.99 mV | tt | offset |
-| Power at rest | ≤ 4.7 mW | 3.91 mW | tt | startup |
-| THD at 1.2 Vpp, 100 kHz, 12 dB (stretch) | ≤ -66 dBc | -84.9 dBc | tt | thd |
-| Output noise 1 kHz to 10 MHz over the gain (stretch, .noise estimate) | ≤ 60 µVrms | 32.1 µVrms | tt | noise |
-| Differential output swing at 0 dB | printed | 1.74 Vpp | ss_hot | swing |
+| Gain error, whole circuit, four codes through the logic | ≤ 1% | 0.27% | ss_hot | function |
+| Start-up to 20 mV of vocm, worst of three starts | ≤ 5 µs | 0.14 µs | ss_cold | startup |
+| Open-loop DC gain, 18 dB ladder and 2 pF | ≥ 66 dB | 71.7 dB | ss_hot | loop |
+| Phase margin, differential loop at 0 dB | ≥ 55° | 79.0° | ff_hot | stab |
+| Phase margin, common-mode loop, worst setting | ≥ 50° | 53.4° | ff_hot | stab |
+| Settling of a 1 V step at 6 dB to 0.1% | ≤ 200 ns | 111 ns | ss_hot | settle |
+| Input-referred noise at 1 MHz, 18 dB (.noise estimate) | ≤ 18 nV/√Hz | 15.2 nV/√Hz | ss_hot | noise |
+| Gain error at the four settings | ≤ 1% | 0.27% | ss_hot | gain |
+| Input offset sigma at 0 dB, 30 mismatch samples | ≤ 3 mV | 1.63 mV | tt | offset |
+| Power at rest | ≤ 4.7 mW | 4.35 mW | tt | startup |
+| THD at 1.2 Vpp, 100 kHz, 12 dB (stretch) | ≤ -66 dBc | -86.6 dBc | tt | thd |
+| Output noise 1 kHz to 10 MHz over the gain (stretch, .noise estimate) | ≤ 60 µVrms | 30.9 µVrms | tt | noise |
+| Differential output swing at 0 dB | printed | 1.78 Vpp | ss_hot | swing |
 
-The project adds three rows of its own, also from the loop bench on the schematic.
+The project adds four rows of its own in the same run. The first three come from the loop bench, which reads the folding nodes and the tail at labelled nets of the extracted core and takes V_DS,sat from replica devices.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Tail V_SD above its V_DS,sat at 0 dB | ≥ 0 mV | 225 mV | ss_cold |
-| Input pair V_SD above its V_DS,sat at 0 dB | ≥ 0 mV | 340 mV | ff_hot |
-| Folding pole over the OTA's unity-gain frequency | ≥ 3 | 6.9 | ss_cold |
+| Tail V_SD above its V_DS,sat at 0 dB | ≥ 0 mV | 221 mV | ss_cold |
+| Input pair V_SD above its V_DS,sat at 0 dB | ≥ 0 mV | 345 mV | ff_hot |
+| Folding pole over the OTA's unity-gain frequency | ≥ 3 | 3.80 | ss_cold |
+| Gain error of 30 mismatch samples at 18 dB | ≤ 1% | 0.25% | tt, sample 24 |
 
-The model, the logic bench, the logic flow and the drawn core are not built yet. They stand in `signoff/pending`, which CI prints, so `signoff run` ends in SIGNOFF OPEN.
+The model, the logic bench and the logic flow are not built yet. They stand in `signoff/pending`, which CI prints, so this run ends in SIGNOFF OPEN.
+
+## Drawn core
+
+![pga_core layout](doc/pga_core_layout.png)
+
+pga_core (pga_ota and pga_cmfb, with the Miller capacitors, nulling resistors, sense resistors and bypass capacitors) is drawn by layout/pga_core.tcl from the kit's device generators. The input pair sits at the top in its own n-well on the tail, common-centroid and interdigitated with dummies at the row ends, inside a p+ ring. The folding and output stage is below it, its two halves mirror images about the centre line, and the Miller capacitors (four 27 µm MIM units a side) are at the bottom. The CMFB stands beside the folding stage, so that `cmctl` runs straight across. Every port and the probed inner nets (`xota_foldp`, `xota_foldn`, `xota_o1p`, `xota_o1n`, `xota_tail`) are labelled on met3 in the top cell.
+
+`signoff run signoff/pga-core.toml` signs the drawn core off on signoff's own extraction, and ends in SIGNOFF PASS.
+
+| Check | Result |
+|---|---|
+| DRC, the kit's KLayout deck and Magic's full rules | 0 errors |
+| LVS, Magic and netgen | match |
+| Open-loop gain of the extracted core, 18 dB ladder and 2 pF (limit ≥ 66 dB) | 71.7 dB at ss_hot |
+| Planted layout fault (the pair's n-well joined to the supply well) | caught by LVS |
+| Area | 48,400 µm² (220 by 220 µm) |
+| Wiring capacitance | 3,159 fF |
+
+The whole-circuit configuration simulates `build/layout/pga_core.spice`, written by `make extract`. It is Magic's extraction of the same layout with its parallel fingers merged (47 devices for 566), which runs the transient benches near four times faster, and it holds the same 3,159 fF of wiring.
 
 ## Using it
 
-You need the machine's EDA tools on PATH: `signoff` (the project's sign-off command), ngspice, Yosys with the sky130_fd_sc_hd Liberty, and tclsh with tcllib, with `PDK_ROOT` pointing at the kit. Only a `signoff run` that ends in SIGNOFF PASS is signed off.
+You need the machine's EDA tools on PATH: `signoff` (the project's sign-off command), ngspice, Magic, KLayout, Yosys with the sky130_fd_sc_hd Liberty, and tclsh with tcllib, with `PDK_ROOT` pointing at the kit. Only a `signoff run` that ends in SIGNOFF PASS is signed off.
 
 ```
 make sim     # the whole circuit's function bench at typical, with its figures
 make test    # the measurement tests, then signoff run on each configuration
 ```
 
-`make sim CORNER=ss_cold` runs another corner. `make cells` regenerates the two typed-out netlists, `cells/pga_ladder.spice` from `scripts/ladder.tcl` and `cells/pga_ctrl.spice` from `rtl/pga_ctrl.sv` through `scripts/synth.tcl`.
+`make sim CORNER=ss_cold` runs another corner. `make layout` draws the core into build/layout/pga_core.gds, `make extract` writes its netlist with merged fingers, and `make layout-png` redraws the picture above. `make crossings`, `make headroom` and `make function-steps` repeat the recorded runs in doc/ (they take 10 to 40 minutes and are not part of CI). `make cells` regenerates the two typed-out netlists, `cells/pga_ladder.spice` from `scripts/ladder.tcl` and `cells/pga_ctrl.spice` from `rtl/pga_ctrl.sv` through `scripts/synth.tcl`.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a file: pga_bias, pga_ota, pga_cmfb, pga_core, pga_ladder (generated), pga_ctrl (generated), pga_top |
+| layout/ | Magic Tcl for the drawn core: the input stage, the folding and output stage, the CMFB and Miller capacitors, the top cell and its extraction |
 | rtl/ | pga_ctrl.sv |
 | benches/ | one ngspice deck a bench |
-| scripts/ | Tcl generators and the measurement scripts that the benches call |
+| scripts/ | Tcl generators, the measurement scripts that the benches call, the recorded-run scripts, and the KLayout script (Python, since KLayout has no Tcl interface) that draws the layout picture |
 | tests/ | tests of the measurement scripts (`tclsh tests/run.tcl`), inputs in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review table and design failures |
+| signoff/ | the two configurations (whole circuit and drawn core), the locked limits and the pending list |
+| review/ | configurations and decks of the recorded runs outside CI |
+| doc/ | design review, design failures, recorded runs, headroom and crossings tables, layout picture |
