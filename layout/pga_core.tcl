@@ -114,6 +114,7 @@ set cmfb_y [expr {$fold_y + [lindex [dict get $fold pins cmctl] 1] - [lindex [di
 
 set comp_h [lindex [dict get $comp size] 1]
 set cmfb_w [lindex [dict get $cmfb size] 0]
+set input_w [lindex [dict get $input size] 0]
 set input_h [lindex [dict get $input size] 1]
 set fold [top_place pga_core_fold xfold $fold_x $fold_y [dict get $fold pins]]
 set comp [top_place pga_core_comp xcomp $comp_x $comp_y [dict get $comp pins]]
@@ -152,7 +153,7 @@ top_rect metal3 $x1 [expr {$y1 - 0.6}] $x2 [expr {$y1 + 0.6}]
 # Draw the substrate rings, one round the core and one round the input pair
 set ring_top [expr {$input_y + $input_h + 11}]
 top_ring 3 3 $right_x $ring_top
-top_ring [expr {$input_x - 4}] [expr {$input_y - 3.2}] [expr {$input_x + 104}] [expr {$input_y + $input_h + 3}]
+top_ring [expr {$input_x - 4}] [expr {$input_y - 3.2}] [expr {$input_x + $input_w + 4}] [expr {$input_y + $input_h + 3}]
 top_rect metal1 4 [expr {$input_y + 20}] [expr {$input_x - 3}] [expr {$input_y + 21.2}]
 
 # Take ground down the centre line to the ring and across to the CMFB
