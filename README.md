@@ -42,32 +42,32 @@ A new code reaches the selects on the third rising clock edge after it is applie
 
 ## Results
 
-Every figure below comes from `signoff run signoff/nisa-pga.toml` on the committed design, with pga_core simulated from its extracted layout and pga_bias, pga_ladder and pga_ctrl from their schematics (they are not drawn). signoff words each row as "met on the schematic" because those three blocks have no layout. Each figure is the worst over the five corners unless a corner is named. Gain figures divide by the voltage measured at the input pins.
+Every figure below comes from `signoff run signoff/nisa-pga.toml` on the committed design (the CI run), with pga_core simulated from its extracted layout (the Core column) and pga_bias, pga_ladder and pga_ctrl from their schematics (they are not drawn). signoff words each row as "met on the schematic" because those three blocks have no layout. Each figure is the worst over the five corners unless a corner is named. Gain figures divide by the voltage measured at the input pins.
 
-| Row | Limit | Worst | Where | Bench |
-|---|---|---|---|---|
-| Gain error, whole circuit, four codes through the logic | ≤ 1% | 0.27% | ss_hot | function |
-| Start-up to 20 mV of vocm, worst of three starts | ≤ 5 µs | 0.14 µs | ss_cold | startup |
-| Open-loop DC gain, 18 dB ladder and 2 pF | ≥ 66 dB | 71.7 dB | ss_hot | loop |
-| Phase margin, differential loop at 0 dB | ≥ 55° | 79.0° | ff_hot | stab |
-| Phase margin, common-mode loop, worst setting | ≥ 50° | 53.4° | ff_hot | stab |
-| Settling of a 1 V step at 6 dB to 0.1% | ≤ 200 ns | 111 ns | ss_hot | settle |
-| Input-referred noise at 1 MHz, 18 dB (.noise estimate) | ≤ 18 nV/√Hz | 15.2 nV/√Hz | ss_hot | noise |
-| Gain error at the four settings | ≤ 1% | 0.27% | ss_hot | gain |
-| Input offset sigma at 0 dB, 30 mismatch samples | ≤ 3 mV | 1.63 mV | tt | offset |
-| Power at rest | ≤ 4.7 mW | 4.35 mW | tt | startup |
-| THD at 1.2 Vpp, 100 kHz, 12 dB (stretch) | ≤ -66 dBc | -86.6 dBc | tt | thd |
-| Output noise 1 kHz to 10 MHz over the gain (stretch, .noise estimate) | ≤ 60 µVrms | 30.9 µVrms | tt | noise |
-| Differential output swing at 0 dB | printed | 1.78 Vpp | ss_hot | swing |
+| Row | Limit | Worst | Where | Bench | Core |
+|---|---|---|---|---|---|
+| Gain error, whole circuit, four codes through the logic | ≤ 1% | 0.27% | ss_hot | function | extracted |
+| Start-up to 20 mV of vocm, worst of three starts | ≤ 5 µs | 0.14 µs | ss_cold | startup | extracted |
+| Open-loop DC gain, 18 dB ladder and 2 pF | ≥ 66 dB | 71.7 dB | ss_hot | loop | extracted |
+| Phase margin, differential loop at 0 dB | ≥ 55° | 79.0° | ff_hot | stab | extracted |
+| Phase margin, common-mode loop, worst setting | ≥ 50° | 53.4° | ff_hot | stab | extracted |
+| Settling of a 1 V step at 6 dB to 0.1% | ≤ 200 ns | 111 ns | ss_hot | settle | extracted |
+| Input-referred noise at 1 MHz, 18 dB (.noise estimate) | ≤ 18 nV/√Hz | 15.2 nV/√Hz | ss_hot | noise | extracted |
+| Gain error at the four settings | ≤ 1% | 0.27% | ss_hot | gain | extracted |
+| Input offset sigma at 0 dB, 30 mismatch samples | ≤ 3 mV | 1.63 mV | tt | offset | extracted |
+| Power at rest | ≤ 4.7 mW | 4.35 mW | tt | startup | extracted |
+| THD at 1.2 Vpp, 100 kHz, 12 dB (stretch) | ≤ -66 dBc | -86.6 dBc | tt | thd | extracted |
+| Output noise 1 kHz to 10 MHz over the gain (stretch, .noise estimate) | ≤ 60 µVrms | 30.9 µVrms | tt | noise | extracted |
+| Differential output swing at 0 dB | printed | 1.78 Vpp | ss_hot | swing | extracted |
 
 The project adds four rows of its own in the same run. The first three come from the loop bench, which reads the folding nodes and the tail at labelled nets of the extracted core and takes V_DS,sat from replica devices.
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| Tail V_SD above its V_DS,sat at 0 dB | ≥ 0 mV | 221 mV | ss_cold |
-| Input pair V_SD above its V_DS,sat at 0 dB | ≥ 0 mV | 345 mV | ff_hot |
-| Folding pole over the OTA's unity-gain frequency | ≥ 3 | 3.80 | ss_cold |
-| Gain error of 30 mismatch samples at 18 dB | ≤ 1% | 0.25% | tt, sample 24 |
+| Row | Limit | Worst | Where | Core |
+|---|---|---|---|---|
+| Tail V_SD above its V_DS,sat at 0 dB | ≥ 0 mV | 221 mV | ss_cold | extracted |
+| Input pair V_SD above its V_DS,sat at 0 dB | ≥ 0 mV | 345 mV | ff_hot | extracted |
+| Folding pole over the OTA's unity-gain frequency | ≥ 3 | 3.80 | ss_cold | extracted |
+| Gain error of 30 mismatch samples at 18 dB | ≤ 1% | 0.25% | tt, sample 24 | extracted |
 
 The model, the logic bench and the logic flow are not built yet. They stand in `signoff/pending`, which CI prints, so this run ends in SIGNOFF OPEN.
 
