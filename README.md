@@ -75,7 +75,7 @@ The model, the logic bench and the logic flow are not built yet. They stand in `
 
 ![pga_core layout](doc/pga_core_layout.png)
 
-pga_core (pga_ota and pga_cmfb, with the Miller capacitors, nulling resistors, sense resistors and bypass capacitors) is drawn by layout/pga_core.tcl from the kit's device generators. The input pair sits at the top in its own n-well on the tail, common-centroid and interdigitated with dummies at the row ends, inside a p+ ring. The folding and output stage is below it, its two halves mirror images about the centre line, and the Miller capacitors (four 27 µm MIM units a side) are at the bottom. The CMFB stands beside the folding stage, so that `cmctl` runs straight across. Every port and the probed inner nets (`xota_foldp`, `xota_foldn`, `xota_o1p`, `xota_o1n`, `xota_tail`) are labelled on met3 in the top cell.
+pga_core (pga_ota and pga_cmfb, with the Miller capacitors, nulling resistors, sense resistors and bypass capacitors) is drawn by layout/pga_core.tcl from the kit's device generators. The input pair sits at the top in its own n-well on the tail, common-centroid and interdigitated with dummies at the row ends, inside a p+ ring. The folding and output stage is below it, its two halves mirror images about the centre line, and the Miller capacitors (four 27 µm MIM units a side) are at the bottom. The CMFB stands beside the folding stage, so that `cmctl` runs straight across. The guard rings of the CMFB error pair have no metal tie of their own and reach vss through the substrate and the neighbouring rings, which are tied. Every port and the probed inner nets (`xota_foldp`, `xota_foldn`, `xota_o1p`, `xota_o1n`, `xota_tail`) are labelled on met3 in the top cell.
 
 `signoff run signoff/pga-core.toml` signs the drawn core off on signoff's own extraction, and ends in SIGNOFF PASS.
 
