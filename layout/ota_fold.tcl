@@ -70,6 +70,11 @@ proc fold_device {name model w l nf gate x y} {
         gate_right [expr {$x + $length - 0.29}]]
 }
 
+# Span of a track from its row origin
+proc fold_span {origin from to} {
+    return [list [expr {$origin + $from}] [expr {$origin + $to}]]
+}
+
 proc fold_length {l nf} {
     return [expr {$nf * ($l + 0.29) + 0.29}]
 }
@@ -160,19 +165,23 @@ proc draw_ota_fold {} {
     set channel {fold {1.5 2.5} vdd {3.5 5.5} load {6.5 7.5} out {8.5 10.5} first {11.0 12.0}}
 
     # Track heights
-    set vss_track [list [expr {$sink_y + 0.5}] [expr {$sink_y + 2.5}]]
-    set foldn_track [list [expr {$sink_y + 4.0}] [expr {$sink_y + 5.2}]]
-    set foldp_track [list [expr {$sink_y + 7.0}] [expr {$sink_y + 8.2}]]
-    set mid_source [list [expr {$mid_y + 0.5}] [expr {$mid_y + 2.5}]]
-    set mid_out [list [expr {$mid_y + 3.5}] [expr {$mid_y + 6.0}]]
-    set mid_vss [list [expr {$mid_y + 7.0}] [expr {$mid_y + 9.0}]]
-    set mid_out2 [list [expr {$mid_y + 10.0}] [expr {$mid_y + 12.5}]]
-    set cascode_vdd [list [expr {$cascode_y + 0.5}] [expr {$cascode_y + 2.5}]]
-    set cascode_out [list [expr {$cascode_y + 3.5}] [expr {$cascode_y + 6.0}]]
-    set cascode_load [list [expr {$cascode_y + 7.0}] [expr {$cascode_y + 8.5}]]
-    set load_vdd [list [expr {$load_y + 0.5}] [expr {$load_y + 2.5}]]
-    set ldn_track [list [expr {$load_y + 3.5}] [expr {$load_y + 5.0}]]
-    set ldp_track [list [expr {$load_y + 6.0}] [expr {$load_y + 7.5}]]
+    foreach {name origin from to} {
+        vss_track     sink_y     0.5   2.5
+        foldn_track   sink_y     4.0   5.2
+        foldp_track   sink_y     7.0   8.2
+        mid_source    mid_y      0.5   2.5
+        mid_out       mid_y      3.5   6.0
+        mid_vss       mid_y      7.0   9.0
+        mid_out2      mid_y      10.0  12.5
+        cascode_vdd   cascode_y  0.5   2.5
+        cascode_out   cascode_y  3.5   6.0
+        cascode_load  cascode_y  7.0   8.5
+        load_vdd      load_y     0.5   2.5
+        ldn_track     load_y     3.5   5.0
+        ldp_track     load_y     6.0   7.5
+    } {
+        set $name [fold_span [set $origin] $from $to]
+    }
 
     # Place sinks in common centroid (a xm5a, b xm6a, c xm5b, d xm6b)
     set half_order {a b c d a b d c a b}

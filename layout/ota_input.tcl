@@ -39,6 +39,15 @@ proc in_place {def name x y} {
     select clear
 }
 
+# Run a met2 bus from a riser across the array to its far end, with a via
+# onto the riser inset by inset_x and inset_y
+proc in_bus {riser end y0 y1 inset_x inset_y} {
+    lassign $riser x0 x1
+    in_rect metal2 [expr {min($x0, $end)}] $y0 [expr {max($x1, $end)}] $y1
+    in_via1 [expr {$x0 + $inset_x}] [expr {$y0 + $inset_y}] \
+        [expr {$x1 - $inset_x}] [expr {$y1 - $inset_y}]
+}
+
 # Draw an n+ tap ring with openings in its metal1, each given as side, from, to
 proc in_ring {x0 y0 x1 y1 width gaps} {
     set sides [dict create \
@@ -214,29 +223,19 @@ proc draw_ota_input {} {
             foreach x [list $left [expr {$right - $ring_w}]] {
                 in_via1 [expr {$x + 0.2}] [expr {$y0 + 0.2}] [expr {$x + 1.0}] [expr {$y1 - 0.2}]
             }
+        } elseif {$net eq "foldn"} {
+            in_bus $foldn_x $array_right $y0 $y1 0.15 0.2
         } else {
-            if {$net eq "foldn"} {
-                set riser $foldn_x
-                in_rect metal2 [lindex $riser 0] $y0 $array_right $y1
-            } else {
-                set riser $foldp_x
-                in_rect metal2 $array_left $y0 [lindex $riser 1] $y1
-            }
-            in_via1 [expr {[lindex $riser 0] + 0.15}] [expr {$y0 + 0.2}] \
-                [expr {[lindex $riser 1] - 0.15}] [expr {$y1 - 0.2}]
+            in_bus $foldp_x $array_left $y0 $y1 0.15 0.2
         }
     }
     foreach {net span} $gate_buses {
         lassign $span y0 y1
         if {$net eq "inn"} {
-            set riser $inn_x
-            in_rect metal2 [lindex $riser 0] $y0 $array_right $y1
+            in_bus $inn_x $array_right $y0 $y1 0.02 0.15
         } else {
-            set riser $inp_x
-            in_rect metal2 $array_left $y0 [lindex $riser 1] $y1
+            in_bus $inp_x $array_left $y0 $y1 0.02 0.15
         }
-        in_via1 [expr {[lindex $riser 0] + 0.02}] [expr {$y0 + 0.15}] \
-            [expr {[lindex $riser 1] - 0.02}] [expr {$y1 - 0.15}]
     }
 
     # Connect the pair strips, gate bars and dummies

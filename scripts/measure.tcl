@@ -439,3 +439,15 @@ proc measure::gain_errors {path} {
 proc measure::figure {name value} {
     return [format "%s = %.6g" $name $value]
 }
+
+# Format one figure a run, NAME_1_UNIT on, then the largest as NAME_UNIT
+proc measure::figures_and_worst {name unit results} {
+    set lines {}
+    set index 0
+    foreach value $results {
+        incr index
+        lappend lines [measure::figure ${name}_${index}_$unit $value]
+    }
+    lappend lines [measure::figure ${name}_$unit [measure::largest $results]]
+    return [join $lines \n]
+}

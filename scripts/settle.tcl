@@ -22,11 +22,8 @@ proc main {arguments} {
 
     # measure each window
     lassign [measure::read_wave $path] times values
-    set lines {}
     set results {}
-    set index 0
     foreach {start end} $windows {
-        incr index
 
         set time [expr {1e9 * [measure::settling_time $times $values $band $start $end]}]
 
@@ -36,10 +33,8 @@ proc main {arguments} {
             error "step of [format %.4g $step] V in window $start to $end is not the expected $expected V within 3%"
         }
         lappend results $time
-        lappend lines [measure::figure settle_${index}_ns $time]
     }
-    lappend lines [measure::figure settle_ns [measure::largest $results]]
-    puts [join $lines \n]
+    puts [measure::figures_and_worst settle ns $results]
 }
 
 if {[catch {main $argv} message]} {

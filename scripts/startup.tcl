@@ -18,11 +18,8 @@ proc main {arguments} {
     }
 
     # measure each start
-    set lines {}
     set results {}
-    set index 0
     foreach path $paths {
-        incr index
         set start ""
         regexp {^(.*)@([^@]+)$} $path -> path start
         if {$start ne "" && ![measure::is_number $start]} {
@@ -32,12 +29,9 @@ proc main {arguments} {
         if {[catch {measure::startup_time $times $values $target $band $start} time]} {
             error "$path: $time"
         }
-        set time [expr {1e6 * $time}]
-        lappend results $time
-        lappend lines [measure::figure startup_${index}_us $time]
+        lappend results [expr {1e6 * $time}]
     }
-    lappend lines [measure::figure startup_us [measure::largest $results]]
-    puts [join $lines \n]
+    puts [measure::figures_and_worst startup us $results]
 }
 
 if {[catch {main $argv} message]} {
