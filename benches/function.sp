@@ -57,7 +57,7 @@ meas tran vo_a3 find vout at=4.45u
 meas tran vi_b3 find vin_pins at=4.95u
 meas tran vo_b3 find vout at=4.95u
 
-* time from each code change to its select, three clock edges expected
+* time from each code change to its select, four clock edges expected
 meas tran vdd_level find v(vdd) at=1u
 let half = vdd_level/2
 meas tran t_sel1 when v(xtop.sel1)=$&half rise=1

@@ -34,7 +34,7 @@ set num_threads=1
 * resolve the clock edges, so that every flop sees each edge
 tran 0.05n 1.5u 0 0.25n
 
-* time from reset release to the 6 dB select, three clock edges expected
+* time from reset release to the 6 dB select, four clock edges expected
 meas tran vdd_level find v(vdd) at=0.4u
 let half = vdd_level/2
 meas tran t_sel1 when v(xtop.sel1)=$&half rise=1

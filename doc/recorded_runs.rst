@@ -23,7 +23,10 @@ Maximum step     6 dB select    12 dB select   18 dB select   Gain error
 
 Each delay is from the code change to its select crossing half the supply,
 three clock edges of 50 ns with the two-sample code register. Both steps
-load every code on the same edge and give the same gain error.
+load every code on the same edge and give the same gain error. These runs
+predate the third synchroniser stage, which moves each select one clock
+edge later (161.18, 161.18 and 161.09 ns in the function bench at tt on the
+extracted core, ``signoff sim signoff/nisa-pga.toml function --corner tt``).
 
 Noise by device group
 ---------------------

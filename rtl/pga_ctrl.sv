@@ -13,19 +13,24 @@ module pga_ctrl (
 
   logic [1:0] first;
   logic [1:0] second;
+  logic [1:0] third;
   logic [1:0] code;
 
   // Sample the pins and load the code once two samples agree
+  // Compare the second and third stages only, because the first can go
+  // metastable.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       first  <= 2'd0;
       second <= 2'd0;
+      third  <= 2'd0;
       code   <= 2'd0;
     end else begin
       first  <= {gain1, gain0};
       second <= first;
-      if (first == second)
-        code <= second;
+      third  <= second;
+      if (second == third)
+        code <= third;
     end
   end
 

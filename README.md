@@ -28,7 +28,7 @@ The amplifier is an inverting resistive-feedback stage around a two-stage Miller
 | ibias | input | 20 µA into the pin, from a source referred to VDD |
 | clk | input | register clock, up to 50 MHz |
 | rst_n | input | asynchronous reset, active low, selects 0 dB |
-| gain1, gain0 | input | gain code, loaded when two successive samples agree |
+| gain1, gain0 | input | gain code, asynchronous to clk, loaded when two successive synchronised samples agree |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 | Code (gain1 gain0) | Gain | Tap from the input pin |
@@ -38,7 +38,7 @@ The amplifier is an inverting resistive-feedback stage around a two-stage Miller
 | 10 | 12 dB (4) | R_T/5 |
 | 11 | 18 dB (8) | R_T/9 |
 
-A new code reaches the selects on the third rising clock edge after it is applied.
+A new code reaches the selects on the fourth rising clock edge after it is applied. The pins pass three register stages, and the code loads only when the second and third agree. The first stage, which can be metastable, never reaches the compare.
 
 ## Results
 
