@@ -3,7 +3,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all cells check-cells sim test unit signoff layout extract layout-png crossings headroom function-steps clean
+.PHONY: all cells check-cells sim logic test unit signoff layout extract layout-png crossings headroom function-steps clean
 
 all: cells
 
@@ -19,6 +19,10 @@ check-cells: cells
 # Run the whole circuit's function bench at one corner
 sim:
 	signoff sim signoff/nisa-pga.toml function --corner $(CORNER)
+
+# Run the logic bench and the reset test in Icarus
+logic:
+	tclsh scripts/logic.tcl
 
 # Draw the core and write its GDS
 layout:
