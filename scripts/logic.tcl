@@ -95,6 +95,31 @@ if {$checks == 0} {
 set reset_failed [expr {$unknown + $wrong > 0}]
 puts "logic: reset test [expr {$reset_failed ? {failed} : {passed}}]"
 
+# Self-checking bench around the model
+set parameters [file join $root tests cases model_nominal.params]
+if {![file readable $parameters]} {
+    fail "cannot read the model parameters [file tail $parameters]"
+}
+compile logic_bench {benches/logic_tb.sv rtl/pga_ctrl.sv model/pga_model.sv}
+set lines [simulate logic_bench [list +model_params=$parameters]]
+lassign [summary logic_bench $lines {^logic bench: summary cases (\d+) failed (\d+)$}] \
+    cases failed
+set results [dict create]
+foreach line $lines {
+    if {[regexp {^case (\S+): (pass|fail)} $line -> name result]} {
+        if {[dict exists $results $name]} {
+            fail "case $name ran twice"
+        }
+        dict set results $name $result
+    }
+}
+set listed_failures [llength [lsearch -all [dict values $results] fail]]
+if {$cases == 0 || [dict size $results] != $cases || $listed_failures != $failed} {
+    fail "the bench printed [dict size $results] results with $listed_failures failures\
+        for a summary of $cases cases with $failed failures"
+}
+puts "logic: $cases bench cases, $failed failed"
+
 # Print the figures
-puts "failures = $reset_failed"
+puts "failures = [expr {$failed + $reset_failed}]"
 puts "reset_unknown = $unknown"

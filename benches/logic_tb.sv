@@ -1,0 +1,436 @@
+// Gain register and model bench
+
+`timescale 1ns/1ps
+
+module logic_tb;
+
+  localparam real PERIOD = 20.0;
+  localparam int LATENCY = 4;
+  localparam real INPUT = 0.05;
+  localparam real TOLERANCE = 0.03;
+  localparam real SETTLE = 1500.0;
+  localparam real STOP = 3000.0;
+  localparam real LIMIT = 1.0e6;
+
+  logic clk = 1'b0;
+  logic running = 1'b1;
+  logic rst_n;
+  logic gain1;
+  logic gain0;
+  logic sel3;
+  logic sel2;
+  logic sel1;
+  logic sel0;
+  real inp = 0.4 + INPUT / 2;
+  real inn = 0.4 - INPUT / 2;
+  real outp;
+  real outn;
+
+  int cases = 0;
+  int failed = 0;
+  int errors = 0;
+  int monitor_errors = 0;
+  int stray_errors = 0;
+  logic in_case = 1'b0;
+  string case_name = "start";
+  logic armed = 1'b0;
+  logic [3:0] allowed = 4'b0001;
+
+  pga_ctrl dut (
+    .clk(clk),
+    .rst_n(rst_n),
+    .gain1(gain1),
+    .gain0(gain0),
+    .sel3(sel3),
+    .sel2(sel2),
+    .sel1(sel1),
+    .sel0(sel0)
+  );
+
+  pga_model model (
+    .inp(inp),
+    .inn(inn),
+    .sel3(sel3),
+    .sel2(sel2),
+    .sel1(sel1),
+    .sel0(sel0),
+    .outp(outp),
+    .outn(outn)
+  );
+
+  // Registers that never see reset, one for each code on their pins
+  logic [3:0] unreset_sel [4];
+  real unreset_outp [4];
+  real unreset_outn [4];
+  logic unreset_armed = 1'b0;
+
+  for (genvar code = 0; code < 4; code++) begin : unreset
+    pga_ctrl dut (
+      .clk(clk),
+      .rst_n(1'b1),
+      .gain1(code[1]),
+      .gain0(code[0]),
+      .sel3(unreset_sel[code][3]),
+      .sel2(unreset_sel[code][2]),
+      .sel1(unreset_sel[code][1]),
+      .sel0(unreset_sel[code][0])
+    );
+
+    pga_model model (
+      .inp(inp),
+      .inn(inn),
+      .sel3(unreset_sel[code][3]),
+      .sel2(unreset_sel[code][2]),
+      .sel1(unreset_sel[code][1]),
+      .sel0(unreset_sel[code][0]),
+      .outp(unreset_outp[code]),
+      .outn(unreset_outn[code])
+    );
+  end
+
+  // Toggle the clock while it runs, so that it stops low
+  always begin
+    #(PERIOD / 2);
+    if (running)
+      clk = ~clk;
+  end
+
+  function automatic logic [3:0] selects();
+    return {sel3, sel2, sel1, sel0};
+  endfunction
+
+  function automatic logic [3:0] one_hot(input logic [1:0] code);
+    return 4'b0001 << code;
+  endfunction
+
+  function automatic logic valid(input logic [3:0] value);
+    return !$isunknown(value) && $countones(value) == 1;
+  endfunction
+
+  task automatic error(input string message);
+    if (in_case)
+      errors++;
+    else
+      stray_errors++;
+    $display("  %s at %0.1f ns: %s", case_name, $realtime, message);
+  endtask
+
+  // Check the selects against the allowed codes and count misses apart
+  task automatic monitor(input string when);
+    logic [3:0] value;
+    value = selects();
+    if (armed && (!valid(value) || (value & allowed) == 4'b0000)) begin
+      monitor_errors++;
+      error($sformatf("monitor (%s) saw selects %b, allowed codes %b", when, value, allowed));
+    end
+    for (int code = 0; code < 4; code++) begin
+      if (unreset_armed && !valid(unreset_sel[code])) begin
+        monitor_errors++;
+        error($sformatf("monitor (%s) saw selects %b on the unreset register of code %0d", when,
+                        unreset_sel[code], code));
+      end
+    end
+  endtask
+
+  // Monitor every half cycle and on every change of the selects
+  always @(clk) begin
+    #1;
+    monitor("clock");
+  end
+
+  always @(sel3 or sel2 or sel1 or sel0) begin
+    #0;
+    monitor("change");
+  end
+
+  task automatic start(input string name);
+    case_name = name;
+    errors = 0;
+    in_case = 1'b1;
+  endtask
+
+  task automatic finish();
+    in_case = 1'b0;
+    cases++;
+    if (errors == 0) begin
+      $display("case %s: pass", case_name);
+    end else begin
+      failed++;
+      $display("case %s: fail, %0d errors", case_name, errors);
+    end
+  endtask
+
+  task automatic allow(input logic [1:0] first, input logic [1:0] second);
+    allowed = one_hot(first) | one_hot(second);
+  endtask
+
+  task automatic expect_selects(input logic [1:0] code, input string when);
+    if (selects() !== one_hot(code))
+      error($sformatf("selects %b %s, code %0d expected", selects(), when, code));
+  endtask
+
+  // Let the model settle and compare its gain with the nominal one
+  task automatic expect_gain(input logic [1:0] code);
+    real gain;
+    real nominal;
+    #(SETTLE);
+    gain = (outp - outn) / (inp - inn);
+    nominal = 1 << code;
+    if (!(gain >= nominal * (1 - TOLERANCE) && gain <= nominal * (1 + TOLERANCE)))
+      error($sformatf("model gain %g, %g V/V expected for code %0d", gain, nominal, code));
+  endtask
+
+  // Step to a quarter period after the next rising edge
+  task automatic after_edge();
+    @(posedge clk);
+    #(PERIOD / 4);
+  endtask
+
+  // Count edges from a pin change and expect the new code on a given edge
+  task automatic expect_load(input logic [1:0] from, input logic [1:0] to, input int load_edge,
+                             input int done);
+    for (int count = done + 1; count <= load_edge + 2; count++) begin
+      @(posedge clk);
+      #1;
+      expect_selects(count < load_edge ? from : to, $sformatf("after edge %0d", count));
+    end
+  endtask
+
+  // Change the pins between edges and expect the load on the fourth edge
+  task automatic change(input logic [1:0] from, input logic [1:0] to);
+    allow(from, to);
+    after_edge();
+    {gain1, gain0} = to;
+    expect_load(from, to, LATENCY, 0);
+    allowed = one_hot(to);
+  endtask
+
+  // Load a code from whichever code the selects hold
+  task automatic move_to(input logic [1:0] code);
+    logic [3:0] value;
+    logic [1:0] current;
+    value = selects();
+    if (!valid(value)) begin
+      error($sformatf("selects %b hold no code", value));
+      return;
+    end
+    current = value[3] ? 2'd3 : value[2] ? 2'd2 : value[1] ? 2'd1 : 2'd0;
+    if (current != code)
+      change(current, code);
+  endtask
+
+  task automatic check_power_up();
+    @(posedge clk);
+    @(posedge clk);
+    @(posedge clk);
+    @(posedge clk);
+    #1;
+    for (int code = 0; code < 4; code++) begin
+      start($sformatf("power_up_without_reset_code_%0d", code));
+      if (unreset_sel[code] !== one_hot(code[1:0]))
+        error($sformatf("selects %b after four edges, code %0d expected", unreset_sel[code], code));
+      finish();
+    end
+    unreset_armed = 1'b1;
+    #(SETTLE);
+    for (int code = 0; code < 4; code++) begin
+      real gain;
+      real nominal;
+      start($sformatf("power_up_without_reset_gain_%0d", code));
+      gain = (unreset_outp[code] - unreset_outn[code]) / (inp - inn);
+      nominal = 1 << code;
+      if (!(gain >= nominal * (1 - TOLERANCE) && gain <= nominal * (1 + TOLERANCE)))
+        error($sformatf("model gain %g, %g V/V expected", gain, nominal));
+      finish();
+    end
+  endtask
+
+  task automatic check_changes();
+    logic [1:0] path [13] = '{0, 1, 0, 2, 0, 3, 1, 2, 1, 3, 2, 3, 0};
+    for (int step = 1; step < 13; step++) begin
+      start($sformatf("change_%0d_to_%0d", path[step - 1], path[step]));
+      change(path[step - 1], path[step]);
+      expect_gain(path[step]);
+      finish();
+    end
+  endtask
+
+  // Stop the clock low a number of edges after a change, then restart it
+  task automatic check_stopped_clock();
+    logic [1:0] from;
+    logic [1:0] to;
+    for (int stopped_after = 0; stopped_after < LATENCY; stopped_after++) begin
+      from = stopped_after[1:0];
+      to = from + 2'd1;
+      start($sformatf("stopped_clock_after_%0d_edges", stopped_after));
+      allow(from, to);
+      after_edge();
+      {gain1, gain0} = to;
+      repeat (stopped_after)
+        @(posedge clk);
+      @(negedge clk);
+      running = 1'b0;
+      repeat (10) begin
+        #(STOP / 10);
+        expect_selects(from, "with the clock stopped");
+      end
+      expect_gain(from);
+      #(PERIOD / 4);
+      running = 1'b1;
+      expect_load(from, to, LATENCY, stopped_after);
+      allowed = one_hot(to);
+      expect_gain(to);
+      finish();
+    end
+  endtask
+
+  // Change both pins on a rising edge, then across one with either pin first
+  task automatic check_both_bits();
+    logic [1:0] pairs [4][2] = '{'{0, 3}, '{3, 0}, '{1, 2}, '{2, 1}};
+    logic [1:0] from;
+    logic [1:0] to;
+    for (int pair = 0; pair < 4; pair++) begin
+      from = pairs[pair][0];
+      to = pairs[pair][1];
+      start($sformatf("both_bits_on_one_edge_%0d_to_%0d", from, to));
+      move_to(from);
+      allow(from, to);
+      @(posedge clk);
+      {gain1, gain0} = to;
+      expect_load_within(from, to, LATENCY + 1);
+      expect_gain(to);
+      finish();
+
+      for (int leading = 1; leading >= 0; leading--) begin
+        start($sformatf("skew_gain%0d_first_%0d_to_%0d", leading, from, to));
+        move_to(from);
+        allow(from, to);
+        after_edge();
+        #(PERIOD * 3 / 4 - 2);
+        if (leading == 1)
+          gain1 = to[1];
+        else
+          gain0 = to[0];
+        #4;
+        {gain1, gain0} = to;
+        expect_load(from, to, LATENCY, 0);
+        expect_gain(to);
+        finish();
+      end
+    end
+  endtask
+
+  // Accept the load on either of two edges, since the pins move with the edge
+  task automatic expect_load_within(input logic [1:0] from, input logic [1:0] to, input int last);
+    int count;
+    count = 0;
+    while (selects() !== one_hot(to) && count < last) begin
+      @(posedge clk);
+      #1;
+      count++;
+    end
+    if (count < LATENCY - 1)
+      error($sformatf("code %0d loaded after %0d edges", to, count));
+    expect_selects(to, $sformatf("after %0d edges", count));
+  endtask
+
+  // Assert reset while a new code passes the synchroniser
+  task automatic check_reset_during_change();
+    for (int edges_before = 1; edges_before < LATENCY; edges_before++) begin
+      start($sformatf("reset_after_%0d_edges_of_a_change", edges_before));
+      move_to(2'd3);
+      allowed = one_hot(3) | one_hot(0) | one_hot(1);
+      after_edge();
+      {gain1, gain0} = 2'd1;
+      repeat (edges_before)
+        @(posedge clk);
+      #(PERIOD / 4);
+      rst_n = 1'b0;
+      #1;
+      expect_selects(2'd0, "just after reset");
+      expect_gain(2'd0);
+      expect_selects(2'd0, "with reset held");
+      after_edge();
+      rst_n = 1'b1;
+      expect_load(2'd0, 2'd1, LATENCY, 0);
+      allowed = one_hot(1);
+      expect_gain(2'd1);
+      finish();
+    end
+  endtask
+
+  // Pulse one pin for one clock period, or narrowly across an edge
+  task automatic check_glitches();
+    string width [2] = '{"one_cycle", "narrow"};
+    for (int code = 0; code < 4; code++) begin
+      for (int pin = 1; pin >= 0; pin--) begin
+        for (int narrow = 0; narrow < 2; narrow++) begin
+          start($sformatf("glitch_%s_gain%0d_code_%0d", width[narrow], pin, code));
+          move_to(code[1:0]);
+          allowed = one_hot(code[1:0]);
+          after_edge();
+          if (narrow)
+            #(PERIOD * 3 / 4 - 2);
+          if (pin == 1)
+            gain1 = ~gain1;
+          else
+            gain0 = ~gain0;
+          #(narrow ? 4 : PERIOD);
+          {gain1, gain0} = code[1:0];
+          expect_load(code[1:0], code[1:0], LATENCY, 0);
+          repeat (LATENCY) begin
+            @(posedge clk);
+            #1;
+            expect_selects(code[1:0], "after the glitch");
+          end
+          expect_gain(code[1:0]);
+          finish();
+        end
+      end
+    end
+  endtask
+
+  // Stop a run that hangs
+  initial begin
+    #(LIMIT);
+    $fatal(1, "logic bench: simulation limit reached in case %s", case_name);
+  end
+
+  initial begin
+    // Hold reset from power-up while the unreset registers come up
+    {gain1, gain0} = 2'd0;
+    #0 rst_n = 1'b0;
+    check_power_up();
+
+    start("reset_held_from_power_up");
+    expect_selects(2'd0, "with reset held");
+    expect_gain(2'd0);
+    finish();
+
+    // Release reset between edges and start monitoring
+    after_edge();
+    rst_n = 1'b1;
+    armed = 1'b1;
+    allowed = one_hot(0);
+
+    check_changes();
+    check_stopped_clock();
+    check_both_bits();
+    check_reset_during_change();
+    check_glitches();
+
+    start("one_hot_monitor");
+    if (monitor_errors > 0)
+      error($sformatf("%0d selects outside the allowed codes over the run", monitor_errors));
+    finish();
+
+    start("between_cases");
+    if (stray_errors > 0)
+      error($sformatf("%0d errors outside any case", stray_errors));
+    finish();
+
+    $display("logic bench: summary cases %0d failed %0d", cases, failed);
+    $finish;
+  end
+
+endmodule
