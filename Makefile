@@ -3,7 +3,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all cells check-cells sim logic test unit signoff layout extract layout-png crossings headroom function-steps clean
+.PHONY: all cells check-cells sim logic flow test unit signoff layout extract layout-png crossings headroom function-steps clean
 
 all: cells
 
@@ -23,6 +23,10 @@ sim:
 # Run the logic bench and the reset test in Icarus
 logic:
 	tclsh scripts/logic.tcl
+
+# Take pga_ctrl through the OpenROAD flow and time the routed block
+flow:
+	tclsh scripts/flow.tcl
 
 # Draw the core and write its GDS
 layout:

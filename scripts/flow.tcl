@@ -1,0 +1,172 @@
+#!/usr/bin/env tclsh
+# Logic flow
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set work [file join $root build flow]
+set config [file join $root flow config.mk]
+set sdc [file join $root flow pga_ctrl.sdc]
+set sta_script [file join $root flow sta.tcl]
+set cores 2
+
+proc fail {message} {
+    puts stderr "flow: $message"
+    exit 1
+}
+
+proc read_text {path} {
+    if {![file readable $path]} {
+        fail "cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Run the stock flow's make on the design, printing only its stage lines
+# The flow's own output holds "name = number" lines, which must not reach the
+# figures, so it goes to a log.
+proc flow_make {label arguments} {
+    global env work config cores
+    set log [file join $work $label.log]
+    set command [list make -f [file join $env(FLOW_HOME) Makefile] DESIGN_CONFIG=$config \
+        WORK_HOME=$work NUM_CORES=$cores {*}$arguments]
+    puts "flow: make [join $arguments]"
+    set output [open $log w]
+    set channel [open "|$command 2>@1" r]
+    set lines {}
+    while {[gets $channel line] >= 0} {
+        puts $output $line
+        lappend lines $line
+        if {[regexp {^Running (\S+), stage (\S+)} $line -> script stage]} {
+            puts "flow: $stage ($script)"
+        }
+    }
+    close $output
+    if {[catch {close $channel} message]} {
+        fail "make [join $arguments] failed, see $log"
+    }
+    return $lines
+}
+
+# Return the last number that a pattern captures in a text
+proc last_number {text pattern what} {
+    set matches [regexp -all -inline -line -- $pattern $text]
+    if {[llength $matches] == 0} {
+        fail "found no $what"
+    }
+    set value [lindex $matches end]
+    if {![string is integer -strict $value]} {
+        fail "$what is not a count: $value"
+    }
+    return $value
+}
+
+# Check the environment
+foreach name {FLOW_HOME PDK_ROOT} {
+    if {![info exists env($name)] || ![file isdirectory $env($name)]} {
+        fail "$name does not name a folder"
+    }
+}
+foreach tool {make sta klayout} {
+    if {[auto_execok $tool] eq ""} {
+        fail "$tool is not on PATH"
+    }
+}
+foreach path [list $config $sdc $sta_script] {
+    read_text $path
+}
+
+# Clear the results of earlier runs
+file mkdir $work
+foreach folder {logs objects reports results deck} {
+    file delete -force [file join $work $folder]
+}
+cd $work
+
+# Ask the flow for its folders and Liberty views
+set values [dict create]
+foreach line [flow_make variables {print-RESULTS_DIR print-REPORTS_DIR print-LOG_DIR
+        print-SLOW_LIB_FILES print-FAST_LIB_FILES}] {
+    if {[regexp {^(\w+): (.*)$} $line -> name value]} {
+        dict set values $name [string trim $value]
+    }
+}
+foreach name {RESULTS_DIR REPORTS_DIR LOG_DIR SLOW_LIB_FILES FAST_LIB_FILES} {
+    if {![dict exists $values $name] || [dict get $values $name] eq ""} {
+        fail "the flow did not report $name"
+    }
+}
+set results [dict get $values RESULTS_DIR]
+set reports [dict get $values REPORTS_DIR]
+set logs [dict get $values LOG_DIR]
+
+# Copy the platform's DRC deck to run on one thread
+file mkdir [file join $work deck]
+set deck [file join $work deck sky130hd.lydrc]
+set text [read_text [file join $env(FLOW_HOME) platforms sky130hd drc sky130hd.lydrc]]
+if {[regsub -line {^threads\(\d+\)$} $text {threads(1)} text] != 1} {
+    fail "the platform's DRC deck does not set its threads in one line"
+}
+set channel [open $deck w]
+puts -nonewline $channel $text
+close $channel
+
+# Take the design to a routed, filled layout, then run the DRC deck
+flow_make route finish
+flow_make drc [list KLAYOUT_DRC_FILE=$deck drc]
+
+# Count the router's, the antenna checker's and the DRC deck's violations
+set route_log [read_text [file join $logs 5_2_route.log]]
+if {![regexp {DRT-0198\]\s+Complete detail routing} $route_log]} {
+    fail "detailed routing did not complete"
+}
+set route_violations [last_number $route_log \
+    {DRT-0199\]\s+Number of violations = (\d+)} "router violation count"]
+set antenna_violations [last_number $route_log \
+    {ANT-0002\]\s+Found (\d+) net violations} "antenna violation count"]
+set database [read_text [file join $reports 6_drc.lyrdb]]
+if {![regexp {<top-cell>pga_ctrl</top-cell>} $database] || ![regexp {<items>} $database]} {
+    fail "the DRC report of pga_ctrl is incomplete"
+}
+set drc_violations [regexp -all {<item>} $database]
+
+# Time the routed netlist at each corner, with that corner's Liberty alone
+foreach corner {slow fast} {
+    set libraries [dict get $values [string toupper $corner]_LIB_FILES]
+    if {[llength $libraries] != 1} {
+        fail "the $corner corner has [llength $libraries] Liberty files, one expected"
+    }
+    puts "flow: timing the $corner corner"
+    set env(PGA_STA_LIBERTY) [lindex $libraries 0]
+    set env(PGA_STA_RESULTS) $results
+    set env(PGA_STA_SDC) $sdc
+    set log [file join $work sta_$corner.log]
+    if {[catch {exec sta -no_init -exit $sta_script > $log 2>@1} message]} {
+        fail "timing the $corner corner failed, see $log"
+    }
+    set text [read_text $log]
+    if {[regexp -line {^(Warning|Error).*$} $text problem]} {
+        fail "timing the $corner corner: $problem"
+    }
+    foreach check {setup hold} {
+        if {![regexp -line "^sta: ${check}_slack (\\S+)$" $text -> slack]
+                || ![string is double -strict $slack] || abs($slack) > 1e6} {
+            fail "no $check slack at the $corner corner"
+        }
+        dict set slacks $corner $check $slack
+    }
+}
+
+# Print the figures
+foreach corner {slow fast} {
+    set setup [dict get $slacks $corner setup]
+    set hold [dict get $slacks $corner hold]
+    puts "setup_slack_${corner}_ns = $setup"
+    puts "hold_slack_${corner}_ns = $hold"
+    puts "slack_${corner}_ns = [expr {min($setup, $hold)}]"
+}
+puts "route_violations = $route_violations"
+puts "antenna_violations = $antenna_violations"
+puts "drc_violations = $drc_violations"
+puts "violations = [expr {$route_violations + $antenna_violations + $drc_violations}]"
