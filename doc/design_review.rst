@@ -68,8 +68,8 @@ netlist.
      - serious
      - One 2-bit code register with a one-hot decode, and the overlap made by
        each gate's local driver (on within 1 ns, off 3.3 to 5.5 ns later).
-     - function row; the logic bench cases for a stopped clock and power-up
-       without reset are not built yet and stand in signoff/pending
+     - function row; logic bench cases stopped_clock_after_* and
+       power_up_without_reset_*, logic_bench row
    * - 7
      - A0 cannot be split as 45 dB plus 25 dB, because the second stage is
        bounded by gm2·R_T.
@@ -95,8 +95,8 @@ netlist.
        cycle.
      - moderate
      - Two-flop sampling, and the code loads only when two successive samples
-       agree.
-     - the logic bench case is not built yet and stands in signoff/pending
+       agree. Row 24 moved the compare behind the first stage.
+     - logic bench cases both_bits_on_one_edge_* and skew_*, logic_bench row
    * - 11
      - The tail and the first-stage loads shared one gate bias. Biased for
        the loads (0.29 V of overdrive), the tail leaves saturation at ss_cold
@@ -284,3 +284,32 @@ noise (the bias adds about 1e-19 V²/Hz at the output), offset (sigma
 common-mode error reaches 10.65 mV at fs, resistors low, hot, inside the
 20 mV row, and stays at 10.0 mV with an ideal resistor, so it comes from
 the OTA and CMFB and not from the bias.
+
+Review of the gain register
+---------------------------
+
+One finding on the synchroniser of pga_ctrl came after the plan was fixed.
+The register was changed before the logic bench was written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 24
+     - The load compared the first stage, which samples the asynchronous
+       pins and can be metastable, with the second. A first stage that
+       resolves late or differently at the compare and at the second stage
+       can load a code that no two settled samples agreed on.
+     - serious
+     - A third stage, and the code loads only when the second and third
+       agree. A new code reaches the selects one clock edge later, on the
+       fourth edge.
+     - logic bench glitch and skew cases (glitch_*, skew_*), which show
+       that a code held by one sample never loads; Icarus does not model
+       the metastable stage itself. logic_bench row and the planted fault
+       one_sample_load

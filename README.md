@@ -69,7 +69,7 @@ The project adds four rows of its own in the same run. The first three come from
 | Folding pole over the OTA's unity-gain frequency | ≥ 3 | 3.80 | ss_cold | extracted |
 | Gain error of 30 mismatch samples at 18 dB | ≤ 1% | 0.25% | tt, sample 24 | extracted |
 
-The model, the logic bench and the logic flow are not built yet. They stand in `signoff/pending`, which CI prints, so this run ends in SIGNOFF OPEN.
+The model is not built yet, and the logic bench, which compiles it, stops without figures until it is. Both stand in `signoff/pending`, which CI prints, so this run ends in SIGNOFF OPEN. The logic flow's rows are met (see Gain register below).
 
 ## Drawn core
 
@@ -90,16 +90,57 @@ pga_core (pga_ota and pga_cmfb, with the Miller capacitors, nulling resistors, s
 
 The whole-circuit configuration simulates `build/layout/pga_core.spice`, written by `make extract`. It is Magic's extraction of the same layout with its parallel fingers merged (47 devices for 566), which runs the transient benches near four times faster, and it holds the same 3,159 fF of wiring.
 
+## Gain register
+
+pga_ctrl is the only logic. The gain pins are asynchronous to `clk` and pass three register stages. The code register loads the third stage only when the second and third agree, and a one-hot decode drives the four selects. The analog benches simulate `cells/pga_ctrl.spice`, which `scripts/synth.tcl` maps from the RTL to kit cells.
+
+### Logic bench
+
+`make logic` (the `logic` bench of signoff/nisa-pga.toml) runs scripts/logic.tcl, which compiles and runs two testbenches in Icarus Verilog. benches/logic_reset_tb.sv holds reset from power-up with the pins floating and then moving, releases it, and asserts it again during a change. It checks every select twice a cycle and counts each unknown or floating one. benches/logic_tb.sv drives pga_ctrl with a 50 MHz clock and the real-number model of the PGA (model/pga_model.sv, with tests/cases/model_nominal.params) at 50 mV of differential input. After each sequence it checks that the selects hold exactly the expected code and that the model's gain is within 3% of the nominal one.
+
+| Cases | Sequence |
+|---|---|
+| change_A_to_B | every ordered pair of codes, loaded on the fourth edge |
+| stopped_clock_after_N_edges | the clock stops 0 to 3 edges after a change, for 3 µs; the old code holds, and the new one loads once the clock restarts |
+| power_up_without_reset_code_N, power_up_without_reset_gain_N | four registers that are never reset, one for each code on their pins; the selects are valid and equal the pins after four edges |
+| both_bits_on_one_edge_A_to_B | both pins change on a rising edge (00 and 11, 01 and 10, in both directions) |
+| skew_gainN_first_A_to_B | the same changes with one pin 2 ns before an edge and the other 2 ns after it |
+| reset_after_N_edges_of_a_change | reset asserted 1 to 3 edges into a change; 0 dB at once, the new code after release |
+| glitch_one_cycle_*, glitch_narrow_* | one pin inverted for one clock period, or for 4 ns across an edge, at every code; the selects never move |
+| one_hot_monitor | the selects are checked every half cycle and at every change from the first release of reset; they must be one-hot and one of the codes that the running case allows |
+
+The bench prints each case as it runs. Its figures are the number of failed cases (`logic.failures`, with a failed reset test counted as one) and the unknown selects of the reset test (`logic.reset_unknown`). The planted fault tests/faults/one_sample_load.patch loads the code from the third stage without the compare, and the glitch and skew cases must catch it. Icarus does not model a metastable flip-flop, so the bench shows that a code held by one sample never loads, not that the synchroniser resolves.
+
+### Flow
+
+`make flow` (the `flow` bench) runs scripts/flow.tcl, which takes the RTL through the OpenROAD flow scripts in `$FLOW_HOME` for platform sky130hd in build/flow, with flow/config.mk and the constraints in flow/pga_ctrl.sdc. The flow repairs two Liberty views, slow (ss, 1.60 V, -40 °C, which times slower than the 100 °C view) and fast (ff, 1.95 V, -40 °C), with 0.2 ns of setup and hold margin. The script then runs the platform's KLayout DRC deck on one thread, and times the routed netlist with OpenRCX parasitics in OpenSTA, once for each view loaded alone. The flow's `make lvs` is not run, because it fails as installed.
+
+| Constraint | Value |
+|---|---|
+| clk | 20 ns (50 MHz), 0.25 ns uncertainty |
+| Derate | 5% early and late, cell and net delays |
+| rst_n | 0.5 to 4 ns after clk, recovery and removal checked |
+| gain1, gain0 | asynchronous, at most 10 ns to the first stage, no hold check |
+| sel3 to sel0 | 0 to 4 ns before clk, 20 fF |
+
+| Figure | Limit | Result |
+|---|---|---|
+| Worst setup or hold slack, slow view | ≥ 0 ns | 0.445 ns (hold; setup 9.26 ns) |
+| Worst setup or hold slack, fast view | ≥ 0 ns | 0.307 ns (hold; setup 9.81 ns) |
+| Routing, antenna and DRC violations | 0 | 0 |
+
+These figures are from `signoff sim signoff/nisa-pga.toml flow`. The routed block has 8 flip-flops and 11 hold buffers in a 60 by 60 µm die. The analog benches still simulate the netlist of `scripts/synth.tcl`, without the flow's clock tree and hold buffers.
+
 ## Using it
 
-You need the machine's EDA tools on PATH: `signoff` (the project's sign-off command), ngspice, Magic, KLayout, Yosys with the sky130_fd_sc_hd Liberty, and tclsh with tcllib, with `PDK_ROOT` pointing at the kit. Only a `signoff run` that ends in SIGNOFF PASS is signed off.
+You need the machine's EDA tools on PATH: `signoff` (the project's sign-off command), ngspice, Magic, KLayout, Yosys with the sky130_fd_sc_hd Liberty, Icarus Verilog, OpenSTA and tclsh with tcllib, with `PDK_ROOT` pointing at the kit and `FLOW_HOME` at the OpenROAD flow scripts. Only a `signoff run` that ends in SIGNOFF PASS is signed off.
 
 ```
 make sim     # the whole circuit's function bench at typical, with its figures
 make test    # the measurement tests, then signoff run on each configuration
 ```
 
-`make sim CORNER=ss_cold` runs another corner. `make layout` draws the core into build/layout/pga_core.gds, `make extract` writes its netlist with merged fingers, and `make layout-png` redraws the picture above. `make crossings`, `make headroom` and `make function-steps` repeat the recorded runs in doc/ (they take 10 to 40 minutes and are not part of CI). `make cells` regenerates the two typed-out netlists, `cells/pga_ladder.spice` from `scripts/ladder.tcl` and `cells/pga_ctrl.spice` from `rtl/pga_ctrl.sv` through `scripts/synth.tcl`.
+`make sim CORNER=ss_cold` runs another corner. `make layout` draws the core into build/layout/pga_core.gds, `make extract` writes its netlist with merged fingers, and `make layout-png` redraws the picture above. `make crossings`, `make headroom` and `make function-steps` repeat the recorded runs in doc/ (they take 10 to 40 minutes and are not part of CI). `make logic` and `make flow` run the logic bench and the flow (under a minute each). `make cells` regenerates the two typed-out netlists, `cells/pga_ladder.spice` from `scripts/ladder.tcl` and `cells/pga_ctrl.spice` from `rtl/pga_ctrl.sv` through `scripts/synth.tcl`.
 
 ## Layout of the project
 
@@ -108,8 +149,9 @@ make test    # the measurement tests, then signoff run on each configuration
 | cells/ | one SPICE subcircuit a file: pga_bias, pga_ota, pga_cmfb, pga_core, pga_ladder (generated), pga_ctrl (generated), pga_top |
 | layout/ | Magic Tcl for the drawn core: the input stage, the folding and output stage, the CMFB and Miller capacitors, the top cell and its extraction |
 | rtl/ | pga_ctrl.sv |
-| benches/ | one ngspice deck a bench |
-| scripts/ | Tcl generators, the measurement scripts that the benches call, the recorded-run scripts, and the KLayout script (Python, since KLayout has no Tcl interface) that draws the layout picture |
+| benches/ | one ngspice deck a bench, and the SystemVerilog testbenches of the logic bench |
+| flow/ | configuration, constraints and timing script of the logic flow |
+| scripts/ | Tcl generators, the measurement scripts that the benches call, the logic bench and flow scripts, the recorded-run scripts, and the KLayout script (Python, since KLayout has no Tcl interface) that draws the layout picture |
 | tests/ | tests of the measurement scripts (`tclsh tests/run.tcl`), inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the two configurations (whole circuit and drawn core), the locked limits and the pending list |
 | review/ | configurations and decks of the recorded runs outside CI |
