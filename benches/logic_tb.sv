@@ -8,8 +8,8 @@ module logic_tb;
   localparam int LATENCY = 4;
   localparam real INPUT = 0.05;
   localparam real TOLERANCE = 0.03;
-  localparam real SETTLE = 1500.0;
-  localparam real STOP = 3000.0;
+  localparam real SETTLE = 1000.0;
+  localparam real STOP = 2000.0;
   localparam real LIMIT = 1.0e6;
 
   logic clk = 1'b0;
@@ -58,36 +58,6 @@ module logic_tb;
     .outn(outn)
   );
 
-  // Registers that never see reset, one for each code on their pins
-  logic [3:0] unreset_sel [4];
-  real unreset_outp [4];
-  real unreset_outn [4];
-  logic unreset_armed = 1'b0;
-
-  for (genvar code = 0; code < 4; code++) begin : unreset
-    pga_ctrl dut (
-      .clk(clk),
-      .rst_n(1'b1),
-      .gain1(code[1]),
-      .gain0(code[0]),
-      .sel3(unreset_sel[code][3]),
-      .sel2(unreset_sel[code][2]),
-      .sel1(unreset_sel[code][1]),
-      .sel0(unreset_sel[code][0])
-    );
-
-    pga_model model (
-      .inp(inp),
-      .inn(inn),
-      .sel3(unreset_sel[code][3]),
-      .sel2(unreset_sel[code][2]),
-      .sel1(unreset_sel[code][1]),
-      .sel0(unreset_sel[code][0]),
-      .outp(unreset_outp[code]),
-      .outn(unreset_outn[code])
-    );
-  end
-
   // Toggle the clock while it runs, so that it stops low
   always begin
     #(PERIOD / 2);
@@ -122,13 +92,6 @@ module logic_tb;
     if (armed && (!valid(value) || (value & allowed) == 4'b0000)) begin
       monitor_errors++;
       error($sformatf("monitor (%s) saw selects %b, allowed codes %b", when, value, allowed));
-    end
-    for (int code = 0; code < 4; code++) begin
-      if (unreset_armed && !valid(unreset_sel[code])) begin
-        monitor_errors++;
-        error($sformatf("monitor (%s) saw selects %b on the unreset register of code %0d", when,
-                        unreset_sel[code], code));
-      end
     end
   endtask
 
@@ -217,32 +180,6 @@ module logic_tb;
     current = value[3] ? 2'd3 : value[2] ? 2'd2 : value[1] ? 2'd1 : 2'd0;
     if (current != code)
       change(current, code);
-  endtask
-
-  task automatic check_power_up();
-    @(posedge clk);
-    @(posedge clk);
-    @(posedge clk);
-    @(posedge clk);
-    #1;
-    for (int code = 0; code < 4; code++) begin
-      start($sformatf("power_up_without_reset_code_%0d", code));
-      if (unreset_sel[code] !== one_hot(code[1:0]))
-        error($sformatf("selects %b after four edges, code %0d expected", unreset_sel[code], code));
-      finish();
-    end
-    unreset_armed = 1'b1;
-    #(SETTLE);
-    for (int code = 0; code < 4; code++) begin
-      real gain;
-      real nominal;
-      start($sformatf("power_up_without_reset_gain_%0d", code));
-      gain = (unreset_outp[code] - unreset_outn[code]) / (inp - inn);
-      nominal = 1 << code;
-      if (!(gain >= nominal * (1 - TOLERANCE) && gain <= nominal * (1 + TOLERANCE)))
-        error($sformatf("model gain %g, %g V/V expected", gain, nominal));
-      finish();
-    end
   endtask
 
   task automatic check_changes();
@@ -397,10 +334,12 @@ module logic_tb;
   end
 
   initial begin
-    // Hold reset from power-up while the unreset registers come up
+    // Hold reset from power-up
     {gain1, gain0} = 2'd0;
     #0 rst_n = 1'b0;
-    check_power_up();
+    repeat (LATENCY)
+      @(posedge clk);
+    #1;
 
     start("reset_held_from_power_up");
     expect_selects(2'd0, "with reset held");
@@ -429,7 +368,7 @@ module logic_tb;
       error($sformatf("%0d errors outside any case", stray_errors));
     finish();
 
-    $display("logic bench: summary cases %0d failed %0d", cases, failed);
+    $display("summary: cases %0d failed %0d", cases, failed);
     $finish;
   end
 

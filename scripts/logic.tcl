@@ -95,31 +95,46 @@ if {$checks == 0} {
 set reset_failed [expr {$unknown + $wrong > 0}]
 puts "logic: reset test [expr {$reset_failed ? {failed} : {passed}}]"
 
-# Self-checking bench around the model
+# Run a self-checking testbench and count its failed cases
+proc run_cases {name sources arguments} {
+    global results
+    compile $name $sources
+    set lines [simulate $name $arguments]
+    lassign [summary $name $lines {^summary: cases (\d+) failed (\d+)$}] cases failed
+    set names {}
+    set failures 0
+    foreach line $lines {
+        if {[regexp {^case (\S+): (pass|fail)} $line -> case result]} {
+            if {[dict exists $results $case]} {
+                fail "case $case ran twice"
+            }
+            dict set results $case $result
+            lappend names $case
+            if {$result eq "fail"} {
+                incr failures
+            }
+        }
+    }
+    if {$cases == 0 || [llength $names] != $cases || $failures != $failed} {
+        fail "$name printed [llength $names] results with $failures failures\
+            for a summary of $cases cases with $failed failures"
+    }
+    puts "logic: $name ran $cases cases, $failed failed"
+    return $failed
+}
+
+# Self-checking benches around the model
 set parameters [file join $root tests cases model_nominal.params]
 if {![file readable $parameters]} {
     fail "cannot read the model parameters [file tail $parameters]"
 }
-compile logic_bench {benches/logic_tb.sv rtl/pga_ctrl.sv model/pga_model.sv}
-set lines [simulate logic_bench [list +model_params=$parameters]]
-lassign [summary logic_bench $lines {^logic bench: summary cases (\d+) failed (\d+)$}] \
-    cases failed
 set results [dict create]
-foreach line $lines {
-    if {[regexp {^case (\S+): (pass|fail)} $line -> name result]} {
-        if {[dict exists $results $name]} {
-            fail "case $name ran twice"
-        }
-        dict set results $name $result
-    }
-}
-set listed_failures [llength [lsearch -all [dict values $results] fail]]
-if {$cases == 0 || [dict size $results] != $cases || $listed_failures != $failed} {
-    fail "the bench printed [dict size $results] results with $listed_failures failures\
-        for a summary of $cases cases with $failed failures"
-}
-puts "logic: $cases bench cases, $failed failed"
+set failed $reset_failed
+incr failed [run_cases logic_power {benches/logic_power_tb.sv rtl/pga_ctrl.sv model/pga_model.sv} \
+    [list +model_params=$parameters]]
+incr failed [run_cases logic_bench {benches/logic_tb.sv rtl/pga_ctrl.sv model/pga_model.sv} \
+    [list +model_params=$parameters]]
 
 # Print the figures
-puts "failures = [expr {$failed + $reset_failed}]"
+puts "failures = $failed"
 puts "reset_unknown = $unknown"

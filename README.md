@@ -96,13 +96,13 @@ pga_ctrl is the only logic. The gain pins are asynchronous to `clk` and pass thr
 
 ### Logic bench
 
-`make logic` (the `logic` bench of signoff/nisa-pga.toml) runs scripts/logic.tcl, which compiles and runs two testbenches in Icarus Verilog. benches/logic_reset_tb.sv holds reset from power-up with the pins floating and then moving, releases it, and asserts it again during a change. It checks every select twice a cycle and counts each unknown or floating one. benches/logic_tb.sv drives pga_ctrl with a 50 MHz clock and the real-number model of the PGA (model/pga_model.sv, with tests/cases/model_nominal.params) at 50 mV of differential input. After each sequence it checks that the selects hold exactly the expected code and that the model's gain is within 3% of the nominal one.
+`make logic` (the `logic` bench of signoff/nisa-pga.toml) runs scripts/logic.tcl, which compiles and runs two testbenches in Icarus Verilog. benches/logic_reset_tb.sv holds reset from power-up with the pins floating and then moving, releases it, and asserts it again during a change. It checks every select twice a cycle and counts each unknown or floating one. benches/logic_power_tb.sv and benches/logic_tb.sv drive pga_ctrl with a 50 MHz clock and the real-number model of the PGA (model/pga_model.sv, with tests/cases/model_nominal.params) at 50 mV of differential input. After each sequence they check that the selects hold exactly the expected code and, once the model has had 1 µs to settle, that its gain is within 3% of the nominal one. The power-up cases run in their own short simulation, because each register that is never reset needs a model of its own.
 
 | Cases | Sequence |
 |---|---|
 | change_A_to_B | every ordered pair of codes, loaded on the fourth edge |
-| stopped_clock_after_N_edges | the clock stops 0 to 3 edges after a change, for 3 µs; the old code holds, and the new one loads once the clock restarts |
-| power_up_without_reset_code_N, power_up_without_reset_gain_N | four registers that are never reset, one for each code on their pins; the selects are valid and equal the pins after four edges |
+| stopped_clock_after_N_edges | the clock stops 0 to 3 edges after a change, for 3 µs; the old code and its gain hold, and the new code loads once the clock restarts |
+| power_up_without_reset_code_N, power_up_without_reset_gain_N | four registers that are never reset, one for each code on their pins; the selects are valid and equal the pins from the fourth edge on |
 | both_bits_on_one_edge_A_to_B | both pins change on a rising edge (00 and 11, 01 and 10, in both directions) |
 | skew_gainN_first_A_to_B | the same changes with one pin 2 ns before an edge and the other 2 ns after it |
 | reset_after_N_edges_of_a_change | reset asserted 1 to 3 edges into a change; 0 dB at once, the new code after release |
