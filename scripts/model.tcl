@@ -1,0 +1,196 @@
+#!/usr/bin/env tclsh
+# Model parameters and agreement
+
+set script_dir [file dirname [file normalize [info script]]]
+set root [file dirname $script_dir]
+source [file join $script_dir fit.tcl]
+
+# Highest frequency of the response fit
+set fit_limit 100e6
+
+# Output level within which the compression is fitted
+set compression_limit 0.6
+
+proc say {message} {
+    puts stderr "model: $message"
+}
+
+proc require_env {name} {
+    global env
+    if {![info exists env($name)] || $env($name) eq ""} {
+        error "$name is not set"
+    }
+    return $env($name)
+}
+
+# Write a deck from a bench with the corner's header and netlist ahead of its body
+proc write_deck {source target header netlist} {
+    global root
+    set lines [split [measure::read_text $source] \n]
+    set body [string map [list {$ROOT} $root] [join [lrange $lines 1 end] \n]]
+    set channel [open $target w]
+    puts $channel [lindex $lines 0]
+    puts $channel ".include $header"
+    puts $channel ".include $netlist"
+    puts $channel $body
+    close $channel
+}
+
+# Run ngspice in batch and refuse a run with any error
+proc run_ngspice {deck log} {
+    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+        error "ngspice failed on $deck: $message"
+    }
+    set text [measure::read_text $log]
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error} $line]} {
+            error "ngspice reported an error in $log: $line"
+        }
+    }
+}
+
+# Read the figures that a measurement script prints
+proc script_figures {arguments} {
+    if {[catch {exec tclsh {*}$arguments} output]} {
+        error "[lindex $arguments 0] failed: $output"
+    }
+    set figures {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+proc main {} {
+    global root fit_limit compression_limit
+    set dir [require_env SIGNOFF_DIR]
+    set header [require_env SIGNOFF_HEADER]
+    set netlist [require_env SIGNOFF_NETLIST]
+    cd $dir
+
+    # simulate the closed-loop blocks and the 6 dB step on transistors
+    say "closed-loop runs at $::env(SIGNOFF_CORNER)"
+    write_deck [file join $root benches model_blocks.sp] blocks.sp $header $netlist
+    run_ngspice blocks.sp blocks.log
+    say "6 dB step on transistors"
+    write_deck [file join $root benches settle.sp] step.sp $header $netlist
+    run_ngspice step.sp step.log
+
+    set parameters {}
+
+    # gain, output common mode and noise of each setting
+    set rows [measure::read_table model_op.dat]
+    if {[llength $rows] != 4} {
+        error "model_op.dat holds [llength $rows] settings, expected 4"
+    }
+    set vocm_sum 0.0
+    foreach row $rows {
+        lassign $row setting vin1 vout1 vin2 vout2 vocm_out noise
+        set setting [expr {int($setting)}]
+        dict set parameters gain_$setting [expr {($vout2 - $vout1) / ($vin2 - $vin1)}]
+        dict set parameters noise_$setting $noise
+        set vocm_sum [expr {$vocm_sum + $vocm_out}]
+    }
+    dict set parameters vocm [expr {$vocm_sum / 4.0}]
+
+    # closed-loop poles and zeros of each setting
+    foreach setting {0 1 2 3} {
+        set frequencies {}
+        set reals {}
+        set imaginaries {}
+        foreach row [measure::read_table model_ac$setting.dat] {
+            lassign $row frequency real imaginary
+            if {$frequency > $fit_limit} continue
+            lappend frequencies $frequency
+            lappend reals $real
+            lappend imaginaries $imaginary
+        }
+        set coefficients [fit::rational $frequencies $reals $imaginaries]
+        lassign $coefficients b0 b1 b2 a1 a2 a3
+        set misfit [fit::misfit $coefficients $frequencies $reals $imaginaries]
+        say [format "setting %d: response fitted to %.2f%% up to %.3g Hz" $setting [expr {100 * $misfit}] $fit_limit]
+        lassign [fit::split_dominant $a1 $a2 $a3] tau c1 c2
+        dict set parameters tau_$setting $tau
+        dict set parameters pole_a1_$setting $c1
+        dict set parameters pole_a2_$setting $c2
+        dict set parameters zero_b1_$setting [expr {$b1 / $b0}]
+        dict set parameters zero_b2_$setting [expr {$b2 / $b0}]
+        dict set misfits $setting $misfit
+    }
+
+    # compression of each setting, clipping at 0 dB
+    foreach setting {0 1 2 3} {
+        set rows [measure::read_table model_dc$setting.dat]
+        set inputs [measure::column $rows 1]
+        set outputs [measure::column $rows 2]
+        lassign [fit::cubic $inputs $outputs $compression_limit] k0 k1 k2 k3
+        dict set parameters compression_$setting [expr {$k3 / $k1 ** 3}]
+        if {$setting == 0} {
+            dict set parameters clip_high [tcl::mathfunc::max {*}$outputs]
+            dict set parameters clip_low [tcl::mathfunc::min {*}$outputs]
+        }
+    }
+
+    # slew rate, the mean of both edges of the 0 dB step
+    lassign [measure::read_wave model_slew.dat] times values
+    set rising [fit::edge_slope $times $values 99e-9 399e-9]
+    set falling [fit::edge_slope $times $values 399e-9 599e-9]
+    dict set parameters slew [expr {0.5 * ($rising + $falling)}]
+
+    # write the parameters for the model
+    set channel [open model.params w]
+    puts $channel "# pga_model parameters at $::env(SIGNOFF_CORNER), written by scripts/model.tcl"
+    dict for {name value} $parameters {
+        puts $channel [format "%s %.9g" $name $value]
+    }
+    close $channel
+
+    # run the model's 6 dB step, a 1 V output step as on transistors
+    say "6 dB step on the model"
+    set amplitude [expr {1.0 / [dict get $parameters gain_1]}]
+    if {[catch {
+        exec iverilog -g2012 -o model_step.vvp \
+            [file join $root model pga_model.sv] [file join $root benches model_step_tb.sv]
+    } message]} {
+        error "iverilog failed: $message"
+    }
+    if {[catch {
+        exec vvp -n model_step.vvp +model_params=model.params +model_noise=0 \
+            +setting=1 +amplitude=$amplitude +out=model_step.dat
+    } message]} {
+        error "vvp failed: $message"
+    }
+
+    # settle both with the project's settling script
+    set transistor [script_figures [list [file join $root scripts settle.tcl] settle.dat 0.001 1 0.5e-6 1e-6 1e-6 1.5e-6]]
+    set model [script_figures [list [file join $root scripts settle.tcl] model_step.dat 0.001 1 0.5e-6 1e-6 1e-6 1.5e-6]]
+    foreach figures [list $transistor $model] {
+        if {![dict exists $figures settle_ns]} {
+            error "the settling script printed no settle_ns"
+        }
+    }
+    set transistor_ns [dict get $transistor settle_ns]
+    set model_ns [dict get $model settle_ns]
+
+    # print the agreement and the parameters
+    puts [format "settle_transistor_ns = %.4g" $transistor_ns]
+    puts [format "settle_model_ns = %.4g" $model_ns]
+    puts [format "settle_error_pct = %.4g" [expr {100.0 * abs($model_ns - $transistor_ns) / $transistor_ns}]]
+    foreach setting {0 1 2 3} {
+        puts [format "gain_%d = %.6g" $setting [dict get $parameters gain_$setting]]
+        puts [format "tau_%d_ns = %.4g" $setting [expr {1e9 * [dict get $parameters tau_$setting]}]]
+        puts [format "noise_%d_nv = %.4g" $setting [expr {1e9 * [dict get $parameters noise_$setting]}]]
+        puts [format "fit_misfit_%d_pct = %.3g" $setting [expr {100.0 * [dict get $misfits $setting]}]]
+    }
+    puts [format "slew_v_us = %.4g" [expr {1e-6 * [dict get $parameters slew]}]]
+    puts [format "clip_high_v = %.4g" [dict get $parameters clip_high]]
+    puts [format "clip_low_v = %.4g" [dict get $parameters clip_low]]
+    puts [format "vocm_v = %.4g" [dict get $parameters vocm]]
+}
+
+if {[catch main message]} {
+    puts stderr "model: $message"
+    exit 1
+}
