@@ -87,6 +87,10 @@ module pga_model #(
       $fatal(1, "pga_model: unknown parameter %s", name);
   endtask
 
+  function automatic bit missing(input real value);
+    return value != value;
+  endfunction
+
   // Fill every parameter with NaN, so that a missing one shows
   initial begin
     string path;
@@ -102,6 +106,13 @@ module pga_model #(
     if (!$value$plusargs("model_noise=%f", noise_scale))
       noise_scale = 1.0;
     read_parameters(path);
+    for (int k = 0; k < 4; k++) begin
+      if (missing(gain[k]) || missing(tau[k]) || missing(pole_a1[k]) || missing(pole_a2[k])
+          || missing(zero_b1[k]) || missing(zero_b2[k]) || missing(noise[k]) || missing(compression[k]))
+        $fatal(1, "pga_model: %s lacks a parameter of setting %0d", path, k);
+    end
+    if (missing(slew) || missing(clip_high) || missing(clip_low) || missing(vocm))
+      $fatal(1, "pga_model: %s lacks an output parameter", path);
     step = STEP_NS * 1e-9;
   end
 

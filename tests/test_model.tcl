@@ -1,0 +1,101 @@
+# Real-number model tests
+
+source [file join $project_root scripts fit.tcl]
+
+# Compile the model with its step testbench once
+set model_binary [file join $scratch model_step.vvp]
+if {[catch {
+    exec iverilog -g2012 -o $model_binary \
+        [file join $project_root model pga_model.sv] [file join $project_root benches model_step_tb.sv]
+} message]} {
+    error "iverilog failed: $message"
+}
+
+# Write a parameter file from the nominal one with some values replaced
+proc write_parameters {name changes} {
+    set values {}
+    set channel [open [file join $::project_root tests cases model_nominal.params] r]
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^(\w+)\s+(\S+)} $line -> key value]} {
+            dict set values $key $value
+        }
+    }
+    close $channel
+    set values [dict merge $values $changes]
+    set path [file join $::scratch $name.params]
+    set channel [open $path w]
+    dict for {key value} $values {
+        puts $channel "$key $value"
+    }
+    close $channel
+    return $path
+}
+
+# Run the 6 dB step and return the settling figures and the wave's path
+proc run_step {name parameters arguments} {
+    set wave [file join $::scratch $name.dat]
+    if {[catch {
+        exec vvp -n $::model_binary +model_params=$parameters +out=$wave {*}$arguments
+    } message]} {
+        error "vvp failed: $message"
+    }
+    return $wave
+}
+
+# A dominant pole settles in tau ln(1000), plus half the input edge and the fast pair's delay
+case model_single_pole {
+    set parameters [write_parameters single_pole {tau_1 10e-9 pole_a1_1 0.1e-9 pole_a2_1 2.5e-21 slew 1e12}]
+    set wave [run_step single_pole $parameters {+setting=1 +amplitude=0.5}]
+    set figures [figures_of settle.tcl $wave 0.001 1 0.5e-6 1e-6 1e-6 1.5e-6]
+    check_figure $figures settle_ns [expr {10.0 * log(1000.0) + 0.6}] 0.7
+}
+
+case model_gain_per_setting {
+    foreach setting {0 3} expected {1.0 8.0} {
+        set parameters [write_parameters gain_$setting {}]
+        set wave [run_step gain_$setting $parameters [list +setting=$setting +amplitude=0.1]]
+        lassign [measure::read_wave $wave] times values
+        set step [expr {[measure::value_at $times $values 0.99e-6] - [measure::value_at $times $values 0.49e-6]}]
+        check_value step_$setting $step [expr {0.1 * $expected}] 1e-6
+    }
+}
+
+case model_slew_limit {
+    set parameters [write_parameters slew {slew 10e6}]
+    set wave [run_step slew $parameters {+setting=1 +amplitude=0.5}]
+    lassign [measure::read_wave $wave] times values
+    check_value slew [fit::edge_slope $times $values 0.49e-6 0.99e-6] 10e6 0.2e6
+}
+
+case model_clips {
+    set parameters [write_parameters clip {clip_high 0.3 clip_low -0.2}]
+    set wave [run_step clip $parameters {+setting=1 +amplitude=0.5}]
+    lassign [measure::read_wave $wave] times values
+    check_value high [measure::value_at $times $values 0.99e-6] 0.3 1e-9
+    check_value low [measure::value_at $times $values 0.49e-6] -0.2 1e-9
+}
+
+case model_no_select_gives_nan {
+    set parameters [write_parameters none {}]
+    set wave [run_step none $parameters {+setting=4 +amplitude=0.5}]
+    if {![catch {measure::read_wave $wave}]} {
+        error "the model drove a number with no select"
+    }
+}
+
+case model_missing_parameter {
+    set path [file join $scratch missing.params]
+    set channel [open $path w]
+    puts $channel "gain_0 1"
+    close $channel
+    if {![catch {exec vvp -n $model_binary +model_params=$path +out=[file join $scratch missing.dat]}]} {
+        error "the model ran with one parameter"
+    }
+}
+
+case model_unknown_parameter {
+    set parameters [write_parameters unknown {gain_7 1}]
+    if {![catch {exec vvp -n $model_binary +model_params=$parameters +out=[file join $scratch unknown.dat]}]} {
+        error "the model accepted gain_7"
+    }
+}
