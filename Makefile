@@ -3,7 +3,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all cells check-cells sim test unit signoff layout extract layout-png crossings headroom function-steps clean
+.PHONY: all cells check-cells sim test unit signoff layout extract layout-png crossings headroom function-steps model-records plot-tools clean
 
 all: cells
 
@@ -49,6 +49,14 @@ headroom:
 
 function-steps:
 	tclsh scripts/steps.tcl ff_hot
+
+# Long records on the model, with parameters from the model bench at each corner
+model-records: extract plot-tools
+	tclsh scripts/model_records.tcl
+
+# Install gnuplot for the plots
+plot-tools:
+	@command -v gnuplot >/dev/null || { apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q gnuplot-nox; }
 
 # Run the measurement tests, then every sign-off configuration
 test: unit signoff
