@@ -4,9 +4,16 @@
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 proc main {arguments} {
+    set name settle
+    if {[lindex $arguments 0] eq "-name"} {
+        set arguments [lassign $arguments - name]
+        if {![regexp {^[A-Za-z]\w*$} $name]} {
+            error "figure name '$name'"
+        }
+    }
     set windows [lassign $arguments path band expected]
     if {$path eq "" || [llength $windows] == 0 || [llength $windows] % 2} {
-        error "usage: settle.tcl FILE BAND STEP T0 T1 \[T0 T1 ...\]"
+        error "usage: settle.tcl \[-name NAME\] FILE BAND STEP T0 T1 \[T0 T1 ...\]"
     }
     foreach number [list $band $expected {*}$windows] {
         if {![measure::is_number $number]} {
@@ -34,7 +41,7 @@ proc main {arguments} {
         }
         lappend results $time
     }
-    puts [measure::figures_and_worst settle ns $results]
+    puts [measure::figures_and_worst $name ns $results]
 }
 
 if {[catch {main $argv} message]} {

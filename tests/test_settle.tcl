@@ -142,3 +142,28 @@ case settle_ngspice_rc {
     check_figure $figures settle_1_ns $expected [expr {0.01 * $expected}]
     check_figure $figures settle_2_ns $expected [expr {0.01 * $expected}]
 }
+
+case settle_named_gains {
+    set steps [list [list 100e-9 -0.5 0.5 10e-9] [list 500e-9 0.5 -0.5 10e-9] \
+        [list 1.0e-6 -0.5 0.5 30e-9] [list 1.5e-6 0.5 -0.5 30e-9]]
+    set path [write_steps gains $steps 2.0e-6]
+    set fast_ns [expr {10e-9 * log(1000.0) * 1e9}]
+    set slow_ns [expr {30e-9 * log(1000.0) * 1e9}]
+    set figures [figures_of settle.tcl -name settle_0db $path 0.001 1 100e-9 500e-9 500e-9 1.0e-6]
+    check_figure $figures settle_0db_1_ns $fast_ns [expr {0.01 * $fast_ns}]
+    check_figure $figures settle_0db_ns $fast_ns [expr {0.01 * $fast_ns}]
+    if {[dict exists $figures settle_ns]} {
+        error "a named run printed settle_ns: $figures"
+    }
+    set figures [figures_of settle.tcl -name settle_18db $path 0.001 1 1.0e-6 1.5e-6 1.5e-6 2.0e-6]
+    check_figure $figures settle_18db_2_ns $slow_ns [expr {0.01 * $slow_ns}]
+    check_figure $figures settle_18db_ns $slow_ns [expr {0.01 * $slow_ns}]
+}
+
+case settle_bad_name {
+    set path [write_steps named [list [list 100e-9 -0.5 0.5 $tau]] 1.1e-6]
+    expect_failure {*figure name '18db'*} settle.tcl -name 18db $path 0.001 1 100e-9 1.1e-6
+    expect_failure {*figure name 'settle-0db'*} settle.tcl -name settle-0db $path 0.001 1 100e-9 1.1e-6
+    expect_failure {*figure name*} settle.tcl -name $path 0.001 1 100e-9 1.1e-6
+    expect_failure {*figure name*} settle.tcl -name
+}
