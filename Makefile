@@ -3,7 +3,8 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all cells check-cells sim test unit signoff layout extract layout-png crossings headroom function-steps clean
+.PHONY: all cells check-cells sim test unit signoff layout extract layout-png crossings headroom function-steps \
+	gnuplot sweeps sweep-settling sweep-gain sweep-noise sweep-loop sweep-load sweep-step clean
 
 all: cells
 
@@ -49,6 +50,24 @@ headroom:
 
 function-steps:
 	tclsh scripts/steps.tcl ff_hot
+
+# Recorded sweeps outside CI, tables and plots in doc/, at most JOBS runs at once
+JOBS ?= 3
+SWEEPS := settling gain noise loop load step
+
+# Run the sweeps one after another, so that JOBS bounds the whole, and go on past a failed one
+sweeps: extract gnuplot
+	@status=0; for sweep in $(SWEEPS); do \
+		echo "sweep $$sweep"; \
+		JOBS=$(JOBS) tclsh scripts/sweep.tcl $$sweep || status=1; \
+	done; exit $$status
+
+$(addprefix sweep-,$(SWEEPS)): sweep-%: extract gnuplot
+	JOBS=$(JOBS) tclsh scripts/sweep.tcl $*
+
+# Install Debian's gnuplot-nox when gnuplot is missing
+gnuplot:
+	@command -v gnuplot > /dev/null || { apt-get update && apt-get install -y gnuplot-nox; }
 
 # Run the measurement tests, then every sign-off configuration
 test: unit signoff

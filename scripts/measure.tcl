@@ -250,6 +250,23 @@ proc measure::largest {values} {
     return [tcl::mathfunc::max {*}$values]
 }
 
+# Pick the key of the largest value in a dictionary
+proc measure::largest_key {values} {
+    if {[dict size $values] == 0} {
+        error "no values to compare"
+    }
+    set worst ""
+    dict for {key value} $values {
+        if {![string is double -strict $value]} {
+            error "not a number for $key: $value"
+        }
+        if {$worst eq "" || $value > [dict get $values $worst]} {
+            set worst $key
+        }
+    }
+    return $worst
+}
+
 # Complex arithmetic on {real imaginary} pairs
 proc measure::complex_add {a b} {
     lassign $a ar ai
@@ -299,6 +316,21 @@ proc measure::tian_gain {v1 i1 v2 i2} {
     return [complex_divide {-1.0 0.0} $inner]
 }
 
+# Unwrap the phases of complex gains in degrees, from the first one
+proc measure::unwrapped_phases {gains} {
+    set phases {}
+    foreach gain $gains {
+        lassign $gain real imaginary
+        set phase [expr {atan2($imaginary, $real) * 180.0 / acos(-1)}]
+        if {[llength $phases] > 0} {
+            set previous [lindex $phases end]
+            set phase [expr {$phase - 360.0 * round(($phase - $previous) / 360.0)}]
+        }
+        lappend phases $phase
+    }
+    return $phases
+}
+
 # Find the unity-gain frequency and phase margin of a loop gain
 #
 # The phase is unwrapped from the lowest frequency, where the loop must show
@@ -310,17 +342,10 @@ proc measure::phase_margin {frequencies gains} {
         error "fewer than two frequencies"
     }
 
-    # unwrap the phase
+    set phases [unwrapped_phases $gains]
     set magnitudes {}
-    set phases {}
     foreach gain $gains {
         lassign $gain real imaginary
-        set phase [expr {atan2($imaginary, $real) * 180.0 / acos(-1)}]
-        if {[llength $phases] > 0} {
-            set previous [lindex $phases end]
-            set phase [expr {$phase - 360.0 * round(($phase - $previous) / 360.0)}]
-        }
-        lappend phases $phase
         lappend magnitudes [expr {hypot($real, $imaginary)}]
     }
 
@@ -355,12 +380,12 @@ proc measure::phase_margin {frequencies gains} {
     return [list $margin $crossover]
 }
 
-# Read one loop's Tian file and return its margin and crossover
+# Read one loop's Tian file and return its frequencies and loop gains
 #
 # The file is "wrdata FILE v1 i1 v2 i2" of four complex vectors: frequency,
 # real and imaginary part for each (12 columns), or 9 columns with
 # wr_singlescale.
-proc measure::tian_file {path} {
+proc measure::tian_loop {path} {
     set rows [read_table $path]
     set width [llength [lindex $rows 0]]
     switch -- $width {
@@ -391,7 +416,72 @@ proc measure::tian_file {path} {
         lappend frequencies [expr {double($frequency)}]
         lappend gains [tian_gain {*}$values]
     }
-    return [phase_margin $frequencies $gains]
+    return [list $frequencies $gains]
+}
+
+# Read one loop's Tian file and return its margin and crossover
+proc measure::tian_file {path} {
+    return [phase_margin {*}[tian_loop $path]]
+}
+
+# Read one loop's Tian file as rows of frequency, gain in dB and phase in degrees
+#
+# The phase is unwrapped from the lowest frequency, as for the margin.
+proc measure::loop_curve {path} {
+    lassign [tian_loop $path] frequencies gains
+    set rows {}
+    foreach frequency $frequencies gain $gains phase [unwrapped_phases $gains] {
+        lassign $gain real imaginary
+        set magnitude [expr {hypot($real, $imaginary)}]
+        if {$magnitude <= 0} {
+            error "$path: zero loop gain at $frequency Hz"
+        }
+        lappend rows [list $frequency [expr {20.0 * log10($magnitude)}] $phase]
+    }
+    return $rows
+}
+
+# Refer an output noise spectrum to the input, in V per root Hz
+#
+# The gain file is "wrdata FILE gain" of one complex vector (frequency, real
+# and imaginary part) and the noise file "wrdata FILE onoise_spectrum"
+# (frequency and density). Both must hold the same frequencies. Rows of
+# frequency and input density are returned.
+proc measure::noise_density {gain_path noise_path} {
+    set gains [read_table $gain_path]
+    set noises [read_table $noise_path]
+    if {[llength [lindex $gains 0]] != 3} {
+        error "$gain_path: [llength [lindex $gains 0]] columns, expected frequency, real and imaginary part"
+    }
+    if {[llength [lindex $noises 0]] != 2} {
+        error "$noise_path: [llength [lindex $noises 0]] columns, expected frequency and density"
+    }
+    if {[llength $gains] != [llength $noises]} {
+        error "$gain_path has [llength $gains] frequencies and $noise_path [llength $noises]"
+    }
+
+    set rows {}
+    set previous 0.0
+    foreach gain_row $gains noise_row $noises {
+        lassign $gain_row frequency real imaginary
+        lassign $noise_row noise_frequency density
+        if {abs($noise_frequency - $frequency) > 1e-6 * $frequency} {
+            error "$noise_path: frequency $noise_frequency Hz where the gain has $frequency Hz"
+        }
+        if {$frequency <= $previous} {
+            error "$gain_path: frequency $frequency does not increase"
+        }
+        set previous $frequency
+        set magnitude [expr {hypot($real, $imaginary)}]
+        if {$magnitude == 0} {
+            error "$gain_path: zero gain at $frequency Hz"
+        }
+        if {$density < 0} {
+            error "$noise_path: negative density at $frequency Hz"
+        }
+        lappend rows [list [expr {double($frequency)}] [expr {$density / $magnitude}]]
+    }
+    return $rows
 }
 
 # Read a gain table and return setting and error pairs

@@ -49,6 +49,17 @@ proc expect_failure {pattern name args} {
     return $output
 }
 
+# Call a command that must fail with a message matching pattern
+proc expect_error {pattern args} {
+    if {![catch {{*}$args} message]} {
+        error "[lindex $args 0] must fail but returned: $message"
+    }
+    if {![string match $pattern $message]} {
+        error "[lindex $args 0] failed for another reason: $message"
+    }
+    return $message
+}
+
 # Compare a value with its expected value
 proc check_value {name value expected tolerance} {
     if {abs($value - $expected) > $tolerance} {

@@ -84,6 +84,42 @@ case tian_smallest_margin_order {
     check_figure $figures pm_deg [lindex $loop30 0] 1.0
 }
 
+# Compare a loop curve with A0 / ((1 + jf/f1) (1 + jf/f2)) at every row
+proc check_curve {rows gain pole1 pole2} {
+    set degrees [expr {180.0 / acos(-1)}]
+    foreach row $rows {
+        lassign $row frequency decibels phase
+        set expected_db [expr {20.0 * log10($gain / hypot(1.0, $frequency / $pole1) / hypot(1.0, $frequency / $pole2))}]
+        set expected_phase [expr {-$degrees * (atan($frequency / $pole1) + atan($frequency / $pole2))}]
+        check_value "gain at $frequency Hz" $decibels $expected_db 0.05
+        check_value "phase at $frequency Hz" $phase $expected_phase 0.5
+    }
+}
+
+case tian_loop_curve {
+    set rows [measure::loop_curve [deck_output tian_loop.sp loop60.txt]]
+    if {[llength $rows] < 100} {
+        error "only [llength $rows] frequencies"
+    }
+    check_curve $rows 1e4 [pole 10e6 1.5915e-12] [pole 1e3 1.061e-12]
+    set rows [measure::loop_curve [deck_output tian_diff.sp dm.txt]]
+    check_curve $rows 4e3 [pole 10e6 0.48e-12] [pole 400 2e-12]
+    set rows [measure::loop_curve [deck_output tian_diff.sp cm.txt]]
+    check_curve $rows [expr {1e4 * 2.0 / 3.0}] [pole 10e6 0.6283e-12] [pole [expr {2e3 / 3.0}] 2e-12]
+}
+
+case tian_loop_curve_garbled {
+    set rows [measure::read_table [deck_output tian_loop.sp loop60.txt]]
+    set garbled [lreplace $rows 3 3 [lreplace [lindex $rows 3] 7 7 inf]]
+    set lines {}
+    foreach row $garbled {
+        lappend lines " [join $row {  }]"
+    }
+    set path [write_text [file join $::scratch curve_garbled.txt] "[join $lines \n]\n"]
+    expect_error {*not a number: inf*} measure::loop_curve $path
+    expect_error {*cannot read*} measure::loop_curve [file join $::scratch absent.txt]
+}
+
 # Write a loop file again with some rows, columns or a header changed
 proc rewrite_loop {name rows {header ""}} {
     set lines {}

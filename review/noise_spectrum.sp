@@ -1,0 +1,48 @@
+noise_spectrum: input-referred noise density at 18 dB from 1 kHz to 100 MHz (.noise estimate)
+
+* supplies and references
+vdd vdd 0 {vdd}
+ib vdd ibias 20u
+vvocm vocm_src 0 0.9
+rvocm vocm_src vocm 1k
+
+* inputs at 0.4 V through 25 ohm per side
+vcm cm 0 0.4
+vip srcp cm dc 0 ac 0.5
+vin srcn cm dc 0 ac -0.5
+rsp srcp inp 25
+rsn srcn inn 25
+
+* gain selects, 18 dB
+vs3 sel3 0 {vdd}
+vs2 sel2 0 0
+vs1 sel1 0 0
+vs0 sel0 0 0
+
+* circuit, wired as in pga_top
+xbias ibias nbias ncas pbias pcas ptail ntail vdd 0 pga_bias
+xcore tapp tapn outp outn outp outn vocm nbias ncas pbias pcas ptail ntail vdd 0 pga_core
+xladder inp inn outp outn tapp tapn sel3 sel2 sel1 sel0 vdd 0 pga_ladder
+cwnb nbias 0 40f
+cwpb pbias 0 40f
+
+* converter input, 2 pF per side
+xclp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xcln outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+
+.control
+set num_threads=1
+
+* gain from the pins over the band
+ac dec 20 1k 100meg
+let gain = (v(outp) - v(outn))/(v(inp) - v(inn))
+let gain_1k = mag(gain[0])
+print gain_1k
+wrdata noise_gain.dat gain
+
+* output noise density over the same points
+noise v(outp, outn) vip dec 20 1k 100meg
+setplot noise1
+wrdata noise_output.dat onoise_spectrum
+.endc
+.end
