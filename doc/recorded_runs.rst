@@ -3,7 +3,8 @@ Recorded runs
 
 These runs are made outside CI, from make targets or single ``signoff sim``
 commands, and back the rows of the design review. The headroom table is in
-doc/headroom.rst and the crossings table in doc/crossings.rst.
+doc/headroom.rst, the crossings table in doc/crossings.rst, and each sweep
+of ``make sweeps`` in its own doc/sweep_*.rst.
 
 Function bench at two time steps
 --------------------------------
