@@ -46,6 +46,7 @@ module model_sine_tb #(
 
   // Sample the differential output after the start-up
   initial begin
+    void'($value$plusargs("out=%s", path));
     file = $fopen(path, "w");
     if (file == 0)
       $fatal(1, "model_sine_tb: cannot write %s", path);

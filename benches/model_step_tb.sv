@@ -50,6 +50,7 @@ module model_step_tb;
 
   // Write the differential output
   initial begin
+    void'($value$plusargs("out=%s", path));
     file = $fopen(path, "w");
     if (file == 0)
       $fatal(1, "model_step_tb: cannot write %s", path);
