@@ -69,6 +69,8 @@ The project adds four rows of its own in the same run. The first three come from
 | Folding pole over the OTA's unity-gain frequency | ≥ 3 | 3.80 | ss_cold | extracted |
 | Gain error of 30 mismatch samples at 18 dB | ≤ 1% | 0.25% | tt, sample 24 | extracted |
 
+Three more own rows, stretch rows that gate nothing, print the settling time of the same 1 V step at 0, 12 and 18 dB from the settle_gains bench, which loads each code through the pins. doc/sweep_settling.rst gives their figures at the five corners from `signoff sim`, and the step at 18 dB takes longer than 200 ns at four of them.
+
 The model is not built yet, and the logic bench, which compiles it, stops without figures until it is. Both stand in `signoff/pending`, which CI prints, so this run ends in SIGNOFF OPEN. The logic flow's rows are met (see Gain register below).
 
 ## Drawn core
@@ -96,7 +98,7 @@ pga_ctrl is the only logic. The gain pins are asynchronous to `clk` and pass thr
 
 ### Logic bench
 
-`make logic` (the `logic` bench of signoff/nisa-pga.toml) runs scripts/logic.tcl, which compiles and runs two testbenches in Icarus Verilog. benches/logic_reset_tb.sv holds reset from power-up with the pins floating and then moving, releases it, and asserts it again during a change. It checks every select twice a cycle and counts each unknown or floating one. benches/logic_power_tb.sv and benches/logic_tb.sv drive pga_ctrl with a 50 MHz clock and the real-number model of the PGA (model/pga_model.sv, with tests/cases/model_nominal.params) at 50 mV of differential input. After each sequence they check that the selects hold exactly the expected code and, once the model has had 1 µs to settle, that its gain is within 3% of the nominal one. The power-up cases run in their own short simulation, because each register that is never reset needs a model of its own.
+`make logic` (the `logic` bench of signoff/nisa-pga.toml) runs scripts/logic.tcl, which compiles and runs three testbenches in Icarus Verilog. benches/logic_reset_tb.sv holds reset from power-up with the pins floating and then moving, releases it, and asserts it again during a change. It checks every select twice a cycle and counts each unknown or floating one. benches/logic_power_tb.sv and benches/logic_tb.sv drive pga_ctrl with a 50 MHz clock and the real-number model of the PGA (model/pga_model.sv, with tests/cases/model_nominal.params) at 50 mV of differential input. After each sequence they check that the selects hold exactly the expected code and, once the model has had 1 µs to settle, that its gain is within 3% of the nominal one. The power-up cases run in their own short simulation, because each register that is never reset needs a model of its own.
 
 | Cases | Sequence |
 |---|---|
@@ -140,7 +142,7 @@ make sim     # the whole circuit's function bench at typical, with its figures
 make test    # the measurement tests, then signoff run on each configuration
 ```
 
-`make sim CORNER=ss_cold` runs another corner. `make layout` draws the core into build/layout/pga_core.gds, `make extract` writes its netlist with merged fingers, and `make layout-png` redraws the picture above. `make crossings`, `make headroom` and `make function-steps` repeat the recorded runs in doc/ (they take 10 to 40 minutes and are not part of CI). `make logic` and `make flow` run the logic bench and the flow (under a minute each). `make cells` regenerates the two typed-out netlists, `cells/pga_ladder.spice` from `scripts/ladder.tcl` and `cells/pga_ctrl.spice` from `rtl/pga_ctrl.sv` through `scripts/synth.tcl`.
+`make sim CORNER=ss_cold` runs another corner. `make layout` draws the core into build/layout/pga_core.gds, `make extract` writes its netlist with merged fingers, and `make layout-png` redraws the picture above. `make crossings`, `make headroom` and `make function-steps` repeat the recorded runs in doc/ (they take 10 to 40 minutes and are not part of CI). `make sweeps` runs the recorded sweeps of scripts/sweep.tcl through review/sweeps.toml (settling against gain and corner, gain error, noise density, loop gain, load and the 6 dB step) and writes each one's table and plot to doc/sweep_*.rst and doc/sweep_*.png, while `make sweep-settling`, `sweep-gain`, `sweep-noise`, `sweep-loop`, `sweep-load` and `sweep-step` run one. They start at most `JOBS` simulations at once (3 unless set), take about 4 minutes in all, and install Debian's gnuplot-nox when gnuplot is missing. `make logic` and `make flow` run the logic bench and the flow (about a minute each). `make cells` regenerates the two typed-out netlists, `cells/pga_ladder.spice` from `scripts/ladder.tcl` and `cells/pga_ctrl.spice` from `rtl/pga_ctrl.sv` through `scripts/synth.tcl`.
 
 ## Layout of the project
 
@@ -155,4 +157,4 @@ make test    # the measurement tests, then signoff run on each configuration
 | tests/ | tests of the measurement scripts (`tclsh tests/run.tcl`), inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the two configurations (whole circuit and drawn core), the locked limits and the pending list |
 | review/ | configurations and decks of the recorded runs outside CI |
-| doc/ | design review, design failures, recorded runs, headroom and crossings tables, layout picture |
+| doc/ | design review, design failures, recorded runs, headroom and crossings tables, sweep tables and plots, layout picture |
