@@ -49,19 +49,6 @@ proc flow_make {label arguments} {
     return $lines
 }
 
-# Return the last number that a pattern captures in a text
-proc last_number {text pattern what} {
-    set matches [regexp -all -inline -line -- $pattern $text]
-    if {[llength $matches] == 0} {
-        fail "found no $what"
-    }
-    set value [lindex $matches end]
-    if {![string is integer -strict $value]} {
-        fail "$what is not a count: $value"
-    }
-    return $value
-}
-
 # Check the environment
 foreach name {FLOW_HOME PDK_ROOT} {
     if {![info exists env($name)] || ![file isdirectory $env($name)]} {
@@ -116,21 +103,6 @@ close $channel
 flow_make route finish
 flow_make drc [list KLAYOUT_DRC_FILE=$deck drc]
 
-# Count the router's, the antenna checker's and the DRC deck's violations
-set route_log [read_text [file join $logs 5_2_route.log]]
-if {![regexp {DRT-0198\]\s+Complete detail routing} $route_log]} {
-    fail "detailed routing did not complete"
-}
-set route_violations [last_number $route_log \
-    {DRT-0199\]\s+Number of violations = (\d+)} "router violation count"]
-set antenna_violations [last_number $route_log \
-    {ANT-0002\]\s+Found (\d+) net violations} "antenna violation count"]
-set database [read_text [file join $reports 6_drc.lyrdb]]
-if {![regexp {<top-cell>pga_ctrl</top-cell>} $database] || ![regexp {<items>} $database]} {
-    fail "the DRC report of pga_ctrl is incomplete"
-}
-set drc_violations [regexp -all {<item>} $database]
-
 # Time the routed netlist at each corner, with that corner's Liberty alone
 foreach corner {slow fast} {
     set libraries [dict get $values [string toupper $corner]_LIB_FILES]
@@ -145,28 +117,13 @@ foreach corner {slow fast} {
     if {[catch {exec sta -no_init -exit $sta_script > $log 2>@1} message]} {
         fail "timing the $corner corner failed, see $log"
     }
-    set text [read_text $log]
-    if {[regexp -line {^(Warning|Error).*$} $text problem]} {
-        fail "timing the $corner corner: $problem"
-    }
-    foreach check {setup hold} {
-        if {![regexp -line "^sta: ${check}_slack (\\S+)$" $text -> slack]
-                || ![string is double -strict $slack] || abs($slack) > 1e6} {
-            fail "no $check slack at the $corner corner"
-        }
-        dict set slacks $corner $check $slack
-    }
 }
 
-# Print the figures
-foreach corner {slow fast} {
-    set setup [dict get $slacks $corner setup]
-    set hold [dict get $slacks $corner hold]
-    puts "setup_slack_${corner}_ns = $setup"
-    puts "hold_slack_${corner}_ns = $hold"
-    puts "slack_${corner}_ns = [expr {min($setup, $hold)}]"
+# Read the figures from the reports
+set command [list [info nameofexecutable] [file join $root scripts flow_figures.tcl] \
+    [file join $logs 5_2_route.log] [file join $reports 6_drc.lyrdb] \
+    [file join $work sta_slow.log] [file join $work sta_fast.log]]
+if {[catch {exec {*}$command 2>@1} output]} {
+    fail "reading the reports failed: $output"
 }
-puts "route_violations = $route_violations"
-puts "antenna_violations = $antenna_violations"
-puts "drc_violations = $drc_violations"
-puts "violations = [expr {$route_violations + $antenna_violations + $drc_violations}]"
+puts $output
