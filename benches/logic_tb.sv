@@ -234,7 +234,7 @@ module logic_tb;
       allow(from, to);
       @(posedge clk);
       {gain1, gain0} = to;
-      expect_load_within(from, to, LATENCY + 1);
+      expect_load_within(to);
       expect_gain(to);
       finish();
 
@@ -258,10 +258,10 @@ module logic_tb;
   endtask
 
   // Accept the load on either of two edges, since the pins move with the edge
-  task automatic expect_load_within(input logic [1:0] from, input logic [1:0] to, input int last);
+  task automatic expect_load_within(input logic [1:0] to);
     int count;
     count = 0;
-    while (selects() !== one_hot(to) && count < last) begin
+    while (selects() !== one_hot(to) && count < LATENCY) begin
       @(posedge clk);
       #1;
       count++;
