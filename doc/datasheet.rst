@@ -1,0 +1,195 @@
+nisa-pga datasheet
+==================
+
+nisa-pga is a fully differential programmable-gain amplifier that drives the
+2 pF switched-capacitor input of an ADC on SKY130. You select a gain of 0, 6,
+12 or 18 dB with two pins, and the output settles a 1 V differential step to
+0.1% well within 200 ns at 6 dB. The output common mode follows the vocm pin
+(0.9 V). It runs from 1.62 to 1.98 V and from -40 to 125 °C.
+
+Each side is an inverting resistive-feedback stage around one two-stage Miller
+OTA. A res_high_po string of 4 kΩ runs from each input pin to the opposite
+output, and the OTA input of that side sits on one tap of the string through a
+transmission gate. The gate carries no signal current, so its on-resistance
+never enters the gain. The OTA has a folded-cascode first stage with a
+pfet_01v8_lvt input pair and a common-source second stage. Continuous-time
+common-mode feedback senses both outputs through resistors and steers part of
+the folding current. A wide-swing cascode bias generator runs from the 20 µA
+bench current on ibias, and a small register (pga_ctrl) turns the gain code
+into the tap selects.
+
+Pins
+----
+
+========== ========= ======================================================
+Pin        Direction Function
+========== ========= ======================================================
+inp, inn   input     differential input at 0.4 V common mode
+outp, outn output    differential output at the vocm level, 2 pF load each
+vocm       input     output common-mode reference, 0.9 V (a gate input)
+ibias      input     20 µA into the pin, from a source referred to vdd
+clk        input     register clock, up to 50 MHz
+rst_n      input     asynchronous reset, active low, selects 0 dB
+gain1      input     gain code, high bit
+gain0      input     gain code, low bit
+vdd, vss   supply    1.62 to 1.98 V
+========== ========= ======================================================
+
+============= ========= ==================
+gain1 gain0   Gain      Tap from the input
+============= ========= ==================
+0 0           0 dB (1)  R_T/2
+0 1           6 dB (2)  R_T/3
+1 0           12 dB (4) R_T/5
+1 1           18 dB (8) R_T/9
+============= ========= ==================
+
+The register samples gain1 and gain0 on every rising edge of clk and loads a
+new code once two samples taken behind its first stage agree. A new code
+reaches the selects on the fourth rising edge after it is applied, and a pin
+that changes for a single clock period is ignored. You may change both bits
+at once, even across a clock edge, because no other code can load. While
+rst_n is low the gain is 0 dB. Change the gain between conversions, since
+the output must settle again at the new gain.
+
+Operating conditions
+--------------------
+
+===================================== ============ ============ ============
+Condition                             Min          Typ          Max
+===================================== ============ ============ ============
+Supply, vdd to vss                    1.62 V       1.8 V        1.98 V
+Junction temperature                  -40 °C       27 °C        125 °C
+Input common mode                                  0.4 V
+Source resistance, each side                       25 Ω
+vocm                                               0.9 V
+ibias                                              20 µA
+Load, each output to vss                           2 pF
+Clock frequency                                                 50 MHz
+===================================== ============ ============ ============
+
+The input must come from a low-impedance stage, because the ladder presents
+about 4 kΩ to each pin and the gain is defined at the pins.
+
+Electrical characteristics
+--------------------------
+
+Every figure below is simulated. The source column says how:
+
+- extracted: pga_core (the OTA, its CMFB and the Miller capacitors) from its
+  drawn and extracted layout, with pga_bias, pga_ladder and pga_ctrl from
+  their schematics,
+- model: the real-number model with its parameters from the same corner.
+
+The five corners are tt (1.8 V, 27 °C), ss_cold and ff_cold (-40 °C), and
+ss_hot and ff_hot (125 °C), with the supply at 1.62 V on the slow corners and
+1.98 V on the fast ones. Rows with no minimum or maximum are simulated at tt
+alone. Noise is an estimate from .noise, since ngspice's devices are silent in
+a transient.
+
+.. begin characteristics
+
+.. end characteristics
+
+The settling limit of 200 ns binds the 6 dB setting. At 18 dB the step takes
+longer than 200 ns at most corners, because the feedback factor is a quarter
+of that at 6 dB and the closed loop is four times slower. You can keep the
+18 dB setting to signals that change more slowly, or give the converter more
+time at 18 dB.
+
+Typical performance
+-------------------
+
+.. figure:: model_step.png
+
+   1 V step at 6 dB and tt, the transistors with the extracted core against
+   the model (make model-records).
+
+.. figure:: sweep_loop_dm.png
+
+   Differential loop gain and phase at 0 dB, from Tian's injection inside the
+   feedback network (make sweep-loop).
+
+.. figure:: sweep_loop_cm.png
+
+   Common-mode loop gain and phase at 0 dB (make sweep-loop).
+
+.. figure:: sweep_gain.png
+
+   Gain error of each code at the five corners (make sweep-gain).
+
+.. figure:: sweep_noise.png
+
+   Input-referred noise density at 18 dB, tt and the worst corner, a .noise
+   estimate (make sweep-noise).
+
+.. figure:: sweep_settling.png
+
+   Settling time of the 1 V step against gain and corner (make
+   sweep-settling).
+
+The tables behind these plots are in sweep_settling.rst, sweep_gain.rst,
+sweep_noise.rst, sweep_loop.rst, sweep_load.rst and model_records.rst. The
+load sweep shows the 6 dB step settling within 82 to 86 ns for loads of 1 to
+3 pF at tt.
+
+The real-number model
+---------------------
+
+model/pga_model.sv models the whole amplifier from the input pins to the
+outputs. You can use it in a mixed-signal testbench in place of the
+transistors. Its equations, for the setting that the one-hot selects choose,
+are these:
+
+- a dominant pole, slew-limited: dy/dt = clamp((G (v_in + n) - y) / tau, ±SR),
+- two further poles and two zeros: out = (1 + b1 s + b2 s²) / (1 + a1 s + a2 s²) y,
+- static compression and clipping: out + k3 out³, held within the clip levels,
+- outp and outn at vocm ± out/2.
+
+The input noise n is white, from a seeded Gaussian source, with the density
+that .noise gives at 1 MHz for that setting. Each parameter is read at time
+zero from the file that ``+model_params=PATH`` names, one "name value" line a
+parameter, and ``+model_seed=N`` and ``+model_noise=SCALE`` set the noise.
+With no select or more than one select high, both outputs become NaN.
+
+The model bench (``signoff sim signoff/nisa-pga.toml model --corner CORNER``)
+makes the parameter file for a corner. It runs the whole circuit with the
+extracted core at that corner: operating points for the gains, an AC sweep
+that it fits with three poles and two zeros for each setting, .noise, a slow
+ramp across the output range, and a 1.2 V step for the slew rate. It then runs
+the model's 6 dB step in Icarus and compares its settling time with the
+transistors' step from the settling bench. model_records.rst lists the
+parameters at the five corners.
+
+The model leaves out what its equations do not name. Its distortion is the
+static compression at DC, so it reads lower than the transistors at 100 kHz.
+Its noise has no 1/f part. It has no supply, temperature or common-mode input
+of its own, since its parameters already belong to one corner.
+
+Layout
+------
+
+.. figure:: pga_core_layout.png
+
+   pga_core, 220 by 220 µm.
+
+pga_core is drawn in Magic from the kit's device generators. The input pair is
+common-centroid and interdigitated with dummies, in its own n-well inside a
+p+ ring. The folding and output stage lies below it with its halves mirrored
+about the centre line, and the Miller capacitors sit at the bottom. Every port
+is labelled on met3. The core passes the kit's DRC and matches its schematic
+in LVS (``signoff run signoff/pga-core.toml``). pga_bias, pga_ladder and
+pga_ctrl are not drawn yet.
+
+Known limitations
+-----------------
+
+- Settling at 18 dB takes longer than 200 ns at four of the five corners, as
+  the table above shows.
+- The NMOS cascodes of the folding stage leave saturation at the ends of the
+  output swing at the sf corner, 1.62 V, 125 °C and low resistors. No row fails
+  there (design review row 20).
+- The guard rings of the CMFB error pair reach vss through the substrate, not
+  through metal of their own.
+- Noise figures are .noise estimates, and the 1/f noise of the input pair is
+  not chopped.

@@ -1,0 +1,179 @@
+#!/usr/bin/env tclsh
+# Datasheet characteristics table
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+source [file join $root scripts measure.tcl]
+
+set run build/signoff/nisa-pga
+set datasheet doc/datasheet.rst
+set corners {tt ss_cold ss_hot ff_cold ff_hot}
+
+# Rows of the table: label, conditions, source (a row, or BENCH.FIGURE of the model bench), unit, limit, kind
+set entries {
+    {"Gain error, each code" "through the pins and logic" row:function % "±1" extracted}
+    {"Gain error, each setting" "at the input pins, untrimmed" row:gain_error % "±1" extracted}
+    {"Gain error, 30 mismatch samples" "worst setting" row:gain_error_mismatch % "±1" extracted}
+    {"Input offset, sigma" "0 dB, 30 mismatch samples" row:offset mV "3" extracted}
+    {"Open-loop DC gain" "18 dB ladder and 2 pF" row:a0 dB "66 min" extracted}
+    {"Phase margin, differential loop" "0 dB" row:pm_dm deg "55 min" extracted}
+    {"Phase margin, common-mode loop" "worst setting" row:pm_cm deg "50 min" extracted}
+    {"Settling to 0.1%, 1 V step" "0 dB" row:settle_0db ns "none" extracted}
+    {"Settling to 0.1%, 1 V step" "6 dB" row:settle ns "200" extracted}
+    {"Settling to 0.1%, 1 V step" "12 dB" row:settle_12db ns "none" extracted}
+    {"Settling to 0.1%, 1 V step" "18 dB" row:settle_18db ns "none" extracted}
+    {"Settling to 0.1%, 1 V step" "6 dB, model" model:settle_model_ns ns "none" model}
+    {"Model against transistors" "6 dB settling time" row:model % "15 at tt" model}
+    {"Slew rate, differential" "0 dB, 1.2 V step" model:slew_v_us V/µs "none" extracted}
+    {"Input noise density, 1 MHz" "18 dB (.noise estimate)" row:noise nV/√Hz "18" extracted}
+    {"Input noise density, 1 MHz" "0 dB (.noise estimate)" model:noise_0_nv nV/√Hz "none" extracted}
+    {"Output noise over the gain" "18 dB, 1 kHz to 10 MHz" row:noise_total µVrms "60" extracted}
+    {"THD" "12 dB, 1.2 Vpp, 100 kHz" row:thd dBc "-66" extracted}
+    {"Output swing, differential" "0 dB, 90% of the slope" row:swing Vpp "none" extracted}
+    {"Output clipping level" "0 dB, positive" model:clip_high_v V "none" extracted}
+    {"Output common mode" "vocm at 0.9 V" model:vocm_v V "none" extracted}
+    {"Start-up to 20 mV of vocm" "worst of three starts" row:startup µs "5" extracted}
+    {"Supply power" "at rest" row:power mW "4.7" extracted}
+}
+
+# Read the row values of the run, keyed by row and place
+proc read_rows {path} {
+    set text [measure::read_text $path]
+    set rows {}
+    set lines [lrange [split [string trim $text] \n] 1 end]
+    if {[llength $lines] == 0} {
+        error "$path holds no rows"
+    }
+    foreach line $lines {
+        if {![regexp {^(\w+),("[^"]*"|[^,]*),([^,]+),([^,]*),(\w+)$} $line -> name where value unit netlist]} {
+            error "$path: unparsed line: $line"
+        }
+        if {![measure::is_number $value]} {
+            error "$path: not a number in: $line"
+        }
+        dict lappend rows $name [list [string trim $where \"] $value]
+    }
+    return $rows
+}
+
+# Read the figures that the model bench printed at each corner
+proc read_model {folder corners} {
+    set figures {}
+    foreach corner $corners {
+        set text [measure::read_text [file join $folder $corner command.log]]
+        set found 0
+        foreach line [split $text \n] {
+            if {[regexp {^(\w+) = (\S+)$} $line -> name value] && [measure::is_number $value]} {
+                dict set figures $name $corner $value
+                incr found
+            }
+        }
+        if {$found == 0} {
+            error "the model bench printed no figures at $corner"
+        }
+    }
+    return $figures
+}
+
+# Minimum, typical and maximum of one row or figure
+proc spread {source rows model corners} {
+    lassign [split $source :] kind name
+    set values {}
+    set typical ""
+    if {$kind eq "row"} {
+        if {![dict exists $rows $name]} {
+            error "the run has no row $name"
+        }
+        foreach pair [dict get $rows $name] {
+            lassign $pair where value
+            lappend values $value
+            if {$where eq "tt" || [string match "tt,*" $where]} {
+                set typical $value
+            }
+        }
+    } else {
+        if {![dict exists $model $name]} {
+            error "the model bench printed no $name"
+        }
+        foreach corner $corners {
+            if {![dict exists $model $name $corner]} {
+                error "the model bench printed no $name at $corner"
+            }
+            set value [dict get $model $name $corner]
+            lappend values $value
+            if {$corner eq "tt"} {
+                set typical $value
+            }
+        }
+    }
+    if {[llength $values] == 1} {
+        return [list "" [lindex $values 0] ""]
+    }
+    return [list [tcl::mathfunc::min {*}$values] $typical [tcl::mathfunc::max {*}$values]]
+}
+
+proc number {value} {
+    if {$value eq ""} {
+        return ""
+    }
+    return [format %.4g $value]
+}
+
+# Build the table
+set rows [read_rows $run/spec/values.csv]
+set model [read_model $run/spec/model $corners]
+set widths {34 28 8 8 8 7 9 10}
+set titles {Parameter Conditions Min Typ Max Unit Limit Source}
+set rule ""
+foreach width $widths {
+    append rule "[string repeat = $width] "
+}
+set rule [string trimright $rule]
+set lines [list $rule]
+set line ""
+foreach title $titles width $widths {
+    append line [format "%-${width}s " $title]
+}
+lappend lines [string trimright $line] $rule
+foreach entry $entries {
+    lassign $entry label conditions source unit limit kind
+    lassign [spread $source $rows $model $corners] low typical high
+    set line ""
+    foreach field [list $label $conditions [number $low] [number $typical] [number $high] $unit $limit $kind] width $widths {
+        if {[string length $field] > $width} {
+            error "field '$field' is wider than its column of $width"
+        }
+        append line [format "%-${width}s " $field]
+    }
+    lappend lines [string trimright $line]
+}
+lappend lines $rule
+
+# Name the run
+set commit [string trim [exec git rev-parse --short HEAD]]
+if {[string trim [exec git status --porcelain --untracked-files=no]] ne ""} {
+    append commit " with changes not yet committed"
+}
+set note [list \
+    ".. The table below is written by scripts/datasheet.tcl from $run/spec/values.csv" \
+    "   and the model bench's logs of the same run. Do not edit it by hand." \
+    "" \
+    "The figures come from \`\`signoff run signoff/nisa-pga.toml\`\` on commit $commit," \
+    "over the five corners (typical is tt)." \
+    ""]
+
+# Replace the block between the markers
+set text [measure::read_text $datasheet]
+set begin ".. begin characteristics"
+set end ".. end characteristics"
+set first [string first $begin $text]
+set last [string first $end $text]
+if {$first < 0 || $last < $first} {
+    error "$datasheet lacks the characteristics markers"
+}
+set block "$begin\n\n[join $note \n][join $lines \n]\n\n"
+set text "[string range $text 0 [expr {$first - 1}]]$block[string range $text $last end]"
+set channel [open $datasheet w]
+puts -nonewline $channel $text
+close $channel
+puts "datasheet: wrote [llength $entries] rows into $datasheet"
