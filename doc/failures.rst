@@ -93,3 +93,27 @@ sinks had to carry the difference. Every OTA and CMFB device now gives its
 drawn finger count (nf), and the bias diodes are split into fingers near
 their mirrors' width. The schematic and the extraction then agree, and the
 error is -0.2 to -8.9 mV over the corners (extracted).
+
+Model settled 10% early
+-----------------------
+
+The first model bench took the slew rate as the steepest slope of a 1.2 V
+step at 0 dB, 80 V/µs at tt. That slope is the feedthrough of the Miller
+capacitors in the first nanoseconds, and the sustained slew rate is near
+38 V/µs. The model then settled the 6 dB step in 75.6 ns against the
+transistors' 83.8 ns. The bench now takes the slope between 20% and 80% of
+each edge, 35.4 V/µs, and the model settles in 83.5 ns (model bench at tt,
+extracted core).
+
+A model with the dominant closed-loop pole alone settled in 61 ns at tt.
+A fit with three poles and two zeros below 100 MHz follows the measured
+response within 0.8% at 6 dB and carries the slower tail.
+
+DC sweeps of the model bench took minutes
+-----------------------------------------
+
+Under signoff's ngspice settings (ngbehavior=hsa), every point of a .dc sweep
+of the whole circuit fell back to gmin stepping, and the four sweeps of the
+model bench took 6.5 minutes at tt against 9 s without those settings. The
+bench now sweeps the input with a slow 10 µs ramp in a transient, which takes
+seconds and leaves a lag that the fit's constant term absorbs.
