@@ -2,14 +2,15 @@
 
 .subckt pga_bias ibias nbias ncas pbias pcas ptail ntail vdd vss
 
-* reference diode, fed through a pin resistor
+* Split every diode into fingers near its mirror's drawn finger width,
+* since the models are binned by finger width and one wide diode set the
+* tail 11% high against the drawn core.
+
+* reference diode
 xri ibias nbias vss sky130_fd_pr__res_high_po w=1.41 l=8
 xmn0 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=10.6 l=2 ad=1.6 as=1.6 pd=10.6 ps=10.6
 
-* pbias diode, at the density of the first-stage loads
-* Each diode is split into fingers near its mirror's drawn finger width,
-* since the kit's models are binned by finger width and a wide diode set the
-* tail 11% high against the drawn core.
+* pbias diode, at the load density
 xmn4 pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=10.6 l=2 ad=1.6 as=1.6 pd=10.6 ps=10.6
 xmp4 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 ad=2.4 as=2.4 pd=16 ps=16
 
@@ -21,12 +22,13 @@ xmp5 ptail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 ad=3.6 as=3.6 pd=
 xmp2 ncas pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 ad=2.4 as=2.4 pd=16 ps=16
 xmn2 ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.4 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
-* ntail, low-density diode for a V_DS,sat under 0.08 V
+* ntail diode, V_DS,sat under 0.08 V
 xmp3 ntail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 ad=2.4 as=2.4 pd=16 ps=16
 xmn3 ntail ntail vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=3 ad=6 as=6 pd=40 ps=40
 
-* pcas: an LVT diode at the cascode density under 21 kohm, so the loads keep
-* 20 uA times that resistor across them whatever the thresholds do
+* pcas diode, LVT at the cascode density
+* The 21 kohm resistor keeps 20 uA times its value across the loads,
+* whatever the thresholds do.
 xrp vdd pr vss sky130_fd_pr__res_high_po w=0.69 l=44
 xmp6 pcas pcas pr vdd sky130_fd_pr__pfet_01v8_lvt w=21.3 l=1 nf=2 ad=3.2 as=3.2 pd=21.3 ps=21.3
 xmn6 pcas nbias vss vss sky130_fd_pr__nfet_01v8 w=10.6 l=2 ad=1.6 as=1.6 pd=10.6 ps=10.6

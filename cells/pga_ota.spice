@@ -2,23 +2,23 @@
 
 .subckt pga_ota inp inn outp outn cmctl nbias ncas pbias pcas ptail vdd vss
 
-* Junction areas assume interdigitated fingers with shared drains,
-* 0.15 um2 and 1 um of perimeter per um of width. nf is the drawn finger
-* count, because the kit's models are binned by the width of one finger.
+* Junction areas assume shared-drain fingers, with 0.15 um2 and 1 um of
+* perimeter per um of width. Give nf as the drawn finger count, because the
+* models are binned by the width of one finger.
 
-* tail, 295 uA, V_DS,sat near 0.15 V
+* tail, 295 uA
 xm0 tail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=360 l=1 nf=60 ad=54 as=54 pd=360 ps=360
 
-* input pair, 250 um2 each for offset, n-well tied to the common source;
-* L = 0.5 um gives gm/I_D near 16 and leaves the tail 0.35 V at ss_cold
+* input pair, 250 um2 each for offset
+* L = 0.5 um gives gm/I_D near 16 and leaves the tail 0.35 V at ss_cold.
 xm1 foldp inp tail tail sky130_fd_pr__pfet_01v8_lvt w=600 l=0.5 nf=96 ad=90 as=90 pd=600 ps=600
 xm2 foldn inn tail tail sky130_fd_pr__pfet_01v8_lvt w=600 l=0.5 nf=96 ad=90 as=90 pd=600 ps=600
 
-* folding sinks, fixed part 218 uA
+* folding sinks, 218 uA on nbias
 xm5a foldn nbias vss vss sky130_fd_pr__nfet_01v8 w=120 l=2 nf=12 ad=18 as=18 pd=120 ps=120
 xm6a foldp nbias vss vss sky130_fd_pr__nfet_01v8 w=120 l=2 nf=12 ad=18 as=18 pd=120 ps=120
 
-* folding sinks, 146 uA steered by the CMFB (80 of 200 um)
+* folding sinks, 146 uA on cmctl
 xm5b foldn cmctl vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=8 ad=12 as=12 pd=80 ps=80
 xm6b foldp cmctl vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=8 ad=12 as=12 pd=80 ps=80
 
@@ -26,24 +26,25 @@ xm6b foldp cmctl vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=8 ad=12 as=12 pd=80
 xm3 o1n ncas foldn vss sky130_fd_pr__nfet_01v8 w=90 l=1 nf=10 ad=13.5 as=13.5 pd=90 ps=90
 xm4 o1p ncas foldp vss sky130_fd_pr__nfet_01v8 w=90 l=1 nf=10 ad=13.5 as=13.5 pd=90 ps=90
 
-* PMOS cascodes, LVT so that pcas sits above the second-stage gate range
+* PMOS cascodes, LVT to keep pcas above the driver gate range
 xm9 o1n pcas ldn vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=1 nf=24 ad=36 as=36 pd=240 ps=240
 xm10 o1p pcas ldp vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=1 nf=24 ad=36 as=36 pd=240 ps=240
 
-* PMOS loads, 217 uA, L = 2 um for low flicker noise
+* PMOS loads, L = 2 um for low flicker noise
 xm7 ldn pbias vdd vdd sky130_fd_pr__pfet_01v8 w=180 l=2 nf=20 ad=27 as=27 pd=180 ps=180
 xm8 ldp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=180 l=2 nf=20 ad=27 as=27 pd=180 ps=180
 
-* output drivers, 528 uA (405 uA load plus the ladder current)
+* output drivers
 xm11 outn o1n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=1 nf=8 ad=11 as=11 pd=72 ps=72
 xm12 outp o1p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=1 nf=8 ad=11 as=11 pd=72 ps=72
 
-* output loads, 405 uA
+* output loads
 xm13 outn nbias vss vss sky130_fd_pr__nfet_01v8 w=212 l=2 nf=16 ad=32 as=32 pd=212 ps=212
 xm14 outp nbias vss vss sky130_fd_pr__nfet_01v8 w=212 l=2 nf=16 ad=32 as=32 pd=212 ps=212
 
-* Miller capacitors, 6 pF, with nulling resistors for a left half-plane zero;
-* four units each, since a MIM is at most 30 um on a side
+* Miller capacitors and nulling resistors
+* Build each 6 pF capacitor from four units, since the generator draws a MIM
+* of at most 30 um a side.
 xcc1a o1n zn sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 xcc1b o1n zn sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 xcc1c o1n zn sky130_fd_pr__cap_mim_m3_1 w=27 l=27

@@ -6,7 +6,7 @@ xcore tapp tapn outp outn outp outn vocm nbias ncas pbias pcas ptail ntail vdd v
 xladder inp inn outp outn tapp tapn sel3 sel2 sel1 sel0 vdd vss pga_ladder
 xctrl clk rst_n gain1 gain0 sel3 sel2 sel1 sel0 vdd vss pga_ctrl
 
-* bias and select wires across the block, estimated
+* estimated wire loads
 cwnb nbias vss 40f
 cwpb pbias vss 40f
 cws3 sel3 vss 20f
