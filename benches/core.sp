@@ -6,7 +6,7 @@ ib vdd ibias 20u
 vvocm vocm_src 0 0.9
 rvocm vocm_src vocm 1k
 
-* inputs at 0.4 V through 25 ohm per side
+* inputs, 25 ohm per side
 vcm cm 0 0.4
 vip srcp cm dc 0 ac 0.5
 vin srcn cm dc 0 ac -0.5
@@ -19,7 +19,7 @@ vs2 sel2 0 0
 vs1 sel1 0 0
 vs0 sel0 0 0
 
-* bias and ladder from their own files, since this configuration lists only the core
+* Include the bias and ladder, since this configuration lists only the core.
 .include $ROOT/cells/pga_bias.spice
 .include $ROOT/cells/pga_ladder.spice
 xbias ibias nbias ncas pbias pcas ptail ntail vdd 0 pga_bias
@@ -28,14 +28,14 @@ xladder inp inn outp outn tapp tapn sel3 sel2 sel1 sel0 vdd 0 pga_ladder
 cwnb nbias 0 40f
 cwpb pbias 0 40f
 
-* converter input, 2 pF per side
+* 2 pF converter input
 xclp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xcln outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 .control
 set num_threads=1
 
-* output over OTA input at 10 Hz
+* open-loop gain at 10 Hz
 ac dec 20 1 1g
 let ota_in = v(tapp) - v(tapn)
 let a_total = db((v(outp) - v(outn))/ota_in)

@@ -6,14 +6,14 @@ ib vdd ibias 20u
 vvocm vocm_src 0 0.9
 rvocm vocm_src vocm 1k
 
-* inputs at 0.4 V through 25 ohm per side, differential level set below
+* inputs, 25 ohm per side
 vcm cm 0 0.4
 vip srcp cm dc 0
 vin srcn cm dc 0
 rsp srcp inp 25
 rsn srcn inn 25
 
-* gain selects, set in turn below
+* gain selects
 vs3 sel3 0 0
 vs2 sel2 0 0
 vs1 sel1 0 0
@@ -26,7 +26,7 @@ xladder inp inn outp outn tapp tapn sel3 sel2 sel1 sel0 vdd 0 pga_ladder
 cwnb nbias 0 40f
 cwpb pbias 0 40f
 
-* converter input, 2 pF per side
+* 2 pF converter input
 xclp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xcln outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
@@ -37,7 +37,7 @@ let vsup = v(vdd)
 set vsupply = "$&vsup"
 echo "# setting nominal vin1 vout1 vin2 vout2" > gain.dat
 
-* step the output between -0.4 V and +0.4 V at each setting
+* two output levels per setting
 foreach setting 0 1 2 3
   alter vs0 dc = 0
   alter vs1 dc = 0

@@ -6,12 +6,12 @@ ib vdd ibias 20u
 vvocm vocm_src 0 0.9
 rvocm vocm_src vocm 1k
 
-* inputs at 0.4 V through 25 ohm per side
+* inputs, 25 ohm per side
 vcm cm 0 0.4
 rsp cm inp 25
 rsn cm inn 25
 
-* gain selects, set in turn below
+* gain selects
 vs3 sel3 0 0
 vs2 sel2 0 0
 vs1 sel1 0 0
@@ -24,7 +24,7 @@ xladder inp inn outp outn tapp tapn sel3 sel2 sel1 sel0 vdd 0 pga_ladder
 cwnb nbias 0 40f
 cwpb pbias 0 40f
 
-* converter input, 2 pF per side
+* 2 pF converter input
 xclp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xcln outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
@@ -34,7 +34,7 @@ op
 let vsup = v(vdd)
 set vsupply = "$&vsup"
 
-* margin = |V_DS| - |V_DS,sat| in mV, for each device at each gain end
+* margins at both gain ends
 foreach setting 0 3
   alter vs0 dc = 0
   alter vs3 dc = 0

@@ -6,7 +6,7 @@ ib vdd ibias 20u
 vvocm vocm_src 0 0.9
 rvocm vocm_src vocm 1k
 
-* inputs at 0.4 V through 25 ohm per side
+* inputs, 25 ohm per side
 vcm cm 0 0.4
 vip srcp cm dc 0 ac 0.5
 vin srcn cm dc 0 ac -0.5
@@ -26,7 +26,7 @@ xladder inp inn outp outn tapp tapn sel3 sel2 sel1 sel0 vdd 0 pga_ladder
 cwnb nbias 0 40f
 cwpb pbias 0 40f
 
-* replicas of the tail and one input device, for their V_DS,sat and current
+* tail and pair replicas
 * Their drains and sources are held by sources set from the operating
 * point, so they draw nothing from the circuit.
 vrtail rtail_d 0 0
@@ -35,7 +35,7 @@ vrpair_s rpair_s 0 0
 vrpair_d rpair_d 0 0
 xrpair rpair_d tapp rpair_s rpair_s sky130_fd_pr__pfet_01v8_lvt w=600 l=0.5 nf=96 ad=90 as=90 pd=600 ps=600
 
-* converter input, 2 pF per side
+* 2 pF converter input
 xclp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xcln outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
@@ -51,7 +51,7 @@ let fold_level_v = v(xcore.xota.foldp)
 let cm_error_mv = 1000*((v(outp)+v(outn))/2 - v(vocm))
 print o1_level_v fold_level_v cm_error_mv
 
-* loaded gain, output over OTA input, and the stage gains
+* loaded and stage gains
 ac dec 40 1 10g
 let ota_in = v(tapp) - v(tapn)
 let a_total = db((v(outp) - v(outn))/ota_in)
@@ -63,9 +63,10 @@ meas ac a2_db find a_second at=10
 meas ac ugf when a_total=0
 let ugf_mhz = ugf/1e6
 
-* folding pole, where the folding node's gain falls 3 dB below its level at ugf/10
-* Above the dominant pole the cascode's source looks like 1/gm, so the
-* folding node follows gm1/gm3 until gm3/C_fold takes over.
+* folding pole
+* Take it where the folding node's gain falls 3 dB below its level at
+* ugf/10. Above the dominant pole that node follows gm1/gm3 until gm3/C_fold
+* takes over.
 let a_fold = db((v(xcore.xota.foldp) - v(xcore.xota.foldn))/ota_in)
 let f_ref = ugf/10
 meas ac fold_ref_db find a_fold at=$&f_ref
@@ -75,7 +76,7 @@ let fold_pole_mhz = fold_pole/1e6
 let fold_ratio = fold_pole_mhz/ugf_mhz
 print ugf_mhz fold_pole_mhz fold_ratio
 
-* tail and pair headroom at 0 dB, where the OTA input sits highest
+* tail and pair headroom, 0 dB
 alter vs3 dc = 0
 alter vs0 dc = $vsupply
 op
@@ -84,7 +85,7 @@ let fold_v = v(xcore.xota.foldp)
 set tail_level = "$&tail_v"
 set fold_level = "$&fold_v"
 
-* bias the replicas at the tail's and the pair's terminal voltages, and solve again
+* bias the replicas and solve
 alter vrtail dc = $tail_level
 alter vrpair_s dc = $tail_level
 alter vrpair_d dc = $fold_level

@@ -6,7 +6,7 @@ ib vdd ibias 20u
 vvocm vocm_src 0 0.9
 rvocm vocm_src vocm 1k
 
-* inputs at 0.4 V through 25 ohm per side, in antiphase, with a source for ramps and steps
+* antiphase inputs with a step source
 vcm cm 0 0.4
 vip srcq cm dc 0 ac 0.5
 vstep srcp srcq pwl(0 0 1 0)
@@ -14,7 +14,7 @@ ein srcn cm cm srcp 1
 rsp srcp inp 25
 rsn srcn inn 25
 
-* gain selects, set in turn below
+* gain selects
 vs3 sel3 0 0
 vs2 sel2 0 0
 vs1 sel1 0 0
@@ -27,7 +27,7 @@ xladder inp inn outp outn tapp tapn sel3 sel2 sel1 sel0 vdd 0 pga_ladder
 cwnb nbias 0 40f
 cwpb pbias 0 40f
 
-* converter input, 2 pF per side
+* 2 pF converter input
 xclp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xcln outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
@@ -51,7 +51,7 @@ foreach setting 0 1 2 3
   set level = "$&half"
   set span_level = "$&span"
 
-  * gain from two operating points, 0.4 V output each way
+  * gain from two operating points
   alter vip dc = -$level
   op
   let vin_pins = v(inp) - v(inn)
@@ -75,7 +75,7 @@ foreach setting 0 1 2 3
   let response_im = imag(response)
   wrdata model_ac{$setting}.dat response_re response_im
 
-  * input-referred noise density at 1 MHz (a .noise estimate)
+  * input noise at 1 MHz
   ac lin 1 1meg 1meg
   let pin_gain = mag((v(outp) - v(outn))/(v(inp) - v(inn)))
   set gain_mid = "$&pin_gain"
@@ -84,7 +84,7 @@ foreach setting 0 1 2 3
   set en_level = "$&en"
   echo "$setting $vin1 $vout1 $vin2 $vout2 $vocm_level $en_level" >> model_op.dat
 
-  * slow ramp over the output range, for compression and clipping
+  * ramp for compression and clipping
   alter @vstep[pwl] = [ 0 -$span_level 0.2u -$span_level 10.2u $span_level ]
   tran 20n 10.2u 0.2u
   let vin_pins = v(inp) - v(inn)
@@ -93,7 +93,7 @@ foreach setting 0 1 2 3
   alter @vstep[pwl] = [ 0 0 1 0 ]
 end
 
-* slew from a 1.2 V output step each way at 0 dB
+* slew at 0 dB
 alter vs3 dc = 0
 alter vs0 dc = $vsupply
 alter @vstep[pwl] = [ 0 -0.3 100n -0.3 101n 0.3 400n 0.3 401n -0.3 ]

@@ -6,7 +6,7 @@ ib vdd ibias 20u
 vvocm vocm_src 0 0.9
 rvocm vocm_src vocm 1k
 
-* inputs at 0.4 V through 25 ohm per side
+* inputs, 25 ohm per side
 vcm cm 0 0.4
 vip srcp cm dc 0 ac 0.5
 vin srcn cm dc 0 ac -0.5
@@ -26,14 +26,14 @@ xladder inp inn outp outn tapp tapn sel3 sel2 sel1 sel0 vdd 0 pga_ladder
 cwnb nbias 0 40f
 cwpb pbias 0 40f
 
-* converter input, 2 pF per side
+* 2 pF converter input
 xclp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xcln outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 .control
 set num_threads=1
 
-* gain from the pins at 1 kHz and 1 MHz
+* gain from the pins
 ac lin 1 1k 1k
 let gain_1k = mag((v(outp) - v(outn))/(v(inp) - v(inn)))
 set gain_low = "$&gain_1k"
@@ -43,12 +43,12 @@ let gain_1m = mag((v(outp) - v(outn))/(v(inp) - v(inn)))
 set gain_mid = "$&gain_1m"
 print gain_1m
 
-* output noise density at 1 MHz, referred to the pins
+* input noise density at 1 MHz
 noise v(outp, outn) vip lin 1 1meg 1meg
 let en_nv = 1e9*onoise_spectrum/$gain_mid
 print en_nv
 
-* output noise from 1 kHz to 10 MHz, divided by the gain
+* output noise over the gain
 noise v(outp, outn) vip dec 20 1k 10meg
 let vn_total_uv = 1e6*onoise_total/$gain_low
 print vn_total_uv

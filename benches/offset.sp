@@ -6,7 +6,7 @@ ib vdd ibias 20u
 vvocm vocm_src 0 0.9
 rvocm vocm_src vocm 1k
 
-* inputs shorted to 0.4 V through 25 ohm per side
+* inputs shorted, 25 ohm per side
 vcm cm 0 0.4
 rsp cm inp 25
 rsn cm inn 25
@@ -24,7 +24,7 @@ xladder inp inn outp outn tapp tapn sel3 sel2 sel1 sel0 vdd 0 pga_ladder
 cwnb nbias 0 40f
 cwpb pbias 0 40f
 
-* converter input, 2 pF per side
+* 2 pF converter input
 xclp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xcln outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
@@ -32,7 +32,7 @@ xcln outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 set num_threads=1
 op
 
-* refer the output offset to the pins through the nominal gain of 1
+* offset through unity gain
 let vos_mv = 1000*(v(outp) - v(outn))
 let cm_error_mv = 1000*((v(outp) + v(outn))/2 - v(vocm))
 print vos_mv cm_error_mv

@@ -6,10 +6,10 @@ ib vdd ibias 20u
 vvocm vocm_src 0 0.9
 rvocm vocm_src vocm 1k
 
-* logic inputs through 50 ohm with 1 ns edges, 0 dB from reset, then 12 dB and 18 dB
-* Each code changes 515 ns before its first step, between clock edges, so that
-* a register of four edges and the output's move to the new gain are both over
-* before the step.
+* logic inputs, 0 dB then 12 and 18 dB
+* Each code changes 515 ns before its first step and between clock edges, so
+* that the four-edge register and the output's move to the new gain are both
+* over before the step.
 vclk clk_src 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)
 vrst rst_src 0 pwl(0 0 100n 0 101n {vdd})
 vg1 gain1_src 0 pwl(0 0 1.035u 0 1.036u {vdd})
@@ -19,7 +19,7 @@ rrst rst_src rst_n 50
 rg1 gain1_src gain1 50
 rg0 gain0_src gain0 50
 
-* one step up and one down at each gain, 1 ns edges, 25 ohm per side
+* one step up and down per gain
 * The input moves to the next gain's level just before its code changes, so
 * that the output rises to -0.125 V (-0.25 V before 18 dB) and falls back to
 * -0.5 V once the new gain is selected, instead of clipping.
@@ -31,7 +31,7 @@ ein srcn cm cm srcp 1
 rsp srcp inp 25
 rsn srcn inn 25
 
-* whole circuit into the converter input, 2 pF per side
+* whole circuit, 2 pF converter input
 .include $ROOT/cells/pga_top.spice
 xtop inp inn outp outn vocm ibias clk rst_n gain1 gain0 vdd 0 pga_top
 xclp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6

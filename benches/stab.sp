@@ -6,30 +6,32 @@ ib vdd ibias 20u
 vvocm vocm_src 0 0.9
 rvocm vocm_src vocm 1k
 
-* inputs at 0.4 V through 25 ohm per side
+* inputs, 25 ohm per side
 vcm cm 0 0.4
 rsp cm inp 25
 rsn cm inn 25
 
-* gain selects, set in turn below
+* gain selects
 vs3 sel3 0 0
 vs2 sel2 0 0
 vs1 sel1 0 0
 vs0 sel0 0 {vdd}
 
-* circuit, wired as in pga_top but for the probes
+* circuit, opened for the probes
 xbias ibias nbias ncas pbias pcas ptail ntail vdd 0 pga_bias
 xcore tapp tapn corep coren outp outn vocm nbias ncas pbias pcas ptail ntail vdd 0 pga_core
 xladder inp inn outp outn tapp tapn sel3 sel2 sel1 sel0 vdd 0 pga_ladder
 cwnb nbias 0 40f
 cwpb pbias 0 40f
 
-* converter input, 2 pF per side
+* 2 pF converter input
 xclp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xcln outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
-* probes between the core outputs and the ladder, sense and load;
-* the positive node of each voltage probe is the core side, which the current probe drives
+* Tian probes at the core outputs
+* Keep the positive node of each voltage probe on the core side, which its
+* current probe drives and whose voltage is recorded, or the loop gain comes
+* out wrong.
 vip corep outp dc 0 ac 1
 iip 0 corep dc 0 ac 0
 vin coren outn dc 0 ac 1 180

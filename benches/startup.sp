@@ -1,29 +1,29 @@
 startup: whole circuit at 0 dB from three starts, and its power at rest
 
-* start 1, supply and bench current ramped in 1 us
+* start 1, 1 us ramp
 vdd1 vdd1 0 pwl(0 0 1u {vdd})
 ib1 vdd1 ibias1 pwl(0 0 1u 20u)
 vrst1 rst1_src 0 pwl(0 0 1.2u 0 1.201u {vdd})
 
-* start 2, supply and bench current ramped in 100 us
+* start 2, 100 us ramp
 vdd2 vdd2 0 pwl(0 0 100u {vdd})
 ib2 vdd2 ibias2 pwl(0 0 100u 20u)
 vrst2 rst2_src 0 pwl(0 0 100.2u 0 100.201u {vdd})
 
-* start 3, supply up and both outputs preset to it
+* start 3, outputs preset to vdd
 vdd3 vdd3 0 {vdd}
 ib3 vdd3 ibias3 20u
 vrst3 rst3_src 0 pwl(0 0 0.2u 0 0.201u {vdd})
 .ic v(outp3)={vdd} v(outn3)={vdd}
 
-* common references; the clock stays low, since reset alone selects 0 dB
+* common references
 vvocm vocm_src 0 0.9
 vcm cm 0 0.4
 vlow low 0 0
 
 .include $ROOT/cells/pga_top.spice
 
-* three copies of the whole circuit, inputs at 0.4 V through 25 ohm per side
+* three copies of the circuit
 rvocm1 vocm_src vocm1 1k
 rsp1 cm inp1 25
 rsn1 cm inn1 25
@@ -57,16 +57,17 @@ xcln3 outn3 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 .control
 set num_threads=1
 
-* The clock stays low, so the flops change only on the reset edges, which
-* are breakpoints of their sources. A 20 ns step is enough for that.
+* The clock stays low, since reset alone selects 0 dB. The flops then change
+* only on the reset edges, which are breakpoints of their sources, so a 20 ns
+* step is enough.
 tran 1n 110u 0 20n
 
-* select level of each start after reset, 0 dB expected
+* select levels after reset
 meas tran sel0_1_v find v(xtop1.sel0) at=109u
 meas tran sel0_2_v find v(xtop2.sel0) at=109u
 meas tran sel0_3_v find v(xtop3.sel0) at=109u
 
-* output common mode of each start
+* output common modes
 let vcm1 = (v(outp1) + v(outn1))/2
 let vcm2 = (v(outp2) + v(outn2))/2
 let vcm3 = (v(outp3) + v(outn3))/2
@@ -74,7 +75,7 @@ wrdata startup1.dat vcm1
 wrdata startup2.dat vcm2
 wrdata startup3.dat vcm3
 
-* power at rest of the first start, bench current included
+* power at rest, bench current included
 meas tran supply_a avg i(vdd1) from=105u to=110u
 meas tran supply_v avg v(vdd1) from=105u to=110u
 let power_mw = -supply_a*supply_v*1000

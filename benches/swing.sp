@@ -6,7 +6,7 @@ ib vdd ibias 20u
 vvocm vocm_src 0 0.9
 rvocm vocm_src vocm 1k
 
-* inputs at 0.4 V through 25 ohm per side, swept in antiphase
+* antiphase inputs, 25 ohm per side
 vcm cm 0 0.4
 vip srcp cm dc 0
 ein srcn cm cm srcp 1
@@ -26,7 +26,7 @@ xladder inp inn outp outn tapp tapn sel3 sel2 sel1 sel0 vdd 0 pga_ladder
 cwnb nbias 0 40f
 cwpb pbias 0 40f
 
-* converter input, 2 pF per side
+* 2 pF converter input
 xclp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xcln outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
@@ -34,7 +34,7 @@ xcln outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 set num_threads=1
 dc vip -0.9 0.9 0.005
 
-* swing where the incremental gain is still 90% of its mid-scale value
+* swing within 90% of the mid-scale slope
 let vout = v(outp) - v(outn)
 let slope = deriv(vout)/deriv(v(inp) - v(inn))
 meas dc slope_mid find slope at=0

@@ -6,7 +6,7 @@ ib vdd ibias 20u
 vvocm vocm_src 0 0.9
 rvocm vocm_src vocm 1k
 
-* 0.15 V peak differential at the pins, in antiphase through 25 ohm per side
+* 0.15 V peak antiphase input
 vcm cm 0 0.4
 vip srcp cm sin(0 0.0775 100k)
 ein srcn cm cm srcp 1
@@ -26,7 +26,7 @@ xladder inp inn outp outn tapp tapn sel3 sel2 sel1 sel0 vdd 0 pga_ladder
 cwnb nbias 0 40f
 cwpb pbias 0 40f
 
-* converter input, 2 pF per side
+* 2 pF converter input
 xclp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xcln outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
@@ -34,7 +34,7 @@ xcln outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 set num_threads=1
 option reltol=1e-5
 
-* two whole periods after one period of start-up, 4096 points
+* two periods after one of start-up, 4096 points
 tran 4.8828125n 29.9951171875u 10u 4.8828125n
 let vout = v(outp) - v(outn)
 meas tran vout_pp pp vout from=10u to=29.99u
@@ -42,7 +42,7 @@ linearize vout
 set specwindow = none
 fft vout
 
-* harmonics 2 to 5 against the fundamental, 50 kHz bins
+* harmonics 2 to 5, 50 kHz bins
 let h1 = mag(vout[2])
 let h2 = mag(vout[4])
 let h3 = mag(vout[6])

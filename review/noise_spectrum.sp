@@ -6,7 +6,7 @@ ib vdd ibias 20u
 vvocm vocm_src 0 0.9
 rvocm vocm_src vocm 1k
 
-* inputs at 0.4 V through 25 ohm per side
+* inputs, 25 ohm per side
 vcm cm 0 0.4
 vip srcp cm dc 0 ac 0.5
 vin srcn cm dc 0 ac -0.5
@@ -26,21 +26,21 @@ xladder inp inn outp outn tapp tapn sel3 sel2 sel1 sel0 vdd 0 pga_ladder
 cwnb nbias 0 40f
 cwpb pbias 0 40f
 
-* converter input, 2 pF per side
+* 2 pF converter input
 xclp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xcln outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 .control
 set num_threads=1
 
-* gain from the pins over the band
+* gain from the pins
 ac dec 20 1k 100meg
 let gain = (v(outp) - v(outn))/(v(inp) - v(inn))
 let gain_1k = mag(gain[0])
 print gain_1k
 wrdata noise_gain.dat gain
 
-* output noise density over the same points
+* output noise density
 noise v(outp, outn) vip dec 20 1k 100meg
 setplot noise1
 wrdata noise_output.dat onoise_spectrum

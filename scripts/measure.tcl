@@ -20,10 +20,7 @@ proc measure::read_text {path} {
     return $text
 }
 
-# Read a table of numbers as written by wrdata
-#
-# A first line made only of names is the header that wr_vecnames adds and is
-# skipped. Every other line must hold the same count of finite numbers.
+# Read a wrdata table
 proc measure::read_table {path} {
     set text [read_text $path]
 
@@ -65,7 +62,7 @@ proc measure::read_table {path} {
     return $rows
 }
 
-# Pick one column out of a table
+# Pick one column
 proc measure::column {rows index} {
     set values {}
     foreach row $rows {
@@ -74,7 +71,7 @@ proc measure::column {rows index} {
     return $values
 }
 
-# Read a waveform of two columns, time and value
+# Read a time and value waveform
 proc measure::read_wave {path} {
     set rows [read_table $path]
     set width [llength [lindex $rows 0]]
@@ -95,7 +92,7 @@ proc measure::read_wave {path} {
     return [list $times [column $rows 1]]
 }
 
-# Interpolate a waveform at one time
+# Interpolate at one time
 proc measure::value_at {times values time} {
     if {$time < [lindex $times 0] || $time > [lindex $times end]} {
         error "time $time lies outside the waveform"
@@ -115,7 +112,7 @@ proc measure::value_at {times values time} {
     return [expr {$value0 + ($value1 - $value0) * ($time - $time0) / ($time1 - $time0)}]
 }
 
-# Average a waveform between two times, weighted by time
+# Average over a time interval
 proc measure::average {times values start end} {
     if {$end <= $start} {
         error "empty averaging interval $start to $end"
@@ -135,11 +132,7 @@ proc measure::average {times values start end} {
     return [expr {$area / ($end - $start)}]
 }
 
-# Find when a waveform enters center +- half_width for the last time
-#
-# The entry is interpolated between the last sample outside and the next one.
-# The first time in the window is returned if no sample lies outside. It is
-# an error if the last sample of the window lies outside.
+# Find the last entry into a band
 proc measure::last_entry {times values center half_width start end} {
     set entry ""
     set outside ""
@@ -170,9 +163,7 @@ proc measure::last_entry {times values center half_width start end} {
     return $entry
 }
 
-# Measure a step from its level at start to its final value
-#
-# The final value is the average over the last 2% of the window.
+# Measure a step size
 proc measure::step_size {times values start end} {
     if {$end <= $start} {
         error "window $start to $end is empty"
@@ -182,10 +173,10 @@ proc measure::step_size {times values start end} {
     return [expr {$final - [value_at $times $values $start]}]
 }
 
-# Measure the settling time of a step that starts at start
+# Measure a settling time
 #
-# The final value is the average over the last 2% of the window. Settling
-# ends when the waveform stays within band times the step of it.
+# The final value is the average over the last 2% of the window, and the
+# waveform must stay within band times the step of it from then on.
 proc measure::settling_time {times values band start end} {
     if {$end <= $start} {
         error "window $start to $end is empty"
@@ -206,10 +197,7 @@ proc measure::settling_time {times values band start end} {
     return [expr {$entry - $start}]
 }
 
-# Measure the time from start after which a waveform stays near target
-#
-# Start defaults to the first sample. A start given by the caller is the
-# moment the supply reaches its level, and samples before it are ignored.
+# Measure a start-up time
 proc measure::startup_time {times values target band {start ""}} {
     if {$start eq ""} {
         set start [lindex $times 0]
@@ -220,7 +208,7 @@ proc measure::startup_time {times values target band {start ""}} {
     return [expr {$entry - $start}]
 }
 
-# Pick the value of largest magnitude
+# Pick the largest magnitude
 proc measure::largest_magnitude {values} {
     if {[llength $values] == 0} {
         error "no values to compare"
@@ -250,7 +238,7 @@ proc measure::largest {values} {
     return [tcl::mathfunc::max {*}$values]
 }
 
-# Pick the key of the largest value in a dictionary
+# Pick the largest entry's key
 proc measure::largest_key {values} {
     if {[dict size $values] == 0} {
         error "no values to compare"
@@ -267,7 +255,7 @@ proc measure::largest_key {values} {
     return $worst
 }
 
-# Complex arithmetic on {real imaginary} pairs
+# Complex arithmetic
 proc measure::complex_add {a b} {
     lassign $a ar ai
     lassign $b br bi
@@ -298,17 +286,12 @@ proc measure::complex_divide {a b} {
 
 # Combine Tian's two injections into the loop gain
 #
-# The loop is broken at node x by a series source "vi x y" (its positive node
-# is x) and a shunt source "ii 0 x", which drives current into x. Run 1 has
-# vi ac 1 and ii ac 0, run 2 has vi ac 0 and ii ac 1, and each run records
-# v(x) and i(vi). Then
+# Run 1 drives the series probe "vi x y" and run 2 the shunt probe "ii 0 x",
+# and each records v(x) and i(vi). The loop gain
 #     T = -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
-# is positive at low frequency for negative feedback. Seen as a two-port
-# between x and y with short-circuit admittances yij, the circuit gives
-# T = (y12 + y21) / (y11 + y22), whichever side of the break x is on. With
-# vi turned round the result is wrong. For a differential loop the n side
-# sources carry the opposite sign, and v and i are half the p minus n
-# differences (DM) or the averages (CM).
+# is positive at low frequency for negative feedback, whichever side of the
+# break x is on. A differential loop gives v and i as half the p minus n
+# differences (DM) or as the averages (CM).
 proc measure::tian_gain {v1 i1 v2 i2} {
     set cross [complex_subtract [complex_multiply $i1 $v2] [complex_multiply $v1 $i2]]
     set sum [complex_add [complex_add [complex_multiply {2.0 0.0} $cross] $v1] $i2]
@@ -316,7 +299,7 @@ proc measure::tian_gain {v1 i1 v2 i2} {
     return [complex_divide {-1.0 0.0} $inner]
 }
 
-# Unwrap the phases of complex gains in degrees, from the first one
+# Unwrap phases in degrees
 proc measure::unwrapped_phases {gains} {
     set phases {}
     foreach gain $gains {
@@ -331,12 +314,10 @@ proc measure::unwrapped_phases {gains} {
     return $phases
 }
 
-# Find the unity-gain frequency and phase margin of a loop gain
+# Find the phase margin and crossover
 #
-# The phase is unwrapped from the lowest frequency, where the loop must show
-# more than unity gain and a phase within 90 degrees of zero. Every fall
-# through unity gain is examined and the smallest margin is returned with
-# its frequency.
+# A loop can fall through unity more than once, so the smallest margin is
+# returned with its frequency.
 proc measure::phase_margin {frequencies gains} {
     if {[llength $frequencies] < 2} {
         error "fewer than two frequencies"
@@ -380,11 +361,7 @@ proc measure::phase_margin {frequencies gains} {
     return [list $margin $crossover]
 }
 
-# Read one loop's Tian file and return its frequencies and loop gains
-#
-# The file is "wrdata FILE v1 i1 v2 i2" of four complex vectors: frequency,
-# real and imaginary part for each (12 columns), or 9 columns with
-# wr_singlescale.
+# Read the loop gains of a Tian file
 proc measure::tian_loop {path} {
     set rows [read_table $path]
     set width [llength [lindex $rows 0]]
@@ -419,14 +396,12 @@ proc measure::tian_loop {path} {
     return [list $frequencies $gains]
 }
 
-# Read one loop's Tian file and return its margin and crossover
+# Measure a Tian file
 proc measure::tian_file {path} {
     return [phase_margin {*}[tian_loop $path]]
 }
 
-# Read one loop's Tian file as rows of frequency, gain in dB and phase in degrees
-#
-# The phase is unwrapped from the lowest frequency, as for the margin.
+# Tabulate a loop curve in dB and degrees
 proc measure::loop_curve {path} {
     lassign [tian_loop $path] frequencies gains
     set rows {}
@@ -441,12 +416,7 @@ proc measure::loop_curve {path} {
     return $rows
 }
 
-# Refer an output noise spectrum to the input, in V per root Hz
-#
-# The gain file is "wrdata FILE gain" of one complex vector (frequency, real
-# and imaginary part) and the noise file "wrdata FILE onoise_spectrum"
-# (frequency and density). Both must hold the same frequencies. Rows of
-# frequency and input density are returned.
+# Refer output noise to the input
 proc measure::noise_density {gain_path noise_path} {
     set gains [read_table $gain_path]
     set noises [read_table $noise_path]
@@ -484,10 +454,7 @@ proc measure::noise_density {gain_path noise_path} {
     return $rows
 }
 
-# Read a gain table and return setting and error pairs
-#
-# Each line is "setting nominal vin1 vout1 vin2 vout2" and lines that begin
-# with # are comments.
+# Read gain errors in percent
 proc measure::gain_errors {path} {
     set text [read_text $path]
 
@@ -530,7 +497,7 @@ proc measure::figure {name value} {
     return [format "%s = %.6g" $name $value]
 }
 
-# Format one figure a run, NAME_1_UNIT on, then the largest as NAME_UNIT
+# Format each run and the worst
 proc measure::figures_and_worst {name unit results} {
     set lines {}
     set index 0

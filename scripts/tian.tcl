@@ -1,14 +1,6 @@
 #!/usr/bin/env tclsh
 # Phase margin by Tian's method
 
-# Each FILE holds one loop, written after both injection runs as
-# "wrdata FILE v1 i1 v2 i2". The probe is "vi x y dc 0 ac 1" in series with
-# the loop and "ii 0 x dc 0 ac 0" into node x, with x on the amplifier
-# output side; run 2 swaps the AC magnitudes. Note that the positive node of
-# vi must be the node that ii drives and whose voltage is recorded, or the
-# loop gain comes out wrong. tests/cases/tian_diff.sp shows a differential
-# loop with its DM and CM runs.
-
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 proc main {arguments} {
