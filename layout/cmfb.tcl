@@ -8,8 +8,7 @@ proc cmfb::rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Draw one via centred on a point, with both metal pads
-# The margins set how far each pad reaches past the cut box in x and y.
+# Draw a padded via at a point
 proc cmfb::via {kind x y {width 0} {height 0} {margin_x -1} {margin_y -1}} {
     switch $kind {
         via1 {set size 0.26; set margin 0.03; set lower metal1; set upper metal2}
@@ -27,7 +26,7 @@ proc cmfb::via {kind x y {width 0} {height 0} {margin_x -1} {margin_y -1}} {
     cmfb::rect $kind [expr {$x - $halfx}] [expr {$y - $halfy}] [expr {$x + $halfx}] [expr {$y + $halfy}]
 }
 
-# Draw a 2 um met3 pin with its via stack and label
+# Draw a met3 pin
 # Level is the metal that the net lives on below the pin.
 proc cmfb::pin {net x y level} {
     cmfb::rect metal3 [expr {$x - 1}] [expr {$y - 1}] [expr {$x + 1}] [expr {$y + 1}]
@@ -44,8 +43,8 @@ proc cmfb::pin {net x y level} {
     magic::label $net c metal3
 }
 
-# Place a kit device with its bounding box at a lower-left corner
-# The generator leaves another cell in edit, so the parent is loaded again.
+# Place a kit device by its corner
+# Load the parent again, since the generator leaves another cell in edit.
 proc cmfb::place {cell generator name x y args} {
     load $cell
     box 0um 0um 0um 0um
@@ -56,7 +55,7 @@ proc cmfb::place {cell generator name x y args} {
     select clear
 }
 
-# Mirror a placed device left to right in place
+# Mirror a placed device
 proc cmfb::mirror {cell name} {
     load $cell
     select cell $name
@@ -73,8 +72,7 @@ proc cmfb::open_cell {cell} {
     select clear
 }
 
-# Place a transistor by the centre line of its guard ring corner
-# The record keeps what the wiring helpers need.
+# Place a transistor by its ring corner
 proc cmfb::mos {cell name type x y w l nf} {
     if {$type eq "n"} {
         set generator sky130_fd_pr__nfet_01v8
@@ -100,7 +98,7 @@ proc cmfb::strip_top {device} {
     return [expr {[dict get $device y] + $offset + [dict get $device w]}]
 }
 
-# Join the gate pads of one side with a met1 strap
+# Strap one side's gate pads
 proc cmfb::strap {device side} {
     set y [dict get $device y]
     if {$side eq "bottom"} {
@@ -115,7 +113,7 @@ proc cmfb::strap {device side} {
     return [expr {$y1 + 0.115}]
 }
 
-# Drop a via on every gate pad of a strap
+# Drop vias on a strap
 proc cmfb::strap_vias {device y} {
     set pitch [dict get $device pitch]
     for {set i 0} {$i < [dict get $device nf]} {incr i} {
@@ -124,14 +122,14 @@ proc cmfb::strap_vias {device y} {
     }
 }
 
-# Drop vias on the drain (even) or source (odd) strips under a lane
+# Drop vias on drain (even) or source (odd) strips
 proc cmfb::strip_vias {device parity y} {
     for {set i $parity} {$i <= [dict get $device nf]} {incr i 2} {
         cmfb::via via1 [cmfb::strip_x $device $i] $y 0.26 0.6
     }
 }
 
-# Run the drain strips up into the top gate strap
+# Tie the drains to the strap
 proc cmfb::diode {device strap_y} {
     set top [cmfb::strip_top $device]
     for {set i 0} {$i <= [dict get $device nf]} {incr i 2} {
@@ -140,7 +138,7 @@ proc cmfb::diode {device strap_y} {
     }
 }
 
-# Tie both sides of a guard ring to a lane
+# Tie a guard ring to a lane
 proc cmfb::ring_vias {device y} {
     set x [dict get $device x]
     cmfb::via via1 $x $y 0.26 0.6
@@ -179,7 +177,7 @@ proc draw_cmfb {} {
     set db_x 48.4
     set vs_x 50.0
 
-    # Place the sense resistors as eight interleaved strips
+    # Place the sense resistor strips
     set res_y 2.0
     cmfb::place $cell sky130_fd_pr__res_high_po_0p69 cm_rs \
         [expr {$column - 0.265}] [expr {$res_y - 0.265}] \
@@ -190,8 +188,7 @@ proc draw_cmfb {} {
         lappend strips [expr {$column + 0.91 + 1.17 * $i}]
     }
 
-    # Chain strips 0-3-4-7 and 1-2-5-6 in series
-    # Neighbours are joined on met1, longer hops on met2 above them.
+    # Chain strips 0-3-4-7 and 1-2-5-6
     set low_y [expr {$res_y + 2.1}]
     set high_y [expr {$res_y + 25.1}]
     foreach {first second} {1 2 5 6} {
@@ -208,7 +205,7 @@ proc draw_cmfb {} {
         cmfb::rect metal2 [expr {$x1 - 0.16}] [expr {$y - 0.3}] [expr {$x2 + 0.16}] [expr {$y + 0.3}]
     }
 
-    # Lay the sense lanes between resistors and tail
+    # Lay the sense lanes
     set vs_y 29.3
     set sensep_y 30.5
     set sensen_y 31.7
@@ -228,7 +225,7 @@ proc draw_cmfb {} {
     cmfb::mirror $cell cm_cs2
     load $cell
 
-    # Bring both top plates down to the vs lane
+    # Bring the top plates down
     foreach top_x [list [expr {$cap1_x + 8.2}] [expr {$cap2_x + $cap_size - 8.2}]] \
             sign {1 -1} {
         set step [expr {$sign * 0.8}]
@@ -240,7 +237,7 @@ proc draw_cmfb {} {
     }
     cmfb::lane $vs_y [expr {[lindex $strips 6] - 0.16}] [expr {$vs_x + 0.4}] 0.3
 
-    # Bring the bottom plates down to the sense lanes
+    # Bring the bottom plates down
     set tab1 [expr {$cap1_x + 0.55}]
     set tab2 [expr {$cap2_x + $cap_size - 0.55}]
     cmfb::rect metal3 [expr {$tab1 - 0.45}] [expr {$sensep_y - 0.3}] [expr {$tab1 + 0.45}] [expr {$cap_y + 0.1}]
@@ -254,7 +251,7 @@ proc draw_cmfb {} {
     cmfb::pin sensen $pin_left 34.0 2
     cmfb::tag vs metal2 20.0 [expr {$vs_y - 0.3}] 21.0 [expr {$vs_y + 0.3}]
 
-    # Tie the resistor ring to the ground pin
+    # Ground the resistor ring
     set ground_y 10.0
     cmfb::via via1 $column $ground_y 0.26 0.6
     cmfb::lane $ground_y [expr {$pin_left - 0.25}] [expr {$column + 0.16}]
@@ -391,14 +388,14 @@ proc draw_comp {} {
     set top_y [expr {$base_y + $array_height}]
     set centre [expr {$width / 2.0}]
 
-    # Place four 27 um units for each capacitor
+    # Place the capacitor units
     cmfb::place $cell sky130_fd_pr__cap_mim_m3_1 cp_cc1 $left_x $base_y \
         w 27 l 27 nx 2 ny 2
     cmfb::place $cell sky130_fd_pr__cap_mim_m3_1 cp_cc2 $right_x $base_y \
         w 27 l 27 nx 2 ny 2
     cmfb::mirror $cell cp_cc2
 
-    # Place the zero resistors beside the centre line
+    # Place the zero resistors
     set res_width 3.07
     set res_y 48.0
     set res_x [expr {$centre - 5.2}]
@@ -409,7 +406,7 @@ proc draw_comp {} {
         l 3.5 viagl 90 viagr 90 viagt 90 viagb 90
     load $cell
 
-    # Draw each half, the p half as the mirror image of the n half
+    # Draw both halves, p mirrored
     set res_top [expr {$res_y + 7.405}]
     set res_bottom [expr {$res_y + 1.91}]
     set res_pad [expr {$res_x + 1.535}]
@@ -423,7 +420,7 @@ proc draw_comp {} {
         cmfb::rect metal3 [expr {min($x1, $x2)}] [expr {$base_y + $stub}] \
             [expr {max($x1, $x2)}] [expr {$top_y - $stub}]
 
-        # Join the top plates with a met4 bar above the array
+        # Join the top plates on met4
         set stub_a [{*}$flip [expr {$left_x + 13.44}]]
         set stub_b [{*}$flip [expr {$left_x + 13.96}]]
         set stub_c [{*}$flip [expr {$left_x + 43.50}]]
@@ -437,13 +434,13 @@ proc draw_comp {} {
         cmfb::rect metal4 [expr {min($stub_a, $stub_d)}] $bar_y1 \
             [expr {max($stub_a, $stub_d)}] $bar_y2
 
-        # Bring the top plate up to its pin
+        # Pin the top plate
         set pin_y [expr {$height - 2.0}]
         set top_pin_x [{*}$flip 16.5]
         cmfb::rect metal4 [expr {$top_pin_x - 1}] $bar_y1 [expr {$top_pin_x + 1}] [expr {$pin_y + 1}]
         cmfb::pin o1$side $top_pin_x $pin_y 4
 
-        # Tie the resistor bottom to the plate with a met3 tab
+        # Tie the resistor to the plate
         set pad_x [{*}$flip $res_pad]
         set edge_x [{*}$flip [expr {$left_x + $array_width}]]
         cmfb::rect metal3 [expr {min($edge_x, $pad_x + $sign * 0.4)}] [expr {$res_bottom - 0.6}] \
@@ -456,7 +453,7 @@ proc draw_comp {} {
             [expr {max($edge_x, $pad_x)}]um [expr {$res_bottom + 0.5}]um
         magic::label z$side c metal3
 
-        # Take the resistor top to the output pin
+        # Pin the resistor top
         set out_x [{*}$flip [expr {$centre - 3.5}]]
         cmfb::via via1 $pad_x $res_top
         cmfb::rect metal2 [expr {min($pad_x, $out_x) - 0.25}] [expr {$res_top - 0.25}] \
@@ -468,7 +465,7 @@ proc draw_comp {} {
         dict set pins out$side [list $out_x $pin_y]
     }
 
-    # Tie both resistor rings to the ground pin
+    # Ground the resistor rings
     set ring_top [expr {$res_y + 9.32 - 0.265}]
     set pin_y [expr {$height - 2.0}]
     cmfb::rect metal1 [expr {$res_x + 2.5}] [expr {$ring_top - 0.15}] \

@@ -4,7 +4,7 @@ proc fold_um {value} {
     return [format %.3fum $value]
 }
 
-# Set the box by position and size, which Magic does without printing it
+# Set the box silently
 proc fold_box {x1 y1 x2 y2} {
     box position [fold_um $x1] [fold_um $y1]
     box size [fold_um [expr {$x2 - $x1}]] [fold_um [expr {$y2 - $y1}]]
@@ -15,7 +15,7 @@ proc fold_paint {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Draw via1 with both metal pads grown around it
+# Draw a padded via1
 proc fold_via {x1 y1 x2 y2} {
     foreach layer {metal1 metal2} {
         fold_paint $layer [expr {$x1 - 0.04}] [expr {$y1 - 0.04}] \
@@ -24,7 +24,7 @@ proc fold_via {x1 y1 x2 y2} {
     fold_paint via1 $x1 $y1 $x2 $y2
 }
 
-# Drop via1 from a met2 track onto every listed met1 finger
+# Stitch fingers to a track
 proc fold_stitch {fingers y1 y2} {
     foreach x $fingers {
         fold_via [expr {$x - 0.13}] [expr {$y1 + 0.1}] \
@@ -32,9 +32,9 @@ proc fold_stitch {fingers y1 y2} {
     }
 }
 
-# Place one generated MOS with its diffusion's lower-left corner at (x, y).
-# The offsets and the 0.29 um finger overhead are the kit generator's own
-# geometry with guard 0, so check them again after a PDK update.
+# Place one generated MOS by its diffusion corner
+# The offsets and the 0.29 um finger overhead are the generator's own
+# geometry with guard 0. Check them again after a PDK update.
 proc fold_device {name model w l nf gate x y} {
     if {[string match *pfet* $model]} {
         set offset_x 0.18
@@ -70,7 +70,7 @@ proc fold_device {name model w l nf gate x y} {
         gate_right [expr {$x + $length - 0.29}]]
 }
 
-# Span of a track from its row origin
+# Track span in its row
 proc fold_span {origin from to} {
     return [list [expr {$origin + $from}] [expr {$origin + $to}]]
 }
@@ -79,7 +79,7 @@ proc fold_length {l nf} {
     return [expr {$nf * ($l + 0.29) + 0.29}]
 }
 
-# Tap ring drawn on li only, so that met1 may cross it anywhere
+# Draw a tap ring on li alone, so that met1 can cross it anywhere
 proc fold_ring {tap contact x1 y1 x2 y2} {
     set sides [list \
         [list $x1 $y1 $x2 [expr {$y1 + 0.41}]] \
@@ -98,14 +98,14 @@ proc fold_ring {tap contact x1 y1 x2 y2} {
     }
 }
 
-# Tie a vertical ring side at x (its left edge) to the met2 track above it
+# Tie a ring side to a track
 proc fold_ring_tie {x y1 y2} {
     fold_paint metal1 $x [expr {$y1 + 0.05}] [expr {$x + 0.41}] [expr {$y2 - 0.05}]
     fold_paint mcon [expr {$x + 0.12}] [expr {$y1 + 0.15}] [expr {$x + 0.29}] [expr {$y2 - 0.15}]
     fold_paint via1 [expr {$x + 0.075}] [expr {$y1 + 0.15}] [expr {$x + 0.335}] [expr {$y2 - 0.15}]
 }
 
-# Draw a met3 pin square with a via stack down to met2 or met1
+# Draw a met3 pin
 proc fold_pin {net x y {down metal2}} {
     fold_paint metal2 [expr {$x - 0.7}] [expr {$y - 0.7}] [expr {$x + 0.7}] [expr {$y + 0.7}]
     if {$down eq "metal1"} {
@@ -117,7 +117,7 @@ proc fold_pin {net x y {down metal2}} {
     label $net c metal3
 }
 
-# Place end dummies of a matched row, every terminal on the rail under the track
+# Place a row's end dummies
 proc fold_dummies {prefix model w row_left row_right y track} {
     set length [fold_length 2 1]
     foreach side {left right} x [list [expr {$row_left - 0.5 - $length}] [expr {$row_right + 0.5}]] {
@@ -133,7 +133,7 @@ proc fold_dummies {prefix model w row_left row_right y track} {
     }
 }
 
-# Mirror a span about the cell centre for the p side
+# Mirror a span for the p side
 proc fold_side {side width x1 x2} {
     if {$side eq "n"} {
         return [list $x1 $x2]
@@ -161,7 +161,7 @@ proc draw_ota_fold {} {
     set cascode_y 34.5
     set load_y 46.0
 
-    # Edge channels from the edge inwards
+    # Edge channels
     set channel {fold {1.5 2.5} vdd {3.5 5.5} load {6.5 7.5} out {8.5 10.5} first {11.0 12.0}}
 
     # Track heights
@@ -202,7 +202,7 @@ proc draw_ota_fold {} {
     set sink_right [dict get [lindex $sinks end] right]
     fold_dummies fo_sink_dummy_ sky130_fd_pr__nfet_01v8 10 $sink_left $sink_right $sink_y $vss_track
 
-    # Join sink gates, nbias split around the vss column
+    # Join the sink gates
     lassign [dict get [lindex $sinks 0] band] nbias_y1 nbias_y2
     lassign [dict get [lindex $sinks 2] band] cmctl_y1 cmctl_y2
     fold_paint metal1 [expr {$sink_left + 0.29}] $nbias_y1 [expr {$center - 2.04}] $nbias_y2
@@ -264,7 +264,7 @@ proc draw_ota_fold {} {
         [expr {$width - $load_edge - 1}] [lindex $ldp_track 1]
     label ldp c metal2
 
-    # Join load gates, pbias split around the pcas column
+    # Join the load gates
     lassign [dict get [lindex $loads 0] band] pbias_y1 pbias_y2
     fold_paint metal1 [expr {$load_left + 0.29}] $pbias_y1 [expr {$center - 1.54}] $pbias_y2
     fold_paint metal1 [expr {$center + 1.54}] $pbias_y1 [expr {$load_right - 0.29}] $pbias_y2
@@ -274,7 +274,7 @@ proc draw_ota_fold {} {
     fold_paint metal1 [expr {$center + 5.5}] $pbias_y1 [expr {$center + 6.5}] [expr {$pin_top + 0.7}]
     fold_pin pbias [expr {$center + 6}] $pin_top metal1
 
-    # Place cascodes and output stage as mirrored halves
+    # Place the mirrored halves
     set l13 [fold_length 2 16]
     set l3 [fold_length 1 10]
     set l11 [fold_length 1 8]
@@ -294,7 +294,7 @@ proc draw_ota_fold {} {
         lassign [fold_side $side $width $x11 [expr {$x11 + $l11}]] x
         set driver [fold_device fo_m$pout_number sky130_fd_pr__pfet_01v8_lvt 9 1 8 bottom $x $cascode_y]
 
-        # Join cascode drains and driver gate on one short bus
+        # Join cascode drains and driver gate
         lassign [dict get $driver band] bus_y1 bus_y2
         set first_x [lindex [dict get $channel first] 0]
         lassign [fold_side $side $width $first_x [expr {$x11 + $l11 - 0.29}]] a b
@@ -307,7 +307,7 @@ proc draw_ota_fold {} {
                 [expr {$strip + 0.115}] $bus_y2
         }
 
-        # Tie output sink gate to the sink nbias band
+        # Tie the output sink gate
         lassign [dict get $sink_out band] y1 y2
         fold_paint metal1 [dict get $sink_out gate_left] $nbias_y1 [dict get $sink_out gate_right] $y2
 
@@ -396,7 +396,7 @@ proc draw_ota_fold {} {
         fold_pin [expr {$side eq "n" ? "foldn" : "foldp"}] [expr {($a + $b) / 2}] $pin_top metal1
     }
 
-    # Join PMOS cascode gates and bring pcas up
+    # Pin pcas and vdd
     lassign [dict get $cascode_p band] pcas_y1 pcas_y2
     fold_paint metal1 [expr {$x9 + 0.29}] $pcas_y1 [expr {$width - $x9 - 0.29}] $pcas_y2
     fold_paint metal1 [expr {$center - 0.5}] $pcas_y1 [expr {$center + 0.5}] [expr {$pin_top + 0.7}]
@@ -415,12 +415,12 @@ proc draw_ota_fold {} {
     fold_paint metal2 [expr {$center - 1}] 0.8 [expr {$center + 1}] [lindex $vss_track 1]
     fold_pin vss $center 1.5
 
-    # Bridge nbias halves over the vss column
+    # Bridge the nbias halves
     fold_via [expr {$center - 2.4}] [expr {$nbias_y1 + 0.09}] [expr {$center - 2.14}] [expr {$nbias_y2 - 0.09}]
     fold_via [expr {$center + 2.14}] [expr {$nbias_y1 + 0.09}] [expr {$center + 2.4}] [expr {$nbias_y2 - 0.09}]
     fold_paint metal2 [expr {$center - 2.44}] $nbias_y1 [expr {$center + 2.44}] $nbias_y2
 
-    # Add bias pins on the right edge
+    # Add the bias pins
     lassign [dict get $cascode_n band] ncas_y1 ncas_y2
     fold_paint metal2 [expr {$x3 + 0.29}] $ncas_y1 [expr {$width - 0.8}] $ncas_y2
     fold_pin ncas $pin_right 17.5
@@ -433,7 +433,7 @@ proc draw_ota_fold {} {
     fold_paint metal2 [expr {$width - 2.2}] $cmctl_y1 [expr {$width - 0.8}] 9.7
     fold_pin cmctl $pin_right 9.0
 
-    # Draw guard rings and the PMOS well
+    # Draw the rings and well
     fold_paint nwell 12.3 32.9 [expr {$width - 12.3}] 56.65
     fold_ring psd psc 12.5 3.2 [expr {$width - 12.5}] 32.31
     fold_ring nsd nsc 12.5 33.1 [expr {$width - 12.5}] 56.41
@@ -446,7 +446,7 @@ proc draw_ota_fold {} {
     fold_paint mcon [expr {$center - 0.8}] 3.32 [expr {$center + 0.8}] 3.49
     fold_paint via1 [expr {$center - 0.8}] 3.275 [expr {$center + 0.8}] 3.535
 
-    # Pin the cell outline to the origin, since the drawn shapes start inside it
+    # Fix the outline at the origin, since the drawn shapes start inside it.
     property FIXED_BBOX [format "0um 0um %.3fum %.3fum" $width $height]
     select clear
     fold_box 0 0 0 0

@@ -1,19 +1,19 @@
 # OTA input stage layout
 
-# Paint one rectangle, coordinates in um
+# Paint one rectangle in um
 proc in_rect {layer x0 y0 x1 y1} {
     box [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
     paint $layer
 }
 
-# Draw a via1 with a metal1 and metal2 margin around it
+# Draw a padded via1
 proc in_via1 {x0 y0 x1 y1} {
     in_rect metal1 [expr {$x0 - 0.03}] [expr {$y0 - 0.03}] [expr {$x1 + 0.03}] [expr {$y1 + 0.03}]
     in_rect metal2 [expr {$x0 - 0.03}] [expr {$y0 - 0.03}] [expr {$x1 + 0.03}] [expr {$y1 + 0.03}]
     in_rect via1 $x0 $y0 $x1 $y1
 }
 
-# Draw a 2 um met3 pin at (x, y) and label it
+# Draw a labelled met3 pin
 proc in_pin {net x y} {
     in_rect metal2 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
     in_rect via2 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
@@ -21,7 +21,7 @@ proc in_pin {net x y} {
     label $net c metal3
 }
 
-# Generate one device and return its cell definition
+# Generate one device
 proc in_device {name device args} {
     box 0um 0um 0um 0um
     magic::gencell sky130::$device $name {*}$args
@@ -32,15 +32,14 @@ proc in_device {name device args} {
     return $def
 }
 
-# Place a generated device with its origin at (x, y)
+# Place a generated device
 proc in_place {def name x y} {
     getcell $def child 0 0 parent [format %.3fum $x] [format %.3fum $y]
     identify $name
     select clear
 }
 
-# Run a met2 bus from a riser across the array to its far end, with a via
-# onto the riser inset by inset_x and inset_y
+# Run a met2 bus from a riser
 proc in_bus {riser end y0 y1 inset_x inset_y} {
     lassign $riser x0 x1
     in_rect metal2 [expr {min($x0, $end)}] $y0 [expr {max($x1, $end)}] $y1
@@ -48,7 +47,7 @@ proc in_bus {riser end y0 y1 inset_x inset_y} {
         [expr {$x1 - $inset_x}] [expr {$y1 - $inset_y}]
 }
 
-# Draw an n+ tap ring with openings in its metal1, each given as side, from, to
+# Draw an n+ tap ring
 proc in_ring {x0 y0 x1 y1 width gaps} {
     set sides [dict create \
         s [list $x0 $y0 $x1 [expr {$y0 + $width}]] \
@@ -97,7 +96,7 @@ proc in_ring {x0 y0 x1 y1 width gaps} {
     }
 }
 
-# Connect one source/drain strip to the bus spanning y0..y1
+# Connect a strip to its bus
 proc in_strip_via {x y0 y1} {
     in_rect metal1 [expr {$x - 0.16}] [expr {$y0 + 0.1}] [expr {$x + 0.16}] [expr {$y1 - 0.1}]
     in_rect via1 [expr {$x - 0.13}] [expr {$y0 + 0.2}] [expr {$x + 0.13}] [expr {$y1 - 0.2}]
@@ -111,7 +110,7 @@ proc draw_ota_input {} {
     set height 40.0
     set cx [expr {$width / 2.0}]
 
-    # Size the pair units, four of 24 fingers per side
+    # Size the pair units
     set unit_nf 24
     set unit_w 6.25
     set pair_l 0.5
@@ -119,20 +118,20 @@ proc draw_ota_input {} {
     set unit_step 19.8
     set dummy_step [expr {$unit_step / 2.0 + 1.21}]
 
-    # Set the diffusion edges of both pair rows
+    # Set the pair row edges
     set row1_bot 6.0
     set row2_bot 16.15
     set row1_top [expr {$row1_bot + $unit_w}]
     set row2_top [expr {$row2_bot + $unit_w}]
 
-    # Buses over the pair as net and y span. The two drain buses are kept
-    # over 1.3 um apart because their coupling counts twice for the
-    # differential signal.
+    # Place the pair buses
+    # Keep the two drain buses over 1.3 um apart, because their coupling
+    # counts twice for the differential signal.
     set row1_buses [list tail [list 6.15 7.95] foldn [list 8.625 9.625] foldp [list 10.95 11.95]]
     set row2_buses [list foldn [list 16.45 17.45] foldp [list 18.775 19.775] tail [list 20.45 22.25]]
     set gate_buses [list inp [list 13.2 13.8] inn [list 14.6 15.2]]
 
-    # Order units from the left, where A is xm1 (inp, foldp) and B is xm2
+    # Order the units (A is xm1, B is xm2)
     set row1_order {D A B B A D}
     set row2_order {D B A A B D}
     set slots [list [expr {$cx - $unit_step * 1.5 - $dummy_step}] \
@@ -140,8 +139,8 @@ proc draw_ota_input {} {
         [expr {$cx + $unit_step * 0.5}] [expr {$cx + $unit_step * 1.5}] \
         [expr {$cx + $unit_step * 1.5 + $dummy_step}]]
 
-    # Find the outer unit edges, where each drain and gate bus stops short
-    # of the other side's riser
+    # Stop each drain and gate bus at the outer unit edge, short of the other
+    # side's riser.
     set array_left [expr {[lindex $slots 1] - $unit_step / 2.0}]
     set array_right [expr {[lindex $slots 4] + $unit_step / 2.0}]
 
@@ -164,11 +163,10 @@ proc draw_ota_input {} {
     set vdd_bus [list 31.2 33.8]
     set pin_y [expr {$height - 1.5}]
 
-    # Generate the device variants once. The generator's even strips (its
-    # drains) are the tail side here. Each strip gets metal1 only where it
-    # meets its own bus, so drain strips stay off the tail and the other
-    # drain, which cuts the fold capacitance. The middle bus of a row and
-    # the one next to the gate channel swap between A and B from row to row.
+    # Generate the device variants
+    # The generator's even strips (its drains) are the tail side here. Give
+    # each strip metal1 only where it meets its own bus, to keep the fold
+    # capacitance low. The buses swap between A and B from row to row.
     set lvt sky130_fd_pr__pfet_01v8_lvt
     set unit_args [list w $unit_w l $pair_l nf $unit_nf guard 0]
     set unit_defs [dict create \
@@ -183,8 +181,9 @@ proc draw_ota_input {} {
     set tail_def [in_device in_tail_gen sky130_fd_pr__pfet_01v8 w $tail_w l $tail_l \
         nf $tail_nf guard 0 topc 1 botc 0 viadrn -48 viasrc +48]
 
-    # Place the pair rows. The generator shifts the diffusion 0.18 um from
-    # the cell origin, away from the gate contacts.
+    # Place the pair rows
+    # The generator shifts the diffusion 0.18 um from the cell origin, away
+    # from the gate contacts.
     set unit_half [expr {$unit_w / 2.0}]
     foreach row {1 2} order [list $row1_order $row2_order] {
         if {$row == 1} {
@@ -238,7 +237,7 @@ proc draw_ota_input {} {
         }
     }
 
-    # Connect the pair strips, gate bars and dummies
+    # Connect the pair strips
     set bar_lo 0.205
     set bar_hi 0.605
     foreach row {1 2} order [list $row1_order $row2_order] {
@@ -286,7 +285,7 @@ proc draw_ota_input {} {
         }
     }
 
-    # Route the fold risers down to the bottom pins
+    # Route the fold risers
     foreach net {foldn foldp} riser [list $foldn_x $foldp_x] {
         lassign $riser x0 x1
         set top_y [lindex [dict get $row2_buses $net] 1]
@@ -297,7 +296,7 @@ proc draw_ota_input {} {
         in_pin $net $px 1.5
     }
 
-    # Run the tail stub down to its pin over the ring
+    # Run the tail stub down
     lassign [dict get $row1_buses tail] y0 y1
     in_rect metal2 [expr {$cx - 1.0}] 0.5 [expr {$cx + 1.0}] $y1
     in_via1 [expr {$cx - 0.8}] 4.4 [expr {$cx + 0.8}] 5.2
@@ -306,7 +305,7 @@ proc draw_ota_input {} {
         [format %.3fum [expr {$cx + 1.0}]] [format %.3fum $y1]
     label tail c metal2
 
-    # Route the gate risers up to the top pins
+    # Route the gate risers
     foreach net {inn inp} riser [list $inn_x $inp_x] {
         lassign $riser x0 x1
         set bottom_y [lindex [dict get $gate_buses $net] 0]
@@ -317,7 +316,7 @@ proc draw_ota_input {} {
         in_pin $net $px $pin_y
     }
 
-    # Connect the tail device strips and gate bar
+    # Connect the tail device
     for {set k 0} {$k <= $tail_nf} {incr k} {
         set sx [expr {$cx + ($k - $tail_nf / 2) * $tail_pitch}]
         in_strip_via $sx {*}[expr {$k % 2 ? $tail_bus : $vdd_bus}]
@@ -332,7 +331,7 @@ proc draw_ota_input {} {
             [expr {$x + 1.0}] [expr {[lindex $vdd_bus 1] - 0.2}]
     }
 
-    # Strap the tail device to the upper pair row
+    # Strap the tail to the pair
     set row2_tail [dict get $row2_buses tail]
     foreach offset {-30 -18 -6 6 18 30} {
         set x [expr {$cx + $offset}]
@@ -340,14 +339,14 @@ proc draw_ota_input {} {
         in_via1 [expr {$x - 0.7}] 23.2 [expr {$x + 0.7}] 24.0
     }
 
-    # Run the tail gate up to the ptail pin
+    # Run the tail gate up
     in_rect metal1 [expr {$cx - 0.3}] [expr {$tail_top + $bar_lo}] [expr {$cx + 0.3}] \
         [expr {$pin_y - 0.9}]
     in_via1 [expr {$cx - 0.2}] [expr {$pin_y - 1.9}] [expr {$cx + 0.2}] [expr {$pin_y - 1.1}]
     in_rect metal2 [expr {$cx - 1.0}] [expr {$pin_y - 2.1}] [expr {$cx + 1.0}] $height
     in_pin ptail $cx $pin_y
 
-    # Take the supply pin from the tail device's ring
+    # Take vdd from the ring
     set vdd_x 30.0
     in_via1 [expr {$vdd_x - 0.7}] 35.4 [expr {$vdd_x + 0.7}] 36.2
     in_rect metal2 [expr {$vdd_x - 1.0}] 35.2 [expr {$vdd_x + 1.0}] $height

@@ -11,14 +11,14 @@ proc top_rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Drop a met4 to met3 via with 2 um pads
+# Drop a via3
 proc top_via3 {x y} {
     top_rect metal3 [expr {$x - 1}] [expr {$y - 1}] [expr {$x + 1}] [expr {$y + 1}]
     top_rect metal4 [expr {$x - 1}] [expr {$y - 1}] [expr {$x + 1}] [expr {$y + 1}]
     top_rect via3 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
 }
 
-# Route through the points, vertical legs on met3 and horizontal legs on met4
+# Route on met3 and met4
 proc top_route {width points} {
     set half [expr {$width / 2.0}]
     lassign [lindex $points 0] x0 y0
@@ -36,7 +36,7 @@ proc top_route {width points} {
     }
 }
 
-# Label a net on a 2 um met3 square, as a port unless it is an inner net
+# Label a net or port
 proc top_label {net x y {port 1}} {
     lappend ::labels [list $net $x $y $port]
     top_rect metal3 [expr {$x - 1}] [expr {$y - 1}] [expr {$x + 1}] [expr {$y + 1}]
@@ -46,7 +46,7 @@ proc top_label {net x y {port 1}} {
     }
 }
 
-# Place a drawn part and return its pins in top-cell coordinates
+# Place a drawn part
 proc top_place {cell name x y pins} {
     load pga_core
     box 0um 0um 0um 0um
@@ -61,7 +61,7 @@ proc top_place {cell name x y pins} {
     return $placed
 }
 
-# Draw a p+ tap ring on li and met1
+# Draw a p+ tap ring
 proc top_ring {x1 y1 x2 y2 {width 1.4}} {
     set sides [list \
         [list $x1 $y1 $x2 [expr {$y1 + $width}]] \
@@ -81,7 +81,7 @@ proc top_ring {x1 y1 x2 y2 {width 1.4}} {
     }
 }
 
-# Stack vias from met3 down to met1 at a point
+# Stack vias down to met1
 proc top_drop {x y} {
     top_rect metal1 [expr {$x - 1}] [expr {$y - 0.6}] [expr {$x + 1}] [expr {$y + 0.6}]
     top_rect metal2 [expr {$x - 1}] [expr {$y - 0.6}] [expr {$x + 1}] [expr {$y + 0.6}]
@@ -99,8 +99,7 @@ set comp [draw_comp]
 cellname create pga_core
 load pga_core
 
-# Place the parts on one centre line, the CMFB beside the folding stage so
-# that cmctl runs straight across
+# Place the parts
 set fold_x 10.0
 set fold_y 105.0
 lassign [dict get $fold size] fold_w fold_h
@@ -123,7 +122,7 @@ set cmfb [top_place pga_core_cmfb xcmfb $cmfb_x $cmfb_y [dict get $cmfb pins]]
 
 set right_x [expr {$cmfb_x + $cmfb_w + 8}]
 
-# Join the folding nodes to the input pair
+# Join the folding nodes
 set leg_y [expr {$fold_y + $fold_h + 4}]
 foreach net {foldn foldp} {
     lassign [dict get $fold $net] x1 y1
@@ -131,7 +130,7 @@ foreach net {foldn foldp} {
     top_route 1.2 [list [list $x1 $y1] [list $x1 $leg_y] [list $x2 $leg_y] [list $x2 $y2]]
 }
 
-# Join the first-stage outputs and outputs to the Miller capacitors
+# Join the Miller capacitors
 set low_y [expr {$comp_y + $comp_h + 2}]
 set high_y [expr {$fold_y - 3}]
 foreach net {o1n o1p} {
@@ -145,25 +144,25 @@ foreach net {outn outp} {
     top_route 1.2 [list [list $x1 $y1] [list $x1 $high_y] [list $x2 $high_y] [list $x2 $y2]]
 }
 
-# Run cmctl straight across to the CMFB
+# Run cmctl straight across
 lassign [dict get $fold cmctl] x1 y1
 lassign [dict get $cmfb cmctl] x2 y2
 top_rect metal3 $x1 [expr {$y1 - 0.6}] $x2 [expr {$y1 + 0.6}]
 
-# Draw the substrate rings, one round the core and one round the input pair
+# Draw the substrate rings
 set ring_top [expr {$input_y + $input_h + 11}]
 top_ring 3 3 $right_x $ring_top
 top_ring [expr {$input_x - 4}] [expr {$input_y - 3.2}] [expr {$input_x + $input_w + 4}] [expr {$input_y + $input_h + 3}]
 top_rect metal1 4 [expr {$input_y + 20}] [expr {$input_x - 3}] [expr {$input_y + 21.2}]
 
-# Take ground down the centre line to the ring and across to the CMFB
+# Route ground
 lassign [dict get $fold vss] vss_x vss_y
 set bus_y [lindex [dict get $cmfb vss] 1]
 top_rect metal3 [expr {$vss_x - 1}] 3.5 [expr {$vss_x + 1}] $vss_y
 top_drop $vss_x 3.7
 top_route 1.2 [list [list $vss_x $bus_y] [dict get $cmfb vss]]
 
-# Run the supply rail over the input stage
+# Run the supply rail
 set rail_y [expr {$input_y + $input_h + 5}]
 set rail_x [expr {$right_x - 5}]
 lassign [dict get $fold vdd] x1 y1
@@ -173,7 +172,7 @@ lassign [dict get $input vdd] x1 y1
 top_route 2 [list [list $x1 $y1] [list $x1 $rail_y]]
 top_via3 $x1 $rail_y
 
-# Label the ports in their schematic order
+# Label ports in schematic order
 foreach {net part} {inp input inn input outp fold outn fold sensep cmfb sensen cmfb
                     vocm cmfb nbias fold ncas fold pbias fold pcas fold ptail input
                     ntail cmfb} {
@@ -182,17 +181,17 @@ foreach {net part} {inp input inn input outp fold outn fold sensep cmfb sensen c
 top_label vdd [lindex [dict get $input vdd] 0] $rail_y
 top_label vss $vss_x $bus_y
 
-# Label the inner nets that the benches probe
+# Label the probed inner nets
 foreach {net part} {foldn fold foldp fold o1n fold o1p fold tail input} {
     top_label xota_$net {*}[dict get [set $part] $net] 0
 }
 
-# Write the GDS before any check, which would drop the resistor marker
+# Write the GDS before any check, which would drop the resistor marker.
 select top cell
 gds write build/layout/pga_core.gds
 
-# Write a flat copy for the merged extraction, with the top cell's labels
-# only, so that its nets take the port names
+# Write a flat copy for extraction
+# Keep only the top cell's labels, so that the nets take the port names.
 flatten -nolabels pga_core_flat
 load pga_core_flat
 foreach item $labels {

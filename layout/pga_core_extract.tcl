@@ -5,7 +5,7 @@ set netlist build/layout/pga_core.spice
 
 # Extract the flat copy in a session of its own, since extracting the cell
 # just flattened from the hierarchical GDS counted the gate capacitance of
-# every device as wiring
+# every device as wiring.
 drc off
 gds read $gds
 load pga_core_flat
@@ -18,7 +18,7 @@ extract do aliases
 extract all
 
 # Merge parallel fingers, since the 566 devices of the unmerged netlist made
-# the settle bench near four times slower than these 47
+# the settle bench near four times slower than these 47.
 ext2spice lvs
 ext2spice hierarchy off
 ext2spice subcircuit top on
@@ -29,7 +29,7 @@ ext2spice -o pga_core_merged.spice
 cd ../..
 
 # Give each merged device its mismatch scaling, which the kit's models take
-# from mult and not from the instance multiplier
+# from mult and not from the instance multiplier.
 set channel [open build/layout/pga_core_merged.spice]
 set text [read $channel]
 close $channel
