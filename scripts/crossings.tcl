@@ -10,7 +10,7 @@ set jobs [expr {[info exists env(JOBS)] ? $env(JOBS) : 8}]
 set output [expr {[llength $argv] ? [lindex $argv 0] : "doc/crossings.rst"}]
 file mkdir build/crossings
 
-# queue one signoff sim for each bench and corner
+# queue the runs
 set queue {}
 foreach bench $benches {
     foreach corner $corners {
@@ -59,7 +59,7 @@ proc collect {channel item} {
 start_next
 vwait finished
 
-# gather every row line into a table, and each run that printed none
+# gather the row lines
 set rows {}
 set failures 0
 foreach item [lsort [array names logs]] {
@@ -80,7 +80,7 @@ foreach item [lsort [array names logs]] {
     }
 }
 
-# write the table, grouped by corner
+# write the table
 set widths {20 8 22 26 60}
 set rule ""
 foreach width $widths {

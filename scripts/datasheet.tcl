@@ -9,7 +9,7 @@ set run build/signoff/nisa-pga
 set datasheet doc/datasheet.rst
 set corners {tt ss_cold ss_hot ff_cold ff_hot}
 
-# Rows of the table: label, conditions, source (a row, or BENCH.FIGURE of the model bench), unit, limit, kind
+# Table rows
 set entries {
     {"Gain error, each code" "through the pins and logic" row:function % "±1" extracted}
     {"Gain error, each setting" "at the input pins, untrimmed" row:gain_error % "±1" extracted}
@@ -36,7 +36,7 @@ set entries {
     {"Supply power" "at rest" row:power mW "4.7" extracted}
 }
 
-# Read the row values of the run, keyed by row and place
+# Read the run's row values
 proc read_rows {path} {
     set text [measure::read_text $path]
     set rows {}
@@ -56,7 +56,7 @@ proc read_rows {path} {
     return $rows
 }
 
-# Read the figures that the model bench printed at each corner
+# Read the model bench figures
 proc read_model {folder corners} {
     set figures {}
     foreach corner $corners {
@@ -75,7 +75,7 @@ proc read_model {folder corners} {
     return $figures
 }
 
-# Minimum, typical and maximum of one row or figure
+# Spread of one row or figure
 proc spread {source rows model corners} {
     lassign [split $source :] kind name
     set values {}
@@ -162,7 +162,7 @@ set note [list \
     "over the five corners (typical is tt)." \
     ""]
 
-# Replace the block between the markers
+# Replace the marked block
 set text [measure::read_text $datasheet]
 set begin ".. begin characteristics"
 set end ".. end characteristics"

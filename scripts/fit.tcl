@@ -4,7 +4,7 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval fit {}
 
-# Solve a square linear system by Gaussian elimination with partial pivoting
+# Solve a linear system
 proc fit::solve {matrix vector} {
     set size [llength $vector]
     for {set row 0} {$row < $size} {incr row} {
@@ -44,7 +44,7 @@ proc fit::solve {matrix vector} {
     return $solution
 }
 
-# Least squares through the normal equations, with every column scaled to unit norm
+# Least squares, columns scaled
 proc fit::least_squares {rows targets} {
     set width [llength [lindex $rows 0]]
     set scales {}
@@ -80,7 +80,7 @@ proc fit::least_squares {rows targets} {
     return $solution
 }
 
-# Complex products on pairs {real imaginary}
+# Complex product and power
 proc fit::multiply {a b} {
     lassign $a ar ai
     lassign $b br bi
@@ -95,11 +95,11 @@ proc fit::power {omega exponent} {
     return $value
 }
 
-# Fit H(s) = (b0 + b1 s + b2 s^2) / (1 + a1 s + a2 s^2 + a3 s^3) to a response
+# Fit H(s) = (b0 + b1 s + b2 s^2) / (1 + a1 s + a2 s^2 + a3 s^3)
 #
-# The Sanathanan-Koerner iteration reweights each point by the last
-# denominator, so that the linearised fit converges on the true error. The
-# frequency is scaled to 10 MHz to keep the columns comparable.
+# Each Sanathanan-Koerner pass reweights the points by the last denominator,
+# so that the linear fit converges on the true error. Frequencies are scaled
+# to 10 MHz to keep the columns comparable.
 proc fit::rational {frequencies reals imaginaries {iterations 12}} {
     if {[llength $frequencies] < 12} {
         error "too few points for a fit: [llength $frequencies]"
@@ -143,7 +143,7 @@ proc fit::rational {frequencies reals imaginaries {iterations 12}} {
         [expr {$a1 / $scale}] [expr {$a2 / $scale ** 2}] [expr {$a3 / $scale ** 3}]]
 }
 
-# Largest relative error of a fitted response against the data
+# Largest relative misfit
 proc fit::misfit {coefficients frequencies reals imaginaries} {
     lassign $coefficients b0 b1 b2 a1 a2 a3
     set worst 0.0
@@ -159,7 +159,7 @@ proc fit::misfit {coefficients frequencies reals imaginaries} {
     return $worst
 }
 
-# Real roots of a cubic c3 x^3 + c2 x^2 + c1 x + c0
+# Real roots of a cubic
 proc fit::cubic_real_roots {c3 c2 c1 c0} {
     if {$c3 == 0.0} {
         error "not a cubic"
@@ -183,10 +183,7 @@ proc fit::cubic_real_roots {c3 c2 c1 c0} {
     return [list [expr {$a + $b - $p2 / 3.0}]]
 }
 
-# Split 1 + a1 s + a2 s^2 + a3 s^3 into (1 + tau s)(1 + c1 s + c2 s^2)
-#
-# tau belongs to the real pole nearest the origin. The fit fails unless every
-# pole lies in the left half-plane.
+# Split off the slowest real pole
 proc fit::split_dominant {a1 a2 a3} {
     set best ""
     foreach root [cubic_real_roots $a3 $a2 $a1 1.0] {
@@ -206,7 +203,7 @@ proc fit::split_dominant {a1 a2 a3} {
     return [list $tau $c1 $c2]
 }
 
-# Fit y = k0 + k1 x + k2 x^2 + k3 x^3 where |y| stays within a limit
+# Fit a cubic within a limit
 proc fit::cubic {xs ys limit} {
     set rows {}
     set targets {}
@@ -221,7 +218,7 @@ proc fit::cubic {xs ys limit} {
     return [least_squares $rows $targets]
 }
 
-# Slew rate of one edge: the slope between 20% and 80% of its swing
+# Slew rate from 20% to 80%
 proc fit::edge_slope {times values start end} {
     set before [measure::value_at $times $values $start]
     set after [measure::value_at $times $values $end]

@@ -7,7 +7,7 @@ set corners {tt ss_cold ss_hot ff_cold ff_hot}
 set output [expr {[llength $argv] ? [lindex $argv 0] : "doc/headroom.rst"}]
 file mkdir build/headroom
 
-# Run the op bench at each corner and keep the worst margin of each device
+# Run the headroom bench
 array set margin {}
 set devices {}
 foreach corner $corners {
@@ -45,7 +45,7 @@ foreach corner $corners {
     }
 }
 
-# Write one row a device: worst margin in mV, with its gain end (0 or 18 dB)
+# Write the table
 set rule "[string repeat = 18] [join [lrepeat [llength $corners] [string repeat = 12]] { }]"
 set channel [open $output w]
 puts $channel "Headroom on the schematic\n=========================\n"

@@ -7,14 +7,14 @@ gds = "build/layout/pga_core.gds"
 png = "doc/pga_core_layout.png"
 layers = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
-# Show every level with the kit's colours
+# Load with the kit's colours
 view = pya.LayoutView()
 view.load_layout(gds, True)
 view.load_layer_props(layers)
 view.max_hier()
 view.zoom_fit()
 
-# Hide the implant, marker and text layers, which hide the devices
+# Hide implant, marker and text layers
 hidden = {"nsdm", "psdm", "hvtp", "lvtn", "npc", "areaid", "text", "label", "pin", "boundary", "prBoundary"}
 iterator = view.begin_layers()
 while not iterator.at_end():

@@ -5,10 +5,10 @@ set script_dir [file dirname [file normalize [info script]]]
 set root [file dirname $script_dir]
 source [file join $script_dir fit.tcl]
 
-# Highest frequency of the response fit
+# Response fit limit
 set fit_limit 100e6
 
-# Output level within which the compression is fitted
+# Compression fit limit
 set compression_limit 0.6
 
 proc say {message} {
@@ -23,7 +23,7 @@ proc require_env {name} {
     return $env($name)
 }
 
-# Write a deck from a bench with the corner's header and netlist ahead of its body
+# Write a deck for the corner
 proc write_deck {source target header netlist} {
     global root
     set lines [split [measure::read_text $source] \n]
@@ -36,7 +36,7 @@ proc write_deck {source target header netlist} {
     close $channel
 }
 
-# Run ngspice in batch and refuse a run with any error
+# Run ngspice, refusing any error
 proc run_ngspice {deck log} {
     if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
         error "ngspice failed on $deck: $message"
@@ -49,7 +49,7 @@ proc run_ngspice {deck log} {
     }
 }
 
-# Read the figures that a measurement script prints
+# Read a script's figures
 proc script_figures {arguments} {
     if {[catch {exec tclsh {*}$arguments} output]} {
         error "[lindex $arguments 0] failed: $output"
@@ -70,7 +70,7 @@ proc main {} {
     set netlist [require_env SIGNOFF_NETLIST]
     cd $dir
 
-    # simulate the closed-loop blocks and the 6 dB step on transistors
+    # simulate the transistors
     say "closed-loop runs at $::env(SIGNOFF_CORNER)"
     write_deck [file join $root benches model_blocks.sp] blocks.sp $header $netlist
     run_ngspice blocks.sp blocks.log
@@ -80,7 +80,7 @@ proc main {} {
 
     set parameters {}
 
-    # gain, output common mode and noise of each setting
+    # gain, common mode and noise
     set rows [measure::read_table model_op.dat]
     if {[llength $rows] != 4} {
         error "model_op.dat holds [llength $rows] settings, expected 4"
@@ -95,7 +95,7 @@ proc main {} {
     }
     dict set parameters vocm [expr {$vocm_sum / 4.0}]
 
-    # closed-loop poles and zeros of each setting
+    # closed-loop poles and zeros
     foreach setting {0 1 2 3} {
         set frequencies {}
         set reals {}
@@ -120,7 +120,7 @@ proc main {} {
         dict set misfits $setting $misfit
     }
 
-    # compression of each setting, clipping at 0 dB
+    # compression and clipping
     foreach setting {0 1 2 3} {
         set rows [measure::read_table model_dc$setting.dat]
         set inputs [measure::column $rows 1]
@@ -133,13 +133,13 @@ proc main {} {
         }
     }
 
-    # slew rate, the mean of both edges of the 0 dB step
+    # slew rate, both edges averaged
     lassign [measure::read_wave model_slew.dat] times values
     set rising [fit::edge_slope $times $values 99e-9 399e-9]
     set falling [fit::edge_slope $times $values 399e-9 599e-9]
     dict set parameters slew [expr {0.5 * ($rising + $falling)}]
 
-    # write the parameters for the model
+    # write the model parameters
     set channel [open model.params w]
     puts $channel "# pga_model parameters at $::env(SIGNOFF_CORNER), written by scripts/model.tcl"
     dict for {name value} $parameters {
@@ -147,7 +147,7 @@ proc main {} {
     }
     close $channel
 
-    # run the model's 6 dB step, a 1 V output step as on transistors
+    # run the model's 6 dB step
     say "6 dB step on the model"
     set amplitude [expr {1.0 / [dict get $parameters gain_1]}]
     if {[catch {
@@ -163,7 +163,7 @@ proc main {} {
         error "vvp failed: $message"
     }
 
-    # settle both with the project's settling script
+    # measure both settling times
     set transistor [script_figures [list [file join $root scripts settle.tcl] settle.dat 0.001 1 0.5e-6 1e-6 1e-6 1.5e-6]]
     set model [script_figures [list [file join $root scripts settle.tcl] model_step.dat 0.001 1 0.5e-6 1e-6 1e-6 1.5e-6]]
     foreach figures [list $transistor $model] {
@@ -174,7 +174,7 @@ proc main {} {
     set transistor_ns [dict get $transistor settle_ns]
     set model_ns [dict get $model settle_ns]
 
-    # print the agreement and the parameters
+    # print agreement and parameters
     puts [format "settle_transistor_ns = %.4g" $transistor_ns]
     puts [format "settle_model_ns = %.4g" $model_ns]
     puts [format "settle_error_pct = %.4g" [expr {100.0 * abs($model_ns - $transistor_ns) / $transistor_ns}]]

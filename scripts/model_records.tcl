@@ -13,7 +13,7 @@ set output doc/model_records.rst
 set work build/model
 file mkdir $work
 
-# Run commands a few at a time, and fail if any fails
+# Run commands in parallel
 proc run_all {commands} {
     set ::queue $commands
     set ::running 0
@@ -50,7 +50,7 @@ proc finish {channel command} {
     start_next
 }
 
-# Read one figure that a command printed
+# Read one printed figure
 proc figure_of {output name} {
     if {![regexp -line "^$name = (\\S+)\$" $output -> value] || ![measure::is_number $value]} {
         error "no figure $name in: $output"
@@ -64,7 +64,7 @@ proc compile {testbench binary} {
     exec iverilog -g2012 -o $binary [file join $root model pga_model.sv] [file join $root benches $testbench]
 }
 
-# Measure the model's parameters at each corner from the transistors
+# Measure the model parameters
 puts "model records: model bench at [llength $corners] corners"
 set commands {}
 foreach corner $corners {
@@ -81,7 +81,7 @@ foreach corner $corners {
     set bench_output($corner) [measure::read_text $folder/command.log]
 }
 
-# Settle the model at each gain and corner, quiet and with noise
+# Settle the model, quiet and noisy
 compile model_step_tb.sv $work/model_step.vvp
 foreach corner $corners {
     set values {}
@@ -109,7 +109,7 @@ foreach corner $corners {
     puts "model records: settled the four gains at $corner"
 }
 
-# Take a long spectrum at 12 dB and 1.2 Vpp at tt, 67 cycles in 65536 samples of 10 ns
+# Take a long 12 dB spectrum
 set samples 65536
 set cycles 67
 set frequency [expr {$cycles / ($samples * 10e-9)}]
@@ -132,7 +132,7 @@ foreach magnitude [dict get $analysis magnitudes] {
 }
 close $channel
 
-# Plot the 6 dB step of the model over the transistors' at tt
+# Plot the step and spectrum
 set folder $work/tt/spec/model/tt
 set plot [open $work/plots.gp w]
 puts $plot "set terminal pngcairo size 640,400 font ',10'"
@@ -154,7 +154,7 @@ if {[catch {exec gnuplot $work/plots.gp} message]} {
     error "gnuplot failed: $message"
 }
 
-# Write the table of records
+# Write the records
 set channel [open $output w]
 puts $channel "Records on the model"
 puts $channel "===================="

@@ -25,7 +25,7 @@ proc main {path} {
     }
     set rest 0.0
 
-    # sum each device's total density by power into its group
+    # sum noise power by group
     foreach line [split [measure::read_text $path] \n] {
         if {![regexp {^(\S+) = (\S+)$} $line -> vector value]} continue
         if {$vector eq "onoise_spectrum"} {
@@ -61,7 +61,7 @@ proc main {path} {
         error "no onoise_spectrum in $path"
     }
 
-    # print each group's share of the output noise power
+    # print the shares
     set lines {}
     set power [expr {$total * $total}]
     dict for {name sum} $shares {

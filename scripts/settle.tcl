@@ -34,7 +34,7 @@ proc main {arguments} {
 
         set time [expr {1e9 * [measure::settling_time $times $values $band $start $end]}]
 
-        # refuse a settled step of the wrong size, such as one at the wrong gain
+        # check the step size
         set step [expr {abs([measure::step_size $times $values $start $end])}]
         if {abs($step - $expected) > 0.03 * $expected} {
             error "step of [format %.4g $step] V in window $start to $end is not the expected $expected V within 3%"

@@ -2,7 +2,7 @@
 
 namespace eval spectrum {}
 
-# Magnitudes of bins 0 to N/2 of a real record, as peak amplitudes
+# Peak amplitude of each bin
 proc spectrum::magnitudes {values} {
     set count [llength $values]
     if {$count < 16 || ($count & ($count - 1)) != 0} {
@@ -53,7 +53,7 @@ proc spectrum::magnitudes {values} {
     return $result
 }
 
-# Fold a harmonic's bin into the first Nyquist zone
+# Alias a harmonic's bin
 proc spectrum::alias {bin count} {
     set bin [expr {$bin % $count}]
     if {$bin > $count / 2} {
@@ -62,10 +62,9 @@ proc spectrum::alias {bin count} {
     return $bin
 }
 
-# Distortion and noise of a coherent record whose tone lies in one bin
+# Analyse a coherent record
 #
-# Returns a dict of thd_dbc (harmonics 2 to 5), sndr_db, and the amplitudes
-# of the fundamental and each harmonic. DC and its neighbour are left out.
+# DC and its neighbour are left out of the noise.
 proc spectrum::analyse {values cycles} {
     set magnitudes [magnitudes $values]
     set count [llength $values]

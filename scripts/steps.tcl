@@ -6,7 +6,7 @@ cd $root
 set corner [expr {[llength $argv] ? [lindex $argv 0] : "ff_hot"}]
 set figures {sel1_delay_ns sel2_delay_ns sel3_delay_ns gain_error_pct}
 
-# write the deck at 1 ns, four times the bench's 0.25 ns
+# write the 1 ns deck
 set channel [open benches/function.sp]
 set deck [read $channel]
 close $channel
@@ -20,7 +20,7 @@ set channel [open build/review/function_1n.sp w]
 puts -nonewline $channel [string map [list $fine "tran 0.2n 5u 0 1n"] $deck]
 close $channel
 
-# run both and collect the printed figures
+# run both decks
 set table {}
 foreach {bench step} {function 0.25 function_1n 1} {
     puts "steps: $bench at $corner, maximum step $step ns"

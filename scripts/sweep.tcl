@@ -21,7 +21,7 @@ namespace eval sweep {
         blocks from their schematics."
 }
 
-# Start queued runs up to the job limit
+# Start queued runs
 proc sweep::start_next {} {
     variable queue
     variable running
@@ -43,7 +43,7 @@ proc sweep::start_next {} {
     }
 }
 
-# Gather the output of one run and start the next
+# Collect a finished run
 proc sweep::collect {channel key bench corner at} {
     variable logs
     variable running
@@ -70,7 +70,7 @@ proc sweep::collect {channel key bench corner at} {
     }
 }
 
-# Run signoff sim once for each {key bench corner at} and return the logs by key
+# Run the simulations
 proc sweep::simulate {runs} {
     variable queue $runs
     variable running 0
@@ -92,10 +92,9 @@ proc sweep::simulate {runs} {
     return $result
 }
 
-# Return the figures that one run printed
+# Parse one run's figures
 #
-# signoff sim prints "BENCH CORNER[ AT]: name=value, ..." for a run, or the
-# same head with a message when the run failed. The message is the error.
+# A failed run prints its message after the same head as the figures.
 proc sweep::figures {log bench corner {at ""}} {
     set head "$bench $corner"
     if {$at ne ""} {
@@ -118,7 +117,7 @@ proc sweep::figures {log bench corner {at ""}} {
         error "no result line '[string range $head 0 end-2]' ([lindex $lines end])"
     }
 
-    # check that pga_core came from its configured netlist, the extraction
+    # refuse a schematic pga_core
     if {![regexp -line {^Not a sign-off\. ([^;]*); runs in } $log -> netlists]} {
         error "no line naming the netlists"
     }
@@ -144,9 +143,7 @@ proc sweep::figures {log bench corner {at ""}} {
     return $figures
 }
 
-# Return the named figures of one run, with "" for each that is missing
-#
-# A failed run or a missing figure is added to the list in failures_name.
+# Pick a run's named figures
 proc sweep::values {logs key bench corner at names failures_name} {
     upvar 1 $failures_name failures
     set where [expr {$at eq "" ? "$bench at $corner" : "$bench at $corner, $at"}]
@@ -209,7 +206,7 @@ proc sweep::format_row {widths cells} {
     return [string trimright [join $text " "]]
 }
 
-# Write a document: the lead, the table, the notes, the figures and the run
+# Write a sweep document
 proc sweep::document {name title lead table notes images run} {
     set text "$title\n[string repeat = [string length $title]]\n\n"
     foreach paragraph $lead {
@@ -238,7 +235,7 @@ proc sweep::series {words} {
     return "[join [lrange $words 0 end-1] {, }] and [lindex $words end]"
 }
 
-# Fold a paragraph at 76 characters
+# Wrap at 76 characters
 proc sweep::wrap {text {indent ""}} {
     set lines {}
     set line $indent
@@ -257,7 +254,7 @@ proc sweep::wrap {text {indent ""}} {
     return [join $lines \n]
 }
 
-# Write rows of numbers for gnuplot, with ? for a missing value
+# Write gnuplot data
 proc sweep::write_data {name rows} {
     file mkdir build/sweeps/plots
     set path build/sweeps/plots/$name.dat
@@ -269,9 +266,7 @@ proc sweep::write_data {name rows} {
     return $path
 }
 
-# Draw doc/NAME.png with gnuplot
-#
-# The label names the run at the foot of the plot.
+# Draw a plot with gnuplot
 proc sweep::plot {name label commands} {
     if {[auto_execok gnuplot] eq ""} {
         error "gnuplot not found (the make targets install gnuplot-nox)"
@@ -293,7 +288,7 @@ proc sweep::plot {name label commands} {
     puts "sweep: wrote doc/$name.png"
 }
 
-# Place the top or bottom panel of a two-panel plot
+# Place one of two panels
 proc sweep::panel {which} {
     set lines [list "set lmargin at screen 0.12" "set rmargin at screen 0.95"]
     switch -- $which {
@@ -310,7 +305,7 @@ proc sweep::panel {which} {
     return [join $lines \n]
 }
 
-# Format a value, or mark a failed run
+# Format a table cell
 proc sweep::cell {value {format %.1f}} {
     if {$value eq ""} {
         return failed
@@ -318,7 +313,7 @@ proc sweep::cell {value {format %.1f}} {
     return [format $format $value]
 }
 
-# Describe the runs that gave no figures
+# Describe the failed runs
 proc sweep::failure_text {failures} {
     if {[llength $failures] == 0} {
         return "Every run gave its figures."
@@ -341,7 +336,7 @@ proc sweep::settling {} {
     }
     set logs [simulate $runs]
 
-    # collect the worst of the up and down steps at each gain
+    # collect the settling times
     set gains {0 6 12 18}
     set results {}
     set failures {}
@@ -502,7 +497,7 @@ proc sweep::noise {} {
     }
     set logs [simulate $runs]
 
-    # refer each corner's output noise to the pins
+    # refer the noise to the pins
     set spectra {}
     set at_1mhz {}
     set failures {}
@@ -603,7 +598,7 @@ proc sweep::loop {} {
         lappend rows [list $corner {*}[lmap value $values format $formats {cell $value $format}]]
     }
 
-    # draw each loop's gain and phase at tt
+    # draw the tt loops
     set folder build/sweeps/stab_tt/spec/stab/tt
     set tt_row [lindex $rows [lsearch $corners tt]]
     foreach {loop title margin crossover} [list dm "Differential loop" [lindex $tt_row 1] [lindex $tt_row 2] \
@@ -639,7 +634,7 @@ proc sweep::loop {} {
         pga_core with the other blocks as schematics (make sweep-loop)."] $run
 }
 
-# Copy a bench with its load per side set by the parameter cload
+# Copy a bench with a parametric load
 proc sweep::load_deck {source target} {
     set text [measure::read_text $source]
     set fixed "sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6"
@@ -648,7 +643,7 @@ proc sweep::load_deck {source target} {
         error "$source has $count loads '$fixed', expected 2"
     }
 
-    # size the square MIM at 2 fF/um2 below the title line
+    # add cload below the title line
     set title_end [string first \n $text]
     set parameter "\n* load per side from --at cload\n.param side = \{sqrt(cload / 2f)\}\n"
     set text "[string range $text 0 $title_end]$parameter[string range $text $title_end+1 end]"
@@ -658,7 +653,7 @@ proc sweep::load_deck {source target} {
     close $channel
 }
 
-# Settling and margin against the load at tt
+# Settling and margin against load
 proc sweep::load {} {
     variable loads
     variable origin
@@ -711,10 +706,7 @@ proc sweep::load {} {
         (make sweep-load)."] $run
 }
 
-# The 6 dB step at tt, with any further waveforms laid over it
-#
-# Each extra waveform is a file of time and differential output with the
-# settle bench's timing, the step up at 0.5 us, and a title.
+# Step response at 6 dB
 proc sweep::step {extras} {
     variable origin
     if {[llength $extras] % 2} {
@@ -728,7 +720,7 @@ proc sweep::step {extras} {
     }
     set wave build/sweeps/step_tt/spec/settle/tt/settle.dat
 
-    # refer each waveform to the step and its final value
+    # refer each waveform to its final value
     set start 0.5e-6
     set end 1e-6
     set plots {}

@@ -25,7 +25,7 @@ foreach path [list $rtl $liberty $kit_spice] {
 file mkdir $build
 file delete -force $log
 
-# Keep out the isolation and probe cells, which serve power-domain and debug flows
+# Avoid isolation and probe cells
 set avoid {}
 foreach pattern {sky130_fd_sc_hd__lpflow_* sky130_fd_sc_hd__probe*} {
     lappend avoid -dont_use $pattern
@@ -54,7 +54,7 @@ step "checking for unmapped cells" select -assert-none {t:$*}
 step "writing statistics" tee -q -o [file join $build stat.txt] stat -liberty $liberty
 step "writing JSON" write_json [file join $build $top.json]
 
-# Read the pin order of every kit cell
+# Read the kit's pin orders
 proc kit_pins {path} {
     set handle [open $path]
     set text [read $handle]
@@ -74,7 +74,7 @@ set design [json::json2dict [read $handle]]
 close $handle
 set module [dict get $design modules $top]
 
-# Name the nets, ports first, then named registers
+# Name the nets
 set names [dict create]
 set taken [dict create]
 dict for {port info} [dict get $module ports] {
@@ -112,14 +112,14 @@ foreach wire [lsort [dict keys [dict get $module netnames]]] {
     }
 }
 
-# Sort the instances by cell type, keeping the synthesis order within a type
+# Sort instances stably by type
 set cells {}
 dict for {cell info} [dict get $module cells] {
     lappend cells [list [dict get $info type] $info]
 }
 set cells [lsort -index 0 $cells]
 
-# Build one instance line per cell
+# Build the instance lines
 set counter 0
 set lines {}
 set used [dict create]
@@ -166,7 +166,7 @@ foreach entry $cells {
     lappend lines [list $output $nodes $type]
 }
 
-# Name each instance after the net it drives
+# Name instances by driven net
 set body {}
 foreach line $lines {
     lassign $line output nodes type
