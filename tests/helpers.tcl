@@ -3,7 +3,7 @@
 set tclsh [info nameofexecutable]
 set decks_run {}
 
-# Run a project script and return its exit status and output
+# Run a project script
 proc run_script {name args} {
     set script [file join $::project_root scripts $name]
     if {![file isfile $script]} {
@@ -21,7 +21,7 @@ proc run_script {name args} {
     return [list [lindex $code 2] $output]
 }
 
-# Run a script that must pass and return its figures
+# Read a passing script's figures
 proc figures_of {name args} {
     lassign [run_script $name {*}$args] status output
     if {$status != 0} {
@@ -37,7 +37,7 @@ proc figures_of {name args} {
     return $figures
 }
 
-# Run a script that must fail with a message matching pattern
+# Expect a script to fail
 proc expect_failure {pattern name args} {
     lassign [run_script $name {*}$args] status output
     if {$status == 0} {
@@ -49,7 +49,7 @@ proc expect_failure {pattern name args} {
     return $output
 }
 
-# Call a command that must fail with a message matching pattern
+# Expect a command to fail
 proc expect_error {pattern args} {
     if {![catch {{*}$args} message]} {
         error "[lindex $args 0] must fail but returned: $message"
@@ -60,14 +60,14 @@ proc expect_error {pattern args} {
     return $message
 }
 
-# Compare a value with its expected value
+# Check a value
 proc check_value {name value expected tolerance} {
     if {abs($value - $expected) > $tolerance} {
         error "$name = $value, expected $expected +- $tolerance"
     }
 }
 
-# Compare a figure with its expected value
+# Check a figure
 proc check_figure {figures name expected tolerance} {
     if {![dict exists $figures $name]} {
         error "no figure $name in: $figures"
@@ -96,7 +96,7 @@ proc write_text {path text} {
     return $path
 }
 
-# Run an ngspice deck from tests/cases once and return a file it wrote
+# Run a case deck once
 proc deck_output {deck file} {
     set folder [file join $::scratch [file rootname $deck]]
     if {![dict exists $::decks_run $deck]} {

@@ -45,7 +45,7 @@ proc record {name ok message} {
     flush stdout
 }
 
-# Run one case in the interpreter of its file
+# Run one case
 proc run_case {child name body} {
     puts -nonewline "$name ... "
     flush stdout
@@ -63,7 +63,7 @@ if {[info exists env(TMPDIR)]} {
 }
 file mkdir $scratch_root
 
-# Run every test file in its own interpreter
+# Run the test files
 set files [lsort [glob -nocomplain -directory [file join $root tests] test_*.tcl]]
 if {[llength $files] == 0} {
     puts "no test files in [file join $root tests]"

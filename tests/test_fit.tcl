@@ -2,7 +2,7 @@
 
 source [file join $project_root scripts fit.tcl]
 
-# Sample G (1 + b1 s + b2 s^2) / ((1 + tau s)(1 + c1 s + c2 s^2)) from 10 kHz to 100 MHz
+# Sample a known response
 proc sample_response {gain b1 b2 tau c1 c2} {
     set frequencies {}
     set reals {}
@@ -107,7 +107,7 @@ case cubic_too_few_points {
     }
 }
 
-# Write a slewing edge: 40 V/us from -0.6 V to 0.6 V, with rounded corners
+# Write a 40 V/us edge
 proc slewing_edge {sign} {
     set times {}
     set values {}

@@ -2,7 +2,7 @@
 
 source [file join $project_root scripts fit.tcl]
 
-# Compile the model with its step testbench once
+# Compile the model once
 set model_binary [file join $scratch model_step.vvp]
 if {[catch {
     exec iverilog -g2012 -o $model_binary \
@@ -11,7 +11,7 @@ if {[catch {
     error "iverilog failed: $message"
 }
 
-# Write a parameter file from the nominal one with some values replaced
+# Write a changed parameter file
 proc write_parameters {name changes} {
     set values {}
     set channel [open [file join $::project_root tests cases model_nominal.params] r]
@@ -31,7 +31,7 @@ proc write_parameters {name changes} {
     return $path
 }
 
-# Run the 6 dB step and return the settling figures and the wave's path
+# Run the 6 dB step
 proc run_step {name parameters arguments} {
     set wave [file join $::scratch $name.dat]
     if {[catch {
@@ -42,7 +42,8 @@ proc run_step {name parameters arguments} {
     return $wave
 }
 
-# A dominant pole settles in tau ln(1000), plus half the input edge and the fast pair's delay
+# A dominant pole settles in tau ln(1000), plus half the input edge and the
+# fast pair's delay.
 case model_single_pole {
     set parameters [write_parameters single_pole {tau_1 10e-9 pole_a1_1 0.1e-9 pole_a2_1 2.5e-21 slew 1e12}]
     set wave [run_step single_pole $parameters {+setting=1 +amplitude=0.5}]

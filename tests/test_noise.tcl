@@ -4,7 +4,7 @@ source [file join $project_root scripts measure.tcl]
 
 set thermal [expr {sqrt(4.0 * 1.380649e-23 * 300.15 * 1e3)}]
 
-# Write a gain file and a noise file from rows of frequency, real, imaginary and density
+# Write gain and noise files
 proc write_spectrum {name rows} {
     set gain_lines {}
     set noise_lines {}

@@ -3,7 +3,7 @@
 set tau 20e-9
 set expected_ns [expr {$tau * log(1000.0) * 1e9}]
 
-# Write exponential steps, each a list of start time, level before, level after and tau
+# Write exponential steps
 proc write_steps {name steps end {step_time 0.5e-9} {header ""}} {
     set times {}
     set values {}

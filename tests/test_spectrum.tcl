@@ -2,7 +2,7 @@
 
 source [file join $project_root scripts spectrum.tcl]
 
-# Write a coherent tone with harmonics given as order and amplitude
+# Write a coherent tone
 proc tone {count cycles amplitude harmonics {offset 0.0}} {
     set pi [expr {acos(-1)}]
     set values {}

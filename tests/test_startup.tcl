@@ -1,6 +1,6 @@
 # Start-up time tests
 
-# Write an exponential approach to level from start, with optional ripple
+# Write an exponential start
 proc write_start {name start level tau {end 20e-6} {ripple 0.0}} {
     set times {}
     set values {}
@@ -12,7 +12,7 @@ proc write_start {name start level tau {end 20e-6} {ripple 0.0}} {
     return [write_wave [file join $::scratch $name.txt] $times $values]
 }
 
-# Start-up time of an exponential into a 20 mV band around 0.9 V
+# Expected start-up time
 proc expected_us {start tau} {
     return [expr {1e6 * $tau * log(abs($start - 0.9) / 0.02)}]
 }

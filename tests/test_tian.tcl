@@ -2,7 +2,7 @@
 
 source [file join $project_root scripts measure.tcl]
 
-# Return the phase margin and crossover of A0 / ((1 + s/w1) (1 + s/w2))
+# Analytic two-pole margin
 proc two_pole {gain pole1 pole2} {
     set low 1.0
     set high 1e12
@@ -20,12 +20,12 @@ proc two_pole {gain pole1 pole2} {
     return [list $margin $frequency]
 }
 
-# Return the pole of a resistance and capacitance in Hz
+# RC pole in Hz
 proc pole {resistance capacitance} {
     return [expr {1.0 / (2.0 * acos(-1) * $resistance * $capacitance)}]
 }
 
-# Check a loop's margin to 1 degree and crossover to 2%
+# Check a loop's figures
 proc check_loop {figures name expected} {
     lassign $expected margin crossover
     check_figure $figures pm_${name}_deg $margin 1.0
@@ -84,7 +84,7 @@ case tian_smallest_margin_order {
     check_figure $figures pm_deg [lindex $loop30 0] 1.0
 }
 
-# Compare a loop curve with A0 / ((1 + jf/f1) (1 + jf/f2)) at every row
+# Compare a two-pole loop curve
 proc check_curve {rows gain pole1 pole2} {
     set degrees [expr {180.0 / acos(-1)}]
     foreach row $rows {
@@ -120,7 +120,7 @@ case tian_loop_curve_garbled {
     expect_error {*cannot read*} measure::loop_curve [file join $::scratch absent.txt]
 }
 
-# Write a loop file again with some rows, columns or a header changed
+# Rewrite a loop file
 proc rewrite_loop {name rows {header ""}} {
     set lines {}
     if {$header ne ""} {
