@@ -1,8 +1,8 @@
 Design failures
 ===============
 
-Each entry gives what failed, its cause and its fix. Figures come from the
-schematic unless stated.
+Figures in this record come from the schematic unless an entry says
+otherwise.
 
 Bias generator held at zero current
 -----------------------------------

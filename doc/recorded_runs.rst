@@ -1,10 +1,11 @@
 Recorded runs
 =============
 
-These runs are made outside CI, from make targets or single ``signoff sim``
-commands, and back the rows of the design review. The headroom table is in
-doc/headroom.rst, the crossings table in doc/crossings.rst, and each sweep
-of ``make sweeps`` in its own doc/sweep_*.rst.
+These runs are made outside CI and back the rows of the design review. You
+can repeat each one with the make target or ``signoff sim`` command that its
+section gives. The headroom table, the crossings table and the sweeps of
+``make sweeps`` have their own documents (doc/headroom.rst, doc/crossings.rst
+and doc/sweep_*.rst).
 
 Function bench at two time steps
 --------------------------------
