@@ -28,7 +28,7 @@ module model_sine_tb #(
     .outp(outp), .outn(outn)
   );
 
-  // Drive a differential sine about 0.4 V, updated every model step
+  // Drive the input sine
   initial begin
     void'($value$plusargs("setting=%d", setting));
     void'($value$plusargs("amplitude=%f", amplitude));
@@ -44,7 +44,7 @@ module model_sine_tb #(
     end
   end
 
-  // Sample the differential output after the start-up
+  // Sample the output
   initial begin
     void'($value$plusargs("out=%s", path));
     file = $fopen(path, "w");

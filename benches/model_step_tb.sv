@@ -23,20 +23,20 @@ module model_step_tb;
     .outp(outp), .outn(outn)
   );
 
-  // Move the differential input about 0.4 V
+  // Set the differential input
   task automatic drive(input real level);
     inp = 0.4 + 0.5 * level;
     inn = 0.4 - 0.5 * level;
   endtask
 
-  // Ramp from one level to another in 1 ns
+  // Ramp in 1 ns
   task automatic ramp(input real from, input real to);
     for (int i = 1; i <= 10; i++) begin
       #0.1 drive(from + (to - from) * i / 10.0);
     end
   endtask
 
-  // Step up at 500 ns and down at 1000 ns, as the settling bench does
+  // Step at the settle bench's times
   initial begin
     void'($value$plusargs("setting=%d", setting));
     void'($value$plusargs("amplitude=%f", amplitude));

@@ -8,7 +8,7 @@ proc cmfb::rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Draw a padded via at a point
+# Draw a padded via
 proc cmfb::via {kind x y {width 0} {height 0} {margin_x -1} {margin_y -1}} {
     switch $kind {
         via1 {set size 0.26; set margin 0.03; set lower metal1; set upper metal2}

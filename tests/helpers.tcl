@@ -75,7 +75,7 @@ proc check_figure {figures name expected tolerance} {
     check_value $name [dict get $figures $name] $expected $tolerance
 }
 
-# Write a waveform file of two columns
+# Write a two-column waveform
 proc write_wave {path times values {header ""}} {
     set channel [open $path w]
     if {$header ne ""} {
