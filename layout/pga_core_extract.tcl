@@ -38,5 +38,6 @@ regsub {\.subckt pga_core_flat } $text {.subckt pga_core } text
 set channel [open $netlist w]
 puts -nonewline $channel $text
 close $channel
-puts "extract: $count merged devices, netlist in $netlist"
+set devices [regexp -all -line {^X\S+ } $text]
+puts "extract: $devices devices, $count of them with merged fingers, netlist in $netlist"
 quit -noprompt
