@@ -5,7 +5,7 @@ CORNER ?= tt
 
 .PHONY: all cells check-cells sim logic flow test unit signoff layout extract layout-png crossings headroom \
 	function-steps gnuplot sweeps sweep-settling sweep-gain sweep-noise sweep-loop sweep-load sweep-step model-records \
-	clean
+	datasheet clean
 
 all: cells
 
@@ -81,6 +81,10 @@ gnuplot:
 # Long records on the model, with parameters from the model bench at each corner
 model-records: extract gnuplot
 	tclsh scripts/model_records.tcl
+
+# Fill the datasheet's characteristics table from the last signoff run of nisa-pga
+datasheet:
+	tclsh scripts/datasheet.tcl
 
 # Run the measurement tests, then every sign-off configuration
 test: unit signoff

@@ -89,13 +89,51 @@ a transient.
 
 .. begin characteristics
 
+.. The table below is written by scripts/datasheet.tcl from build/signoff/nisa-pga/spec/values.csv
+   and the model bench's logs of the same run. Do not edit it by hand.
+
+The figures come from ``signoff run signoff/nisa-pga.toml`` on commit 6ed7d33,
+over the five corners (typical is tt).
+
+================================== ============================ ======== ======== ======== ======= ========= ==========
+Parameter                          Conditions                   Min      Typ      Max      Unit    Limit     Source
+================================== ============================ ======== ======== ======== ======= ========= ==========
+Gain error, each code              through the pins and logic   0.06143  0.07528  0.2733   %       ±1        extracted
+Gain error, each setting           at the input pins, untrimmed 0.06143  0.07515  0.2699   %       ±1        extracted
+Gain error, 30 mismatch samples    worst setting                0.03718           0.2531   %       ±1        extracted
+Input offset, sigma                0 dB, 30 mismatch samples             1.63              mV      3         extracted
+Open-loop DC gain                  18 dB ladder and 2 pF        71.68    81.66    83.38    dB      66 min    extracted
+Phase margin, differential loop    0 dB                         79.03    88.79    93.35    deg     55 min    extracted
+Phase margin, common-mode loop     worst setting                53.35    67.13    79.58    deg     50 min    extracted
+Settling to 0.1%, 1 V step         0 dB                         51.83    65.45    85.58    ns      none      extracted
+Settling to 0.1%, 1 V step         6 dB                         65.59    83.8     110.6    ns      200       extracted
+Settling to 0.1%, 1 V step         12 dB                        97.06    125.8    168.8    ns      none      extracted
+Settling to 0.1%, 1 V step         18 dB                        160.9    210.8    286.3    ns      none      extracted
+Settling to 0.1%, 1 V step         6 dB, model                  65.86    83.45    104.2    ns      none      model
+Model against transistors          6 dB settling time                    0.4148            %       15 at tt  model
+Slew rate, differential            0 dB, 1.2 V step             30.01    35.44    40.71    V/µs    none      extracted
+Input noise density, 1 MHz         18 dB (.noise estimate)      10.71    12.73    15.2     nV/√Hz  18        extracted
+Input noise density, 1 MHz         0 dB (.noise estimate)       21.31    25.21    30.14    nV/√Hz  none      extracted
+Output noise over the gain         18 dB, 1 kHz to 10 MHz                30.92             µVrms   60        extracted
+THD                                12 dB, 1.2 Vpp, 100 kHz               -86.59            dBc     -66       extracted
+Output swing, differential         0 dB, 90% of the slope       1.78     2.812    3.101    Vpp     none      extracted
+Output clipping level              0 dB, positive               1.263    1.532    1.62     V       none      extracted
+Output common mode                 vocm at 0.9 V                0.8916   0.8942   0.9002   V       none      extracted
+Start-up to 20 mV of vocm          worst of three starts        0.09604  0.1104   0.1355   µs      5         extracted
+Supply power                       at rest                               4.354             mW      4.7       extracted
+================================== ============================ ======== ======== ======== ======= ========= ==========
+
 .. end characteristics
 
 The settling limit of 200 ns binds the 6 dB setting. At 18 dB the step takes
-longer than 200 ns at most corners, because the feedback factor is a quarter
-of that at 6 dB and the closed loop is four times slower. You can keep the
-18 dB setting to signals that change more slowly, or give the converter more
-time at 18 dB.
+longer than 200 ns at four corners, because the feedback factor is 1/9 against
+1/3 at 6 dB and the closed loop is about three times slower (the model's
+dominant pole, 31.6 ns against 11.3 ns at tt). The OTA's bandwidth cannot
+simply grow to close this gap. 286 ns at ss_hot would need about 1.4 times the
+unity-gain frequency, and the folding pole now stands only 3.80 times above it
+at ss_cold, where the design keeps at least 3 for the phase of the loop. You
+can keep the 18 dB setting to signals that change more slowly, or give the
+converter more time at 18 dB.
 
 Typical performance
 -------------------
@@ -162,7 +200,9 @@ transistors' step from the settling bench. model_records.rst lists the
 parameters at the five corners.
 
 The model leaves out what its equations do not name. Its distortion is the
-static compression at DC, so it reads lower than the transistors at 100 kHz.
+static compression at DC, so it reads lower than the transistors at 100 kHz:
+-103.2 dBc at 12 dB, 1.2 Vpp and tt in the model's long record, against
+-86.6 dBc from the transistors in the thd row of the table.
 Its noise has no 1/f part. It has no supply, temperature or common-mode input
 of its own, since its parameters already belong to one corner.
 
@@ -178,8 +218,15 @@ common-centroid and interdigitated with dummies, in its own n-well inside a
 p+ ring. The folding and output stage lies below it with its halves mirrored
 about the centre line, and the Miller capacitors sit at the bottom. Every port
 is labelled on met3. The core passes the kit's DRC and matches its schematic
-in LVS (``signoff run signoff/pga-core.toml``). pga_bias, pga_ladder and
-pga_ctrl are not drawn yet.
+in LVS (``signoff run signoff/pga-core.toml``). pga_bias and pga_ladder are
+not drawn, and the table above simulates them from their schematics.
+
+pga_ctrl is placed and routed as a 60 by 60 µm block of sky130_fd_sc_hd cells
+by the kit's OpenROAD flow (``make flow``). At a 50 MHz clock with a 5% derate
+its worst slack is 0.445 ns at the slow Liberty view and 0.307 ns at the fast
+one, both hold, with no routing, antenna or DRC violation (``signoff sim
+signoff/nisa-pga.toml flow``). The analog figures simulate its synthesised
+netlist, without the flow's clock tree and hold buffers.
 
 Known limitations
 -----------------

@@ -149,9 +149,25 @@ foreach entry $entries {
 }
 lappend lines $rule
 
-# Name the run
+# Name the run, whose tracked inputs must match this commit
+package require json
+package require sha256
+set report [json::json2dict [measure::read_text $run/report.json]]
+if {![dict exists $report inputs]} {
+    error "$run/report.json lists no inputs"
+}
+set tracked {}
+dict for {path digest} [dict get $report inputs] {
+    if {[catch {exec git ls-files --error-unmatch $path}]} {
+        continue
+    }
+    lappend tracked $path
+    if {![file readable $path] || [sha2::sha256 -hex -file $path] ne $digest} {
+        error "$path has changed since the run in $run"
+    }
+}
 set commit [string trim [exec git rev-parse --short HEAD]]
-if {[string trim [exec git status --porcelain --untracked-files=no]] ne ""} {
+if {[string trim [exec git status --porcelain -- {*}$tracked]] ne ""} {
     append commit " with changes not yet committed"
 }
 set note [list \
@@ -171,7 +187,7 @@ set last [string first $end $text]
 if {$first < 0 || $last < $first} {
     error "$datasheet lacks the characteristics markers"
 }
-set block "$begin\n\n[join $note \n][join $lines \n]\n\n"
+set block "$begin\n\n[join $note \n]\n[join $lines \n]\n\n"
 set text "[string range $text 0 [expr {$first - 1}]]$block[string range $text $last end]"
 set channel [open $datasheet w]
 puts -nonewline $channel $text
