@@ -117,3 +117,15 @@ of the whole circuit fell back to gmin stepping, and the four sweeps of the
 model bench took 6.5 minutes at tt against 9 s without those settings. The
 bench now sweeps the input with a slow 10 µs ramp in a transient, which takes
 seconds and leaves a lag that the fit's constant term absorbs.
+
+Settling at 18 dB over 200 ns
+-----------------------------
+
+The 1 V step at 18 dB settles in 160.9 to 286.3 ns, over 200 ns at four of
+the five corners (settle_18db stretch row, signoff run, extracted core). The
+feedback factor at 18 dB is 1/9 against 1/3 at 6 dB, and the closed loop is
+about three times slower. No fix is made. The 200 ns limit binds the 6 dB
+setting alone, and the unity-gain frequency cannot rise by the 1.4 times
+that ss_hot needs, because the folding pole stands only 3.80 times above it
+at ss_cold, close to the 3 that the fold_pole row keeps for phase. The
+datasheet lists the figure and its limitation.

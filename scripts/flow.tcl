@@ -2,6 +2,7 @@
 # Logic flow
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts measure.tcl]
 set work [file join $root build flow]
 set config [file join $root flow config.mk]
 set sdc [file join $root flow pga_ctrl.sdc]
@@ -11,16 +12,6 @@ set cores 2
 proc fail {message} {
     puts stderr "flow: $message"
     exit 1
-}
-
-proc read_text {path} {
-    if {![file readable $path]} {
-        fail "cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 # Run the stock flow's make on the design, printing only its stage lines
@@ -61,7 +52,9 @@ foreach tool {make sta klayout} {
     }
 }
 foreach path [list $config $sdc $sta_script] {
-    read_text $path
+    if {[catch {measure::read_text $path} message]} {
+        fail $message
+    }
 }
 
 # Clear the results of earlier runs
@@ -91,7 +84,9 @@ set logs [dict get $values LOG_DIR]
 # Copy the platform's DRC deck to run on one thread
 file mkdir [file join $work deck]
 set deck [file join $work deck sky130hd.lydrc]
-set text [read_text [file join $env(FLOW_HOME) platforms sky130hd drc sky130hd.lydrc]]
+if {[catch {measure::read_text [file join $env(FLOW_HOME) platforms sky130hd drc sky130hd.lydrc]} text]} {
+    fail $text
+}
 if {[regsub -line {^threads\(\d+\)$} $text {threads(1)} text] != 1} {
     fail "the platform's DRC deck does not set its threads in one line"
 }

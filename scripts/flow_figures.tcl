@@ -1,15 +1,7 @@
 #!/usr/bin/env tclsh
 # Logic flow figures
 
-proc read_text {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 # Return the last count that a pattern captures in a text
 proc last_count {text pattern what} {
@@ -26,7 +18,7 @@ proc last_count {text pattern what} {
 
 # Read one corner's setup and hold slack from its timing log
 proc slacks {path corner} {
-    set text [read_text $path]
+    set text [measure::read_text $path]
     if {[regexp -line {^(Warning|Error).*$} $text problem]} {
         error "timing at the $corner corner: $problem"
     }
@@ -52,7 +44,7 @@ proc main {arguments} {
     lassign $arguments route_path database_path slow_path fast_path
 
     # Count the router's and the antenna checker's violations
-    set route_log [read_text $route_path]
+    set route_log [measure::read_text $route_path]
     if {![regexp {DRT-0198\]\s+Complete detail routing} $route_log]} {
         error "detailed routing did not complete"
     }
@@ -62,7 +54,7 @@ proc main {arguments} {
         "antenna violation count"]
 
     # Count the markers of the DRC deck
-    set database [read_text $database_path]
+    set database [measure::read_text $database_path]
     if {![regexp {<top-cell>pga_ctrl</top-cell>} $database]
             || ![regexp {<items>.*</items>} $database]} {
         error "the DRC report of pga_ctrl is incomplete"

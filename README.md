@@ -2,7 +2,7 @@
 
 nisa-pga is a fully differential programmable-gain ADC driver for SKY130. It gives 0, 6, 12 or 18 dB of gain in front of a 2 pF switched-capacitor converter input, with the output common mode at 0.9 V, from 1.62 to 1.98 V and -40 to 125 °C. The inputs are driven at a 0.4 V common mode by a low-impedance stage.
 
-The amplifier is an inverting resistive-feedback stage around a two-stage Miller OTA. Each side has one res_high_po string of 4 kΩ from its input pin to the opposite output. The OTA input of that side sits on one tap of the string through a transmission gate, which carries no signal current, so its on-resistance never enters the gain. The first stage is a folded cascode with a pfet_01v8_lvt input pair, the second a common-source LVT driver. Continuous-time common-mode feedback senses both outputs through res_high_po resistors and steers 40% of each folding sink (80 of 200 µm). A wide-swing bias generator copies a 20 µA bench current, and a small SystemVerilog register selects the gain.
+The amplifier is an inverting resistive-feedback stage around a two-stage Miller OTA. Each side has one res_high_po string of 4 kΩ from its input pin to the opposite output. The OTA input of that side sits on one tap of the string through a transmission gate, which carries no signal current, so its on-resistance never enters the gain. The first stage is a folded cascode with a pfet_01v8_lvt input pair, the second a common-source LVT driver. Continuous-time common-mode feedback senses both outputs through res_high_po resistors and steers 40% of each folding sink (80 of 200 µm). A wide-swing bias generator copies a 20 µA bench current, and a small SystemVerilog register selects the gain. The user's guide, with the pins, operating conditions and electrical characteristics over the five corners, is [doc/datasheet.rst](doc/datasheet.rst).
 
 ```
             +--------------------- pga_ladder ---------------------+
@@ -59,8 +59,9 @@ Every figure below comes from `signoff run signoff/nisa-pga.toml` on the committ
 | THD at 1.2 Vpp, 100 kHz, 12 dB (stretch) | ≤ -66 dBc | -86.6 dBc | tt | thd | extracted |
 | Output noise 1 kHz to 10 MHz over the gain (stretch, .noise estimate) | ≤ 60 µVrms | 30.9 µVrms | tt | noise | extracted |
 | Differential output swing at 0 dB | printed | 1.78 Vpp | ss_hot | swing | extracted |
+| Model's 6 dB settling time against the transistors' | ≤ 15% | 0.41% | tt | model | extracted |
 
-The project adds four rows of its own in the same run. The first three come from the loop bench, which reads the folding nodes and the tail at labelled nets of the extracted core and takes V_DS,sat from replica devices.
+The project adds five rows of its own in the same run. The first three come from the loop bench, which reads the folding nodes and the tail at labelled nets of the extracted core and takes V_DS,sat from replica devices. The fourth is the gain bench over 30 mismatch samples, and the fifth the model bench's own .noise run, whose figure becomes the model's noise parameter.
 
 | Row | Limit | Worst | Where | Core |
 |---|---|---|---|---|
@@ -68,10 +69,13 @@ The project adds four rows of its own in the same run. The first three come from
 | Input pair V_SD above its V_DS,sat at 0 dB | ≥ 0 mV | 345 mV | ff_hot | extracted |
 | Folding pole over the OTA's unity-gain frequency | ≥ 3 | 3.80 | ss_cold | extracted |
 | Gain error of 30 mismatch samples at 18 dB | ≤ 1% | 0.25% | tt, sample 24 | extracted |
+| Model's input noise parameter at 1 MHz and 18 dB (.noise estimate) | ≤ 18 nV/√Hz | 15.2 nV/√Hz | ss_hot | extracted |
 
 Three more own rows, stretch rows that gate nothing, print the settling time of the same 1 V step at 0, 12 and 18 dB from the settle_gains bench, which loads each code through the pins. doc/sweep_settling.rst gives their figures at the five corners from `signoff sim`, and the step at 18 dB takes longer than 200 ns at four of them.
 
-The rows of the logic bench and the logic flow are met (see Gain register below). What is still open stands in `signoff/pending`, which CI prints, so this run ends in SIGNOFF OPEN.
+The rows of the logic bench and the logic flow are met (see Gain register below). The three planted faults of this configuration are caught: the 6 and 12 dB selects swapped in pga_ladder (gain row), the tail bias diode at twice its width, which halves the tail current (model_noise row), and a code that loads on one sample in pga_ctrl (logic row). `signoff/pending` holds nothing, and the run ends in SIGNOFF PASS. doc/datasheet.rst gives the minimum, typical and maximum of each figure over the five corners from the same run.
+
+RELEASE_NOTE
 
 ## Drawn core
 
@@ -91,6 +95,20 @@ pga_core (pga_ota and pga_cmfb, with the Miller capacitors, nulling resistors, s
 | Wiring capacitance | 3,159 fF |
 
 The whole-circuit configuration simulates `build/layout/pga_core.spice`, written by `make extract`. It is Magic's extraction of the same layout with its parallel fingers merged (47 devices for 566), which runs the transient benches near four times faster, and it holds the same 3,159 fF of wiring.
+
+## Real-number model
+
+model/pga_model.sv is a SystemVerilog model of the whole amplifier, from the input pins to the outputs, for mixed-signal testbenches. For the setting that the one-hot selects choose, it has a slew-limited dominant pole, two more poles and two zeros, static cubic compression, clipping at the measured output levels, the output common mode, and white input noise from a seeded source at the density that .noise gives at 1 MHz. It reads its parameters at time zero from the file named by `+model_params=`, with `+model_seed=` and `+model_noise=` for the noise, and stops on a missing or unknown parameter. Both outputs are NaN unless exactly one select is high.
+
+The `model` bench (`signoff sim signoff/nisa-pga.toml model --corner CORNER`, scripts/model.tcl) makes every parameter at the corner it runs: it simulates the whole circuit with the extracted core (operating points for the gains, an AC sweep fitted with three poles and two zeros per setting, .noise, a slow ramp across the output range and a 1.2 V step for the slew rate), writes the parameter file, runs the model's 6 dB 1 V step in Icarus, and measures both settling times with the same script as the settle bench.
+
+| Figure (signoff run, extracted core) | tt | Worst corner |
+|---|---|---|
+| Model settling against the transistors, 6 dB | 0.41% (83.5 against 83.8 ns) | 7.9% at ff_hot (not a limit there) |
+| Slew rate, differential | 35.4 V/µs | 30.0 V/µs at ss_hot |
+| Input noise at 18 dB, 1 MHz | 12.7 nV/√Hz | 15.2 nV/√Hz at ss_hot |
+
+`make model-records` runs the records too long for the transistors and writes doc/model_records.rst with its plots: the parameters at the five corners, the settling of all four gains with and without input noise, and a 65,536-point THD record at 12 dB. The model's THD there is -103.2 dBc against the transistors' -86.6 dBc, because its distortion is the static compression at DC and leaves out the fall of the loop gain at 100 kHz. With input noise, the 18 dB output never stays in the 0.1% band for long, so that record gives the last excursion (about 454 ns) rather than a settling time.
 
 ## Gain register
 
@@ -142,7 +160,7 @@ make sim     # the whole circuit's function bench at typical, with its figures
 make test    # the measurement tests, then signoff run on each configuration
 ```
 
-`make sim CORNER=ss_cold` runs another corner. `make layout` draws the core into build/layout/pga_core.gds, `make extract` writes its netlist with merged fingers, and `make layout-png` redraws the picture above. `make crossings`, `make headroom` and `make function-steps` repeat the recorded runs in doc/ (they take 10 to 40 minutes and are not part of CI). `make sweeps` runs the recorded sweeps of scripts/sweep.tcl through review/sweeps.toml (settling against gain and corner, gain error, noise density, loop gain, load and the 6 dB step) and writes each one's table and plot to doc/sweep_*.rst and doc/sweep_*.png, while `make sweep-settling`, `sweep-gain`, `sweep-noise`, `sweep-loop`, `sweep-load` and `sweep-step` run one. They start at most `JOBS` simulations at once (3 unless set), take about 4 minutes in all, and install Debian's gnuplot-nox when gnuplot is missing. `make logic` and `make flow` run the logic bench and the flow (about a minute each). `make cells` regenerates the two typed-out netlists, `cells/pga_ladder.spice` from `scripts/ladder.tcl` and `cells/pga_ctrl.spice` from `rtl/pga_ctrl.sv` through `scripts/synth.tcl`.
+`make sim CORNER=ss_cold` runs another corner. `make layout` draws the core into build/layout/pga_core.gds, `make extract` writes its netlist with merged fingers, and `make layout-png` redraws the picture above. `make crossings`, `make headroom` and `make function-steps` repeat the recorded runs in doc/ (they take 10 to 40 minutes and are not part of CI). `make sweeps` runs the recorded sweeps of scripts/sweep.tcl through review/sweeps.toml (settling against gain and corner, gain error, noise density, loop gain, load and the 6 dB step) and writes each one's table and plot to doc/sweep_*.rst and doc/sweep_*.png, while `make sweep-settling`, `sweep-gain`, `sweep-noise`, `sweep-loop`, `sweep-load` and `sweep-step` run one. They start at most `JOBS` simulations at once (3 unless set), take about 4 minutes in all, and install Debian's gnuplot-nox when gnuplot is missing. `make logic` and `make flow` run the logic bench and the flow (about a minute each). `make model-records` makes the model's long records, and `make datasheet` fills the characteristics table of doc/datasheet.rst from the last `signoff run signoff/nisa-pga.toml`, and stops if a bench, cell or limit has changed since that run. `make cells` regenerates the two typed-out netlists, `cells/pga_ladder.spice` from `scripts/ladder.tcl` and `cells/pga_ctrl.spice` from `rtl/pga_ctrl.sv` through `scripts/synth.tcl`.
 
 ## Layout of the project
 
@@ -151,10 +169,15 @@ make test    # the measurement tests, then signoff run on each configuration
 | cells/ | one SPICE subcircuit a file: pga_bias, pga_ota, pga_cmfb, pga_core, pga_ladder (generated), pga_ctrl (generated), pga_top |
 | layout/ | Magic Tcl for the drawn core: the input stage, the folding and output stage, the CMFB and Miller capacitors, the top cell and its extraction |
 | rtl/ | pga_ctrl.sv |
+| model/ | pga_model.sv, the real-number model of the whole amplifier |
 | benches/ | one ngspice deck a bench, and the SystemVerilog testbenches of the logic bench |
 | flow/ | configuration, constraints and timing script of the logic flow |
 | scripts/ | Tcl generators, the measurement scripts that the benches call, the logic bench and flow scripts, the recorded-run scripts, and the KLayout script (Python, since KLayout has no Tcl interface) that draws the layout picture |
 | tests/ | tests of the measurement scripts (`tclsh tests/run.tcl`), inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the two configurations (whole circuit and drawn core), the locked limits and the pending list |
 | review/ | configurations and decks of the recorded runs outside CI |
-| doc/ | design review, design failures, recorded runs, headroom and crossings tables, sweep tables and plots, layout picture |
+| doc/ | datasheet, design review, design failures, recorded runs, model records, headroom and crossings tables, sweep tables and plots, layout picture |
+
+## Licence
+
+nisa-pga is licensed under the Apache License 2.0, the licence of the SKY130 kit; see LICENSE.
