@@ -75,7 +75,7 @@ Three more own rows, stretch rows that gate nothing, print the settling time of 
 
 The rows of the logic bench and the logic flow are met (see Gain register below). The three planted faults of this configuration are caught: the 6 and 12 dB selects swapped in pga_ladder (gain row), the tail bias diode at twice its width, which halves the tail current (model_noise row), and a code that loads on one sample in pga_ctrl (logic row). `signoff/pending` holds nothing, and the run ends in SIGNOFF PASS. doc/datasheet.rst gives the minimum, typical and maximum of each figure over the five corners from the same run.
 
-RELEASE_NOTE
+`signoff run signoff/nisa-pga.toml --release` and `signoff run signoff/pga-core.toml --release`, run on commit 2f7a3c7 with the same figures, also end in SIGNOFF PASS. The one stretch row missed is settle_18db (286 ns at ss_hot against 200 ns), which gates nothing and which doc/datasheet.rst and doc/failures.rst explain.
 
 ## Drawn core
 
