@@ -133,6 +133,22 @@ proc fold_dummies {prefix model w row_left row_right y track} {
     }
 }
 
+# Mirrored row of two-finger devices, wider gap at the centre
+proc fold_row {prefix model w half_order bottom_kinds gap x y} {
+    set unit [fold_length 2 2]
+    set devices {}
+    set index 0
+    foreach kind [concat $half_order [lreverse $half_order]] {
+        incr index
+        set gate [expr {$kind in $bottom_kinds ? "bottom" : "top"}]
+        set device [fold_device $prefix$index $model $w 2 2 $gate $x $y]
+        dict set device kind $kind
+        lappend devices $device
+        set x [expr {$x + $unit + ($index == [llength $half_order] ? $gap : 0.5)}]
+    }
+    return $devices
+}
+
 # Mirror a span for the p side
 proc fold_side {side width x1 x2} {
     if {$side eq "n"} {
@@ -185,19 +201,9 @@ proc draw_ota_fold {} {
 
     # Place sinks in common centroid (a xm5a, b xm6a, c xm5b, d xm6b)
     set half_order {a b c d a b d c a b}
-    set order [concat $half_order [lreverse $half_order]]
     set unit [fold_length 2 2]
     set x [expr {$center - 1.75 - 10 * $unit - 9 * 0.5}]
-    set sinks {}
-    set index 0
-    foreach kind $order {
-        incr index
-        set gate [expr {$kind in {a b} ? "top" : "bottom"}]
-        set device [fold_device fo_sink$index sky130_fd_pr__nfet_01v8 10 2 2 $gate $x $sink_y]
-        dict set device kind $kind
-        lappend sinks $device
-        set x [expr {$x + $unit + ($index == 10 ? 3.5 : 0.5)}]
-    }
+    set sinks [fold_row fo_sink sky130_fd_pr__nfet_01v8 10 $half_order {c d} 3.5 $x $sink_y]
     set sink_left [dict get [lindex $sinks 0] left]
     set sink_right [dict get [lindex $sinks end] right]
     fold_dummies fo_sink_dummy_ sky130_fd_pr__nfet_01v8 10 $sink_left $sink_right $sink_y $vss_track
@@ -229,17 +235,8 @@ proc draw_ota_fold {} {
 
     # Place loads interdigitated (a xm7, b xm8)
     set half_order {a b a b a b a b a b}
-    set order [concat $half_order [lreverse $half_order]]
     set x [expr {$center - 1.25 - 10 * $unit - 9 * 0.5}]
-    set loads {}
-    set index 0
-    foreach kind $order {
-        incr index
-        set device [fold_device fo_load$index sky130_fd_pr__pfet_01v8 9 2 2 top $x $load_y]
-        dict set device kind $kind
-        lappend loads $device
-        set x [expr {$x + $unit + ($index == 10 ? 2.5 : 0.5)}]
-    }
+    set loads [fold_row fo_load sky130_fd_pr__pfet_01v8 9 $half_order {} 2.5 $x $load_y]
     set load_left [dict get [lindex $loads 0] left]
     set load_right [dict get [lindex $loads end] right]
     fold_dummies fo_load_dummy_ sky130_fd_pr__pfet_01v8 9 $load_left $load_right $load_y $load_vdd

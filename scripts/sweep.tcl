@@ -70,6 +70,18 @@ proc sweep::collect {channel key bench corner at} {
     }
 }
 
+# One run of each named bench at every corner
+proc sweep::corner_runs {benches} {
+    variable corners
+    set runs {}
+    foreach corner $corners {
+        foreach {name bench} $benches {
+            lappend runs [list ${name}_$corner $bench $corner ""]
+        }
+    }
+    return $runs
+}
+
 # Run the simulations
 proc sweep::simulate {runs} {
     variable queue $runs
@@ -330,11 +342,7 @@ proc sweep::failure_text {failures} {
 proc sweep::settling {} {
     variable corners
     variable origin
-    set runs {}
-    foreach corner $corners {
-        lappend runs [list settle_$corner settle $corner ""] [list settle_gains_$corner settle_gains $corner ""]
-    }
-    set logs [simulate $runs]
+    set logs [simulate [corner_runs {settle settle settle_gains settle_gains}]]
 
     # collect the settling times
     set gains {0 6 12 18}
@@ -416,11 +424,7 @@ proc sweep::settling {} {
 proc sweep::gain {} {
     variable corners
     variable origin
-    set runs {}
-    foreach corner $corners {
-        lappend runs [list gain_$corner gain $corner ""]
-    }
-    set logs [simulate $runs]
+    set logs [simulate [corner_runs {gain gain}]]
 
     set codes {0 00 0 1 01 6 2 10 12 3 11 18}
     set names {}
@@ -491,11 +495,7 @@ proc sweep::gain {} {
 proc sweep::noise {} {
     variable corners
     variable origin
-    set runs {}
-    foreach corner $corners {
-        lappend runs [list noise_$corner noise_spectrum $corner ""]
-    }
-    set logs [simulate $runs]
+    set logs [simulate [corner_runs {noise noise_spectrum}]]
 
     # refer the noise to the pins
     set spectra {}
@@ -583,11 +583,7 @@ proc sweep::noise {} {
 proc sweep::loop {} {
     variable corners
     variable origin
-    set runs {}
-    foreach corner $corners {
-        lappend runs [list stab_$corner stab $corner ""]
-    }
-    set logs [simulate $runs]
+    set logs [simulate [corner_runs {stab stab}]]
 
     set names {pm_dm_g0_deg fc_dm_g0_mhz pm_cm_g0_deg fc_cm_g0_mhz pm_cm_deg}
     set formats {%.1f %.1f %.1f %.1f %.1f}
