@@ -128,12 +128,11 @@ Supply power                       at rest                               4.354  
 The settling limit of 200 ns binds the 6 dB setting. At 18 dB the step takes
 longer than 200 ns at four corners, because the feedback factor is 1/9 against
 1/3 at 6 dB and the closed loop is about three times slower (the model's
-dominant pole, 31.6 ns against 11.3 ns at tt). The OTA's bandwidth cannot
-simply grow to close this gap. 286 ns at ss_hot would need about 1.4 times the
-unity-gain frequency, and the folding pole now stands only 3.80 times above it
-at ss_cold, where the design keeps at least 3 for the phase of the loop. You
-can keep the 18 dB setting to signals that change more slowly, or give the
-converter more time at 18 dB.
+dominant pole, 31.6 ns against 11.3 ns at tt). A wider OTA bandwidth would
+close the gap, but the common-mode loop shares the Miller capacitors, and its
+phase margin fell under 50° before the 18 dB step reached 200 ns (design
+failures, settling at 18 dB). You can keep the 18 dB setting to signals that
+change more slowly, or give the converter more time at 18 dB.
 
 Typical performance
 -------------------

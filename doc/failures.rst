@@ -123,9 +123,28 @@ Settling at 18 dB over 200 ns
 
 The 1 V step at 18 dB settles in 160.9 to 286.3 ns, over 200 ns at four of
 the five corners (settle_18db stretch row, signoff run, extracted core). The
-feedback factor at 18 dB is 1/9 against 1/3 at 6 dB, and the closed loop is
-about three times slower. No fix is made. The 200 ns limit binds the 6 dB
-setting alone, and the unity-gain frequency cannot rise by the 1.4 times
-that ss_hot needs, because the folding pole stands only 3.80 times above it
-at ss_cold, close to the 3 that the fold_pole row keeps for phase. The
-datasheet lists the figure and its limitation.
+feedback factor at 18 dB is 1/9 against 1/3 at 6 dB, so the closed loop is
+about three times slower, and at ss_hot it needs about 1.4 times the OTA's
+bandwidth. Three attempts were simulated on the schematic at ss_hot, where
+the unchanged design takes 274.2 ns, each with ``signoff sim
+signoff/nisa-pga.toml settle_gains --corner ss_hot --schematic`` and the stab
+bench at ff_hot. None was kept.
+
+1. Miller capacitors of 4.5 pF (three MIM units a side) for 6 pF. The step
+   settles in 201.1 ns, and the common-mode margin falls to 47.6° at ff_hot
+   (limit 50°).
+2. Tail current a third higher (ptail diode of 18 µm for 24 µm). The step
+   settles in 214.5 ns, but the steered sinks cannot take the extra current.
+   The output common mode rests at 0.853 V at tt, outside the 20 mV of the
+   start-up row, and the power is 4.68 mW against 4.7.
+3. Attempt 1 with the nulling resistors lengthened from 3.5 to 4.7 µm, and
+   to 6 µm. The common-mode margin comes back to 53.6° and 59.4°, and the
+   step settles in 211.4 ns and 222.4 ns.
+
+The common-mode loop shares the Miller capacitors, so its margin bounds the
+bandwidth, and the tail current is bounded by the CMFB's range and the
+power. Attempt 3 at 4.7 µm would bring the figure nearer but not under
+200 ns, and the extracted core would keep about 51° of common-mode margin,
+if it lost the 2.7° that the unchanged design loses (56.1° on the schematic,
+53.4° extracted).
+The design stays as it is, and the row stays open with its best figure.

@@ -73,9 +73,9 @@ The project adds five rows of its own in the same run. The first three come from
 
 Three more own rows, stretch rows that gate nothing, print the settling time of the same 1 V step at 0, 12 and 18 dB from the settle_gains bench, which loads each code through the pins. doc/sweep_settling.rst gives their figures at the five corners from `signoff sim`, and the step at 18 dB takes longer than 200 ns at four of them.
 
-The rows of the logic bench and the logic flow are met (see Gain register below). The three planted faults of this configuration are caught: the 6 and 12 dB selects swapped in pga_ladder (gain row), the tail bias diode at twice its width, which halves the tail current (model_noise row), and a code that loads on one sample in pga_ctrl (logic row). `signoff/pending` holds nothing, and the run ends in SIGNOFF PASS. doc/datasheet.rst gives the minimum, typical and maximum of each figure over the five corners from the same run.
+The rows of the logic bench and the logic flow are met (see Gain register below). The three planted faults of this configuration are caught: the 6 and 12 dB selects swapped in pga_ladder (gain row), the tail bias diode at twice its width, which halves the tail current (model_noise row), and a code that loads on one sample in pga_ctrl (logic row). The run ends in SIGNOFF PASS. `signoff/pending`, which CI prints, holds one row of the project's own: the settle_18db stretch row, missed after three recorded attempts (doc/failures.rst). doc/datasheet.rst gives the minimum, typical and maximum of each figure over the five corners from the same run.
 
-`signoff run signoff/nisa-pga.toml --release` and `signoff run signoff/pga-core.toml --release`, run on commit 2f7a3c7 with the same figures, also end in SIGNOFF PASS. The one stretch row missed is settle_18db (286 ns at ss_hot against 200 ns), which gates nothing and which doc/datasheet.rst and doc/failures.rst explain.
+RELEASE_NOTE
 
 ## Drawn core
 
