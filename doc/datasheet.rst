@@ -92,7 +92,7 @@ a transient.
 .. The table below is written by scripts/datasheet.tcl from build/signoff/nisa-pga/spec/values.csv
    and the model bench's logs of the same run. Do not edit it by hand.
 
-The figures come from ``signoff run signoff/nisa-pga.toml`` on commit 2f7a3c7,
+The figures come from ``signoff run signoff/nisa-pga.toml`` on commit 5609448,
 over the five corners (typical is tt).
 
 ================================== ============================ ======== ======== ======== ======= ========= ==========

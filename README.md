@@ -75,7 +75,7 @@ Three more own rows, stretch rows that gate nothing, print the settling time of 
 
 The rows of the logic bench and the logic flow are met (see Gain register below). The three planted faults of this configuration are caught: the 6 and 12 dB selects swapped in pga_ladder (gain row), the tail bias diode at twice its width, which halves the tail current (model_noise row), and a code that loads on one sample in pga_ctrl (logic row). The run ends in SIGNOFF PASS. `signoff/pending`, which CI prints, holds one row of the project's own: the settle_18db stretch row, missed after three recorded attempts (doc/failures.rst). doc/datasheet.rst gives the minimum, typical and maximum of each figure over the five corners from the same run.
 
-RELEASE_NOTE
+`signoff run signoff/nisa-pga.toml --release` and `signoff run signoff/pga-core.toml --release`, run on commit 5609448 with the same figures, also end in SIGNOFF PASS. signoff judges its own rows, so the pending settle_18db row (286 ns at ss_hot against 200 ns, a stretch row that gates nothing) does not enter its verdict. doc/datasheet.rst and doc/failures.rst explain that figure.
 
 ## Drawn core
 
