@@ -16,13 +16,19 @@ vs3 sel3 0 0
 vs2 sel2 0 0
 vs1 sel1 0 0
 vs0 sel0 0 {vdd}
+vcross cross 0 0
 
 * circuit, wired as in pga_top
 xbias ibias nbias ncas pbias pcas ptail ntail vdd 0 pga_bias
-xcore tapp tapn outp outn outp outn vocm nbias ncas pbias pcas ptail ntail vdd 0 pga_core
+xcore tapp tapn outp outn outp outn vocm nbias ncas pbias pcas ptail ntail o1n o1p topn topp vdd 0 pga_core
+xcross o1p o1n topp topn cross vdd 0 pga_cross
 xladder inp inn outp outn tapp tapn sel3 sel2 sel1 sel0 vdd 0 pga_ladder
 cwnb nbias 0 40f
 cwpb pbias 0 40f
+cwo1n o1n 0 15f
+cwo1p o1p 0 15f
+cwtopn topn 0 15f
+cwtopp topp 0 15f
 
 * 2 pF converter input
 xclp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
@@ -39,6 +45,10 @@ foreach setting 0 3
   alter vs0 dc = 0
   alter vs3 dc = 0
   alter vs{$setting} dc = $vsupply
+  alter vcross dc = 0
+  if $setting ge 2
+    alter vcross dc = $vsupply
+  end
   op
   let worst = 1e3
   foreach dev xota.xm0.msky130_fd_pr__pfet_01v8 xota.xm1.msky130_fd_pr__pfet_01v8_lvt xota.xm2.msky130_fd_pr__pfet_01v8_lvt xota.xm5a.msky130_fd_pr__nfet_01v8 xota.xm6a.msky130_fd_pr__nfet_01v8 xota.xm5b.msky130_fd_pr__nfet_01v8 xota.xm6b.msky130_fd_pr__nfet_01v8 xota.xm3.msky130_fd_pr__nfet_01v8 xota.xm4.msky130_fd_pr__nfet_01v8 xota.xm9.msky130_fd_pr__pfet_01v8_lvt xota.xm10.msky130_fd_pr__pfet_01v8_lvt xota.xm7.msky130_fd_pr__pfet_01v8 xota.xm8.msky130_fd_pr__pfet_01v8 xota.xm11.msky130_fd_pr__pfet_01v8_lvt xota.xm12.msky130_fd_pr__pfet_01v8_lvt xota.xm13.msky130_fd_pr__nfet_01v8 xota.xm14.msky130_fd_pr__nfet_01v8 xcmfb.xmc1.msky130_fd_pr__nfet_01v8 xcmfb.xmc2.msky130_fd_pr__nfet_01v8 xcmfb.xmct.msky130_fd_pr__nfet_01v8 xcmfb.xmpa.msky130_fd_pr__pfet_01v8_lvt xcmfb.xmpb.msky130_fd_pr__pfet_01v8_lvt xcmfb.xmpm.msky130_fd_pr__pfet_01v8_lvt xcmfb.xmnd.msky130_fd_pr__nfet_01v8

@@ -20,7 +20,7 @@ xmp5 ptail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 ad=3.6 as=3.6 pd=
 
 * ncas, a narrow diode a few tenths above nbias
 xmp2 ncas pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 ad=2.4 as=2.4 pd=16 ps=16
-xmn2 ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.4 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xmn2 ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=1.4 ad=0.35 as=0.35 pd=3 ps=3
 
 * ntail diode, V_DS,sat under 0.08 V
 xmp3 ntail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 ad=2.4 as=2.4 pd=16 ps=16

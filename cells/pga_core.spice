@@ -1,6 +1,6 @@
 * pga_core OTA with its CMFB
 
-.subckt pga_core inp inn outp outn sensep sensen vocm nbias ncas pbias pcas ptail ntail vdd vss
-xota inp inn outp outn cmctl nbias ncas pbias pcas ptail vdd vss pga_ota
+.subckt pga_core inp inn outp outn sensep sensen vocm nbias ncas pbias pcas ptail ntail o1n o1p topn topp vdd vss
+xota inp inn outp outn cmctl nbias ncas pbias pcas ptail o1n o1p topn topp vdd vss pga_ota
 xcmfb sensep sensen vocm cmctl ntail vdd vss pga_cmfb
 .ends pga_core

@@ -1,6 +1,6 @@
 * pga_ota two-stage Miller OTA
 
-.subckt pga_ota inp inn outp outn cmctl nbias ncas pbias pcas ptail vdd vss
+.subckt pga_ota inp inn outp outn cmctl nbias ncas pbias pcas ptail o1n o1p topn topp vdd vss
 
 * Junction areas assume shared-drain fingers, with 0.15 um2 and 1 um of
 * perimeter per um of width. Give nf as the drawn finger count, because the
@@ -14,13 +14,15 @@ xm0 tail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=360 l=1 nf=60 ad=54 as=54 pd=36
 xm1 foldp inp tail tail sky130_fd_pr__pfet_01v8_lvt w=600 l=0.5 nf=96 ad=90 as=90 pd=600 ps=600
 xm2 foldn inn tail tail sky130_fd_pr__pfet_01v8_lvt w=600 l=0.5 nf=96 ad=90 as=90 pd=600 ps=600
 
-* folding sinks, 218 uA on nbias
-xm5a foldn nbias vss vss sky130_fd_pr__nfet_01v8 w=120 l=2 nf=12 ad=18 as=18 pd=120 ps=120
-xm6a foldp nbias vss vss sky130_fd_pr__nfet_01v8 w=120 l=2 nf=12 ad=18 as=18 pd=120 ps=120
+* folding sinks, 196 uA on nbias
+* Keep them under the PMOS loads' current at every corner, so that the CMFB
+* alone can raise the first-stage outputs when the pair carries nothing.
+xm5a foldn nbias vss vss sky130_fd_pr__nfet_01v8 w=108 l=2 nf=12 ad=16.2 as=16.2 pd=108 ps=108
+xm6a foldp nbias vss vss sky130_fd_pr__nfet_01v8 w=108 l=2 nf=12 ad=16.2 as=16.2 pd=108 ps=108
 
-* folding sinks, 146 uA on cmctl
-xm5b foldn cmctl vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=8 ad=12 as=12 pd=80 ps=80
-xm6b foldp cmctl vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=8 ad=12 as=12 pd=80 ps=80
+* folding sinks, 168 uA on cmctl
+xm5b foldn cmctl vss vss sky130_fd_pr__nfet_01v8 w=72 l=2 nf=8 ad=10.8 as=10.8 pd=72 ps=72
+xm6b foldp cmctl vss vss sky130_fd_pr__nfet_01v8 w=72 l=2 nf=8 ad=10.8 as=10.8 pd=72 ps=72
 
 * NMOS cascodes, 217 uA
 xm3 o1n ncas foldn vss sky130_fd_pr__nfet_01v8 w=90 l=1 nf=10 ad=13.5 as=13.5 pd=90 ps=90
@@ -35,8 +37,8 @@ xm7 ldn pbias vdd vdd sky130_fd_pr__pfet_01v8 w=180 l=2 nf=20 ad=27 as=27 pd=180
 xm8 ldp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=180 l=2 nf=20 ad=27 as=27 pd=180 ps=180
 
 * output drivers
-xm11 outn o1n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=1 nf=8 ad=11 as=11 pd=72 ps=72
-xm12 outp o1p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=1 nf=8 ad=11 as=11 pd=72 ps=72
+xm11 outn o1n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=8 ad=14.4 as=14.4 pd=96 ps=96
+xm12 outp o1p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=8 ad=14.4 as=14.4 pd=96 ps=96
 
 * output loads
 xm13 outn nbias vss vss sky130_fd_pr__nfet_01v8 w=212 l=2 nf=16 ad=32 as=32 pd=212 ps=212
@@ -45,14 +47,16 @@ xm14 outp nbias vss vss sky130_fd_pr__nfet_01v8 w=212 l=2 nf=16 ad=32 as=32 pd=2
 * Miller capacitors and nulling resistors
 * Build each 6 pF capacitor from four units, since the generator draws a MIM
 * of at most 30 um a side.
+* The fourth unit of each side has its top plate on its own port, for the
+* crossing switches of pga_cross.
 xcc1a o1n zn sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 xcc1b o1n zn sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 xcc1c o1n zn sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-xcc1d o1n zn sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xcc1d topn zn sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 xcc2a o1p zp sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 xcc2b o1p zp sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 xcc2c o1p zp sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-xcc2d o1p zp sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xcc2d topp zp sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 xrz1 zn outn vss sky130_fd_pr__res_high_po w=1.41 l=3.5
 xrz2 zp outp vss sky130_fd_pr__res_high_po w=1.41 l=3.5
 

@@ -279,7 +279,7 @@ proc draw_cmfb {} {
     set pair_db 64.4
     set pair {}
     foreach name {cm_mc1a cm_mc2a cm_mc2b cm_mc1b} index {0 1 2 3} {
-        lappend pair [cmfb::mos $cell $name n [expr {$column + $index * 8.88}] $pair_y 12.5 1 6]
+        lappend pair [cmfb::mos $cell $name n [expr {$column + $index * 3.51}] $pair_y 12.5 0.5 3]
     }
     foreach device $pair side {a b b a} {
         if {$side eq "a"} {
@@ -294,7 +294,7 @@ proc draw_cmfb {} {
         cmfb::strip_vias $device 1 $pair_cs
     }
     set pair_left [cmfb::strip_x [lindex $pair 0] 0]
-    set pair_right [cmfb::strip_x [lindex $pair 3] 6]
+    set pair_right [cmfb::strip_x [lindex $pair 3] 3]
     cmfb::lane $vs_gate [expr {$pair_left + 0.5}] [expr {$vs_x + 0.4}] 0.2
     cmfb::lane $vocm_gate [cmfb::strip_x [lindex $pair 1] 0] $pin_right 0.2
     cmfb::pin vocm $pin_right 54.0 2
@@ -302,6 +302,14 @@ proc draw_cmfb {} {
     cmfb::lane $pair_da [expr {$pair_left - 0.16}] [expr {$da_x + 0.4}]
     cmfb::lane $pair_db [expr {[cmfb::strip_x [lindex $pair 1] 0] - 0.16}] [expr {$db_x + 0.4}]
     cmfb::tag cs metal2 20.0 [expr {$pair_cs - 0.4}] 21.0 [expr {$pair_cs + 0.4}]
+
+    # Tie the pair's guard rings to vss
+    set pair_vss 57.65
+    foreach device $pair {
+        cmfb::ring_vias $device $pair_vss
+    }
+    cmfb::lane $pair_vss $vss_x [expr {[dict get [lindex $pair 3] x] + [dict get [lindex $pair 3] width] + 0.16}]
+    cmfb::via via1 $vss_x $pair_vss 0.26 0.6
 
     # Place the loads as M A B M in one well
     set load_y 70.865
@@ -311,7 +319,7 @@ proc draw_cmfb {} {
     set loads {}
     set x $column
     foreach name {cm_mpm1 cm_mpa cm_mpb cm_mpm2} fingers {6 4 4 6} {
-        set device [cmfb::mos $cell $name p $x $load_y 15 1 $fingers]
+        set device [cmfb::mos $cell $name p $x $load_y 11.25 0.75 $fingers]
         lappend loads $device
         set x [expr {$x + [dict get $device width]}]
     }
@@ -344,13 +352,14 @@ proc draw_cmfb {} {
     cmfb::tag db metal2 35.0 [expr {$pair_db - 0.4}] 36.0 [expr {$pair_db + 0.4}]
 
     # Place the cmctl diode
-    set diode [cmfb::mos $cell cm_mnd n $column 91.065 12 2 14]
+    set diode [cmfb::mos $cell cm_mnd n $column 91.065 9 2 14]
     set diode_vss 93.5
     set gate [cmfb::strap $diode top]
     cmfb::diode $diode $gate
     cmfb::strap_vias $diode $gate
     cmfb::lane $gate [expr {$pin_left - 0.25}] [expr {[cmfb::strip_x $diode 14] - 0.5}] 0.2
-    cmfb::pin cmctl $pin_left 104.0 2
+    cmfb::pin cmctl $pin_left $gate 2
+    set cmctl_y $gate
     cmfb::strip_vias $diode 1 $diode_vss
     cmfb::ring_vias $diode $diode_vss
     cmfb::lane $diode_vss $vss_x [expr {$column + [dict get $diode width] + 0.16}]
@@ -360,12 +369,12 @@ proc draw_cmfb {} {
     cmfb::trunk $cmctl_x $load_cmctl $gate
     cmfb::trunk $cs_x $tail_cs $pair_cs
     cmfb::trunk $da_x $pair_da $load_da
-    cmfb::trunk $db_x $pair_db [expr {[dict get [lindex $loads 0] y] + 16.15}]
+    cmfb::trunk $db_x $pair_db [expr {[dict get [lindex $loads 0] y] + [dict get [lindex $loads 0] w] + 1.15}]
     cmfb::trunk $vs_x $vs_y $vs_gate
 
     select clear
     return [dict create size [list $width $height] pins [dict create \
-        cmctl [list $pin_left 104.0] sensep [list $pin_left $sensep_y] \
+        cmctl [list $pin_left $cmctl_y] sensep [list $pin_left $sensep_y] \
         sensen [list $pin_left 34.0] vocm [list $pin_right 54.0] \
         ntail [list $pin_right 49.5] vdd [list $pin_right $load_vdd] \
         vss [list $pin_left $ground_y]]]
@@ -388,12 +397,26 @@ proc draw_comp {} {
     set top_y [expr {$base_y + $array_height}]
     set centre [expr {$width / 2.0}]
 
-    # Place the capacitor units
-    cmfb::place $cell sky130_fd_pr__cap_mim_m3_1 cp_cc1 $left_x $base_y \
-        w 27 l 27 nx 2 ny 2
-    cmfb::place $cell sky130_fd_pr__cap_mim_m3_1 cp_cc2 $right_x $base_y \
-        w 27 l 27 nx 2 ny 2
-    cmfb::mirror $cell cp_cc2
+    # Place the capacitor units one by one at the array pitch
+    # The inner bottom unit of each side is switched, so it gets no stub to
+    # the others and its top plate leaves on its own pin below the array.
+    set unit_pitch_x 30.06
+    set unit_pitch_y 29.2
+    set unit_base 0.6
+    foreach side {n p} origin [list $left_x $right_x] {
+        foreach {column row} {0 0 1 0 0 1 1 1} {
+            set x [expr {$column * $unit_pitch_x}]
+            if {$side eq "p"} {
+                set x [expr {$array_width - $x - 28.86}]
+            }
+            set name cp_cc${side}_$column$row
+            cmfb::place $cell sky130_fd_pr__cap_mim_m3_1 $name [expr {$origin + $x}] \
+                [expr {$base_y + $unit_base + $row * $unit_pitch_y}] w 27 l 27
+            if {$side eq "p"} {
+                cmfb::mirror $cell $name
+            }
+        }
+    }
 
     # Place the zero resistors
     set res_width 3.07
@@ -427,10 +450,15 @@ proc draw_comp {} {
         set stub_d [{*}$flip [expr {$left_x + 44.02}]]
         set bar_y1 [expr {$top_y + 0.6}]
         set bar_y2 [expr {$top_y + 1.6}]
-        cmfb::rect metal4 [expr {min($stub_a, $stub_b)}] $top_y \
+        set plate_top [expr {$base_y + $unit_base + $unit_pitch_y + 27.005}]
+        set row_gap_low [expr {$base_y + $unit_base + 27.005}]
+        set row_gap_high [expr {$base_y + $unit_base + $unit_pitch_y + 0.395}]
+        cmfb::rect metal4 [expr {min($stub_a, $stub_b)}] [expr {$plate_top - 0.5}] \
             [expr {max($stub_a, $stub_b)}] $bar_y1
-        cmfb::rect metal4 [expr {min($stub_c, $stub_d)}] $top_y \
+        cmfb::rect metal4 [expr {min($stub_c, $stub_d)}] [expr {$plate_top - 0.5}] \
             [expr {max($stub_c, $stub_d)}] $bar_y1
+        cmfb::rect metal4 [expr {min($stub_a, $stub_b)}] [expr {$row_gap_low - 0.5}] \
+            [expr {max($stub_a, $stub_b)}] [expr {$row_gap_high + 0.5}]
         cmfb::rect metal4 [expr {min($stub_a, $stub_d)}] $bar_y1 \
             [expr {max($stub_a, $stub_d)}] $bar_y2
 
@@ -461,6 +489,15 @@ proc draw_comp {} {
         cmfb::rect metal2 [expr {$out_x - 0.25}] $res_top [expr {$out_x + 0.25}] $pin_y
         cmfb::pin out$side $out_x $pin_y 2
 
+        # Pin the switched unit's top plate below the array
+        set switched_x [expr {($stub_c + $stub_d) / 2.0}]
+        set switched_low [expr {$base_y + $unit_base + 0.395}]
+        cmfb::rect metal4 [expr {min($stub_c, $stub_d)}] -1.4 [expr {max($stub_c, $stub_d)}] \
+            [expr {$switched_low + 0.5}]
+        cmfb::rect metal4 [expr {$switched_x - 1}] -2.8 [expr {$switched_x + 1}] -0.8
+        cmfb::pin top$side $switched_x -1.8 4
+        dict set pins top$side [list $switched_x -1.8]
+
         dict set pins o1$side [list $top_pin_x $pin_y]
         dict set pins out$side [list $out_x $pin_y]
     }
@@ -475,7 +512,7 @@ proc draw_comp {} {
     dict set pins vss [list $centre $pin_y]
 
     set ordered {}
-    foreach net {o1n outn vss outp o1p} {
+    foreach net {o1n outn vss outp o1p topn topp} {
         dict set ordered $net [dict get $pins $net]
     }
     select clear

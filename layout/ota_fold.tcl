@@ -203,10 +203,10 @@ proc draw_ota_fold {} {
     set half_order {a b c d a b d c a b}
     set unit [fold_length 2 2]
     set x [expr {$center - 1.75 - 10 * $unit - 9 * 0.5}]
-    set sinks [fold_row fo_sink sky130_fd_pr__nfet_01v8 10 $half_order {c d} 3.5 $x $sink_y]
+    set sinks [fold_row fo_sink sky130_fd_pr__nfet_01v8 9 $half_order {c d} 3.5 $x $sink_y]
     set sink_left [dict get [lindex $sinks 0] left]
     set sink_right [dict get [lindex $sinks end] right]
-    fold_dummies fo_sink_dummy_ sky130_fd_pr__nfet_01v8 10 $sink_left $sink_right $sink_y $vss_track
+    fold_dummies fo_sink_dummy_ sky130_fd_pr__nfet_01v8 9 $sink_left $sink_right $sink_y $vss_track
 
     # Join the sink gates
     lassign [dict get [lindex $sinks 0] band] nbias_y1 nbias_y2
@@ -274,7 +274,7 @@ proc draw_ota_fold {} {
     # Place the mirrored halves
     set l13 [fold_length 2 16]
     set l3 [fold_length 1 10]
-    set l11 [fold_length 1 8]
+    set l11 [fold_length 1 10]
     set l9 [fold_length 1 24]
     set x13 [expr {$center - 1.75 - $l13}]
     set x3 [expr {$x13 - 1.5 - $l3}]
@@ -289,7 +289,7 @@ proc draw_ota_fold {} {
         lassign [fold_side $side $width $x9 [expr {$x9 + $l9}]] x
         set cascode_p [fold_device fo_m$pcas_number sky130_fd_pr__pfet_01v8_lvt 10 1 24 top $x $cascode_y]
         lassign [fold_side $side $width $x11 [expr {$x11 + $l11}]] x
-        set driver [fold_device fo_m$pout_number sky130_fd_pr__pfet_01v8_lvt 9 1 8 bottom $x $cascode_y]
+        set driver [fold_device fo_m$pout_number sky130_fd_pr__pfet_01v8_lvt 9.6 1 10 bottom $x $cascode_y]
 
         # Join cascode drains and driver gate
         lassign [dict get $driver band] bus_y1 bus_y2
@@ -305,8 +305,14 @@ proc draw_ota_fold {} {
         }
 
         # Tie the output sink gate
+        # Use bars under 3 um wide, since one wide block would take the
+        # large-metal spacing to the sink strips below it.
         lassign [dict get $sink_out band] y1 y2
-        fold_paint metal1 [dict get $sink_out gate_left] $nbias_y1 [dict get $sink_out gate_right] $y2
+        set gate_right [dict get $sink_out gate_right]
+        for {set bar [dict get $sink_out gate_left]} {$bar < $gate_right} {set bar [expr {$bar + 4.0}]} {
+            fold_paint metal1 $bar $nbias_y1 [expr {min($bar + 2.0, $gate_right)}] $y2
+        }
+        fold_paint metal1 [dict get $sink_out gate_left] $y1 $gate_right $y2
 
         # Join NMOS cascode gate
         lassign [dict get $cascode_n band] y1 y2

@@ -175,14 +175,14 @@ top_via3 $x1 $rail_y
 # Label ports in schematic order
 foreach {net part} {inp input inn input outp fold outn fold sensep cmfb sensen cmfb
                     vocm cmfb nbias fold ncas fold pbias fold pcas fold ptail input
-                    ntail cmfb} {
+                    ntail cmfb o1n fold o1p fold topn comp topp comp} {
     top_label $net {*}[dict get [set $part] $net]
 }
 top_label vdd [lindex [dict get $input vdd] 0] $rail_y
 top_label vss $vss_x $bus_y
 
 # Label the probed inner nets
-foreach {net part} {foldn fold foldp fold o1n fold o1p fold tail input} {
+foreach {net part} {foldn fold foldp fold tail input} {
     top_label xota_$net {*}[dict get [set $part] $net] 0
 }
 
