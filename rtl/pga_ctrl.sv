@@ -8,7 +8,8 @@ module pga_ctrl (
   output logic sel3,
   output logic sel2,
   output logic sel1,
-  output logic sel0
+  output logic sel0,
+  output logic \cross
 );
 
   logic [1:0] first;
@@ -39,5 +40,10 @@ module pga_ctrl (
   assign sel1 = code == 2'd1;
   assign sel2 = code == 2'd2;
   assign sel3 = code == 2'd3;
+
+  // Cross one Miller unit a side at 12 and 18 dB
+  // The port is an escaped name, because cross is a SystemVerilog keyword.
+  // Its net name stays cross in the netlists.
+  assign \cross = code[1];
 
 endmodule
