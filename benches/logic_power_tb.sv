@@ -16,6 +16,7 @@ module logic_power_tb;
   real inp = 0.4 + INPUT / 2;
   real inn = 0.4 - INPUT / 2;
   logic [3:0] selects [4];
+  logic crossed [4];
   real outp [4];
   real outn [4];
 
@@ -37,7 +38,8 @@ module logic_power_tb;
       .sel3(selects[code][3]),
       .sel2(selects[code][2]),
       .sel1(selects[code][1]),
-      .sel0(selects[code][0])
+      .sel0(selects[code][0]),
+      .\cross (crossed[code])
     );
 
     pga_model model (
@@ -76,13 +78,15 @@ module logic_power_tb;
     end
   endtask
 
-  // Count selects other than the pins' code on each register
+  // Count selects or cross other than the pins' code on each register
   task automatic check();
+    logic expected;
     for (int code = 0; code < 4; code++) begin
-      if (selects[code] !== one_hot(code)) begin
+      expected = code >= 2;
+      if (selects[code] !== one_hot(code) || crossed[code] !== expected) begin
         mismatches[code]++;
-        $display("  power-up at edge %0d: selects %b on the register of code %0d", edges,
-                 selects[code], code);
+        $display("  power-up at edge %0d: selects %b and cross %b on the register of code %0d",
+                 edges, selects[code], crossed[code], code);
       end
     end
   endtask

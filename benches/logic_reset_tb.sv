@@ -14,6 +14,7 @@ module logic_reset_tb;
   logic sel2;
   logic sel1;
   logic sel0;
+  logic crossed;
 
   int checks = 0;
   int unknown = 0;
@@ -28,7 +29,8 @@ module logic_reset_tb;
     .sel3(sel3),
     .sel2(sel2),
     .sel1(sel1),
-    .sel0(sel0)
+    .sel0(sel0),
+    .\cross (crossed)
   );
 
   always #(PERIOD / 2) clk = ~clk;
@@ -36,23 +38,28 @@ module logic_reset_tb;
   always @(posedge clk)
     edges++;
 
-  // Count unknown selects and known selects that differ from the expected one
+  // Count unknown outputs and known outputs that differ from the expected code
   task automatic check(input string phase, input logic [1:0] code);
-    logic [3:0] selects;
-    logic [3:0] expected;
-    selects = {sel3, sel2, sel1, sel0};
-    expected = 4'b0001 << code;
+    logic [4:0] outputs;
+    logic [4:0] expected;
+    string name;
+    outputs = {crossed, sel3, sel2, sel1, sel0};
+    expected = {code[1], 4'b0001 << code};
     checks++;
-    for (int index = 0; index < 4; index++) begin
-      if ($isunknown(selects[index])) begin
+    for (int index = 0; index < 5; index++) begin
+      if ($isunknown(outputs[index])) begin
         unknown++;
-        $display("reset: %s at %0.1f ns, sel%0d is %b", phase, $realtime, index, selects[index]);
+        if (index == 4)
+          name = "cross";
+        else
+          name = $sformatf("sel%0d", index);
+        $display("reset: %s at %0.1f ns, %s is %b", phase, $realtime, name, outputs[index]);
       end
     end
-    if (!$isunknown(selects) && selects !== expected) begin
+    if (!$isunknown(outputs) && outputs !== expected) begin
       wrong++;
-      $display("reset: %s at %0.1f ns, selects %b where %b was expected", phase, $realtime,
-               selects, expected);
+      $display("reset: %s at %0.1f ns, cross and selects %b where %b was expected", phase,
+               $realtime, outputs, expected);
     end
   endtask
 

@@ -21,6 +21,7 @@ module logic_tb;
   logic sel2;
   logic sel1;
   logic sel0;
+  logic crossed;
   real inp = 0.4 + INPUT / 2;
   real inn = 0.4 - INPUT / 2;
   real outp;
@@ -30,11 +31,16 @@ module logic_tb;
   int failed = 0;
   int errors = 0;
   int monitor_errors = 0;
+  int cross_errors = 0;
   int stray_errors = 0;
   logic in_case = 1'b0;
   string case_name = "start";
   logic armed = 1'b0;
   logic [3:0] allowed = 4'b0001;
+  real cross_changes [$];
+  real select_changes [$];
+  int cross_mark = 0;
+  int select_mark = 0;
 
   pga_ctrl dut (
     .clk(clk),
@@ -44,7 +50,8 @@ module logic_tb;
     .sel3(sel3),
     .sel2(sel2),
     .sel1(sel1),
-    .sel0(sel0)
+    .sel0(sel0),
+    .\cross (crossed)
   );
 
   pga_model model (
@@ -85,34 +92,81 @@ module logic_tb;
     $display("  %s at %0.1f ns: %s", case_name, $realtime, message);
   endtask
 
-  // Check the selects against the allowed codes and count misses apart
+  // Check the selects against the allowed codes and cross against the selects, and
+  // count misses apart
   task automatic monitor(input string when);
     logic [3:0] value;
     value = selects();
-    if (armed && (!valid(value) || (value & allowed) == 4'b0000)) begin
+    if (!armed)
+      return;
+    if (!valid(value) || (value & allowed) == 4'b0000) begin
       monitor_errors++;
       error($sformatf("monitor (%s) saw selects %b, allowed codes %b", when, value, allowed));
     end
+    if (crossed !== (sel2 | sel3)) begin
+      cross_errors++;
+      error($sformatf("monitor (%s) saw cross %b with selects %b", when, crossed, value));
+    end
   endtask
 
-  // Monitor every half cycle and on every change of the selects
+  // Monitor every half cycle and on every change of the outputs
   always @(clk) begin
     #1;
     monitor("clock");
   end
 
-  always @(sel3 or sel2 or sel1 or sel0) begin
+  always @(sel3 or sel2 or sel1 or sel0 or crossed) begin
     #0;
     monitor("change");
   end
 
+  // Record when cross and the selects change within a case
+  always @(crossed)
+    if (in_case)
+      cross_changes.push_back($realtime);
+
+  always @(sel3 or sel2 or sel1 or sel0)
+    if (in_case)
+      select_changes.push_back($realtime);
+
   task automatic start(input string name);
     case_name = name;
     errors = 0;
+    cross_changes.delete();
+    select_changes.delete();
+    mark_changes();
     in_case = 1'b1;
   endtask
 
+  // Count changes from here on
+  task automatic mark_changes();
+    cross_mark = cross_changes.size();
+    select_mark = select_changes.size();
+  endtask
+
+  function automatic logic selects_changed_at(input real time_ns);
+    foreach (select_changes[index])
+      if (select_changes[index] == time_ns)
+        return 1'b1;
+    return 1'b0;
+  endfunction
+
+  // Expect every change of cross in the case at the time of a change of the selects
+  task automatic expect_cross_with_selects();
+    foreach (cross_changes[index])
+      if (!selects_changed_at(cross_changes[index]))
+        error($sformatf("cross changed at %0.3f ns without the selects", cross_changes[index]));
+  endtask
+
+  task automatic expect_cross_changes(input int count, input string when);
+    int changes;
+    changes = cross_changes.size() - cross_mark;
+    if (changes != count)
+      error($sformatf("cross changed %0d times %s, %0d expected", changes, when, count));
+  endtask
+
   task automatic finish();
+    expect_cross_with_selects();
     in_case = 1'b0;
     cases++;
     if (errors == 0) begin
@@ -127,9 +181,10 @@ module logic_tb;
     allowed = one_hot(first) | one_hot(second);
   endtask
 
-  task automatic expect_selects(input logic [1:0] code, input string when);
-    if (selects() !== one_hot(code))
-      error($sformatf("selects %b %s, code %0d expected", selects(), when, code));
+  task automatic expect_code(input logic [1:0] code, input string when);
+    if (selects() !== one_hot(code) || crossed !== code[1])
+      error($sformatf("selects %b and cross %b %s, code %0d expected", selects(), crossed, when,
+                      code));
   endtask
 
   // Let the model settle and compare its gain with the nominal one
@@ -155,7 +210,7 @@ module logic_tb;
     for (int count = done + 1; count <= load_edge + 2; count++) begin
       @(posedge clk);
       #1;
-      expect_selects(count < load_edge ? from : to, $sformatf("after edge %0d", count));
+      expect_code(count < load_edge ? from : to, $sformatf("after edge %0d", count));
     end
   endtask
 
@@ -209,13 +264,15 @@ module logic_tb;
       running = 1'b0;
       repeat (10) begin
         #(STOP / 10);
-        expect_selects(from, "with the clock stopped");
+        expect_code(from, "with the clock stopped");
       end
+      expect_cross_changes(0, "with the clock stopped");
       expect_gain(from);
       #(PERIOD / 4);
       running = 1'b1;
       expect_load(from, to, LATENCY, stopped_after);
       allowed = one_hot(to);
+      expect_cross_changes(from[1] != to[1], "over the change");
       expect_gain(to);
       finish();
     end
@@ -268,7 +325,7 @@ module logic_tb;
     end
     if (count < LATENCY - 1)
       error($sformatf("code %0d loaded after %0d edges", to, count));
-    expect_selects(to, $sformatf("after %0d edges", count));
+    expect_code(to, $sformatf("after %0d edges", count));
   endtask
 
   // Assert reset while a new code passes the synchroniser
@@ -284,9 +341,9 @@ module logic_tb;
       #(PERIOD / 4);
       rst_n = 1'b0;
       #1;
-      expect_selects(2'd0, "just after reset");
+      expect_code(2'd0, "just after reset");
       expect_gain(2'd0);
-      expect_selects(2'd0, "with reset held");
+      expect_code(2'd0, "with reset held");
       after_edge();
       rst_n = 1'b1;
       expect_load(2'd0, 2'd1, LATENCY, 0);
@@ -305,6 +362,7 @@ module logic_tb;
           start($sformatf("glitch_%s_gain%0d_code_%0d", width[narrow], pin, code));
           move_to(code[1:0]);
           allowed = one_hot(code[1:0]);
+          mark_changes();
           after_edge();
           if (narrow)
             #(PERIOD * 3 / 4 - 2);
@@ -318,12 +376,49 @@ module logic_tb;
           repeat (LATENCY) begin
             @(posedge clk);
             #1;
-            expect_selects(code[1:0], "after the glitch");
+            expect_code(code[1:0], "after the glitch");
           end
+          expect_cross_changes(0, "across the glitch");
           expect_gain(code[1:0]);
           finish();
         end
       end
+    end
+  endtask
+
+  // Change between codes on either side of 12 dB, then within a side
+  task automatic check_cross();
+    logic [1:0] pairs [12][2] = '{'{0, 2}, '{2, 0}, '{0, 3}, '{3, 0}, '{1, 2}, '{2, 1},
+                                 '{1, 3}, '{3, 1}, '{0, 1}, '{1, 0}, '{2, 3}, '{3, 2}};
+    logic [1:0] from;
+    logic [1:0] to;
+    logic moves;
+    real load_time;
+    for (int pair = 0; pair < 12; pair++) begin
+      from = pairs[pair][0];
+      to = pairs[pair][1];
+      moves = from[1] != to[1];
+      start($sformatf("cross_%s_%0d_to_%0d", moves ? "moves" : "holds", from, to));
+      move_to(from);
+      mark_changes();
+      change(from, to);
+      expect_cross_changes(moves, "over the change");
+
+      // Expect the selects to move once, and cross with them when it moves
+      if (select_changes.size() == select_mark) begin
+        error("the selects did not change");
+      end else begin
+        load_time = select_changes[select_mark];
+        foreach (select_changes[index])
+          if (index >= select_mark && select_changes[index] != load_time)
+            error($sformatf("the selects changed at %0.3f and %0.3f ns", load_time,
+                            select_changes[index]));
+        if (moves && cross_changes.size() > cross_mark
+            && cross_changes[cross_mark] != load_time)
+          error($sformatf("cross changed at %0.3f ns, the selects at %0.3f ns",
+                          cross_changes[cross_mark], load_time));
+      end
+      finish();
     end
   endtask
 
@@ -342,7 +437,7 @@ module logic_tb;
     #1;
 
     start("reset_held_from_power_up");
-    expect_selects(2'd0, "with reset held");
+    expect_code(2'd0, "with reset held");
     expect_gain(2'd0);
     finish();
 
@@ -357,10 +452,13 @@ module logic_tb;
     check_both_bits();
     check_reset_during_change();
     check_glitches();
+    check_cross();
 
     start("one_hot_monitor");
     if (monitor_errors > 0)
       error($sformatf("%0d selects outside the allowed codes over the run", monitor_errors));
+    if (cross_errors > 0)
+      error($sformatf("%0d times cross differed from sel2 | sel3 over the run", cross_errors));
     finish();
 
     start("between_cases");
