@@ -39,7 +39,7 @@ module logic_power_tb;
       .sel2(selects[code][2]),
       .sel1(selects[code][1]),
       .sel0(selects[code][0]),
-      .\cross (crossed[code])
+      .crossed(crossed[code])
     );
 
     pga_model model (

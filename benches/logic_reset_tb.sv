@@ -30,7 +30,7 @@ module logic_reset_tb;
     .sel2(sel2),
     .sel1(sel1),
     .sel0(sel0),
-    .\cross (crossed)
+    .crossed(crossed)
   );
 
   always #(PERIOD / 2) clk = ~clk;

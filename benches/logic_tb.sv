@@ -51,7 +51,7 @@ module logic_tb;
     .sel2(sel2),
     .sel1(sel1),
     .sel0(sel0),
-    .\cross (crossed)
+    .crossed(crossed)
   );
 
   pga_model model (

@@ -3,9 +3,9 @@
 .subckt pga_top inp inn outp outn vocm ibias clk rst_n gain1 gain0 vdd vss
 xbias ibias nbias ncas pbias pcas ptail ntail vdd vss pga_bias
 xcore tapp tapn outp outn outp outn vocm nbias ncas pbias pcas ptail ntail o1n o1p topn topp vdd vss pga_core
-xcross o1p o1n topp topn cross vdd vss pga_cross
+xcross o1p o1n topp topn crossed vdd vss pga_cross
 xladder inp inn outp outn tapp tapn sel3 sel2 sel1 sel0 vdd vss pga_ladder
-xctrl clk rst_n gain1 gain0 sel3 sel2 sel1 sel0 cross vdd vss pga_ctrl
+xctrl clk rst_n gain1 gain0 sel3 sel2 sel1 sel0 crossed vdd vss pga_ctrl
 
 * estimated wire loads
 cwnb nbias vss 40f
@@ -14,7 +14,7 @@ cws3 sel3 vss 20f
 cws2 sel2 vss 20f
 cws1 sel1 vss 20f
 cws0 sel0 vss 20f
-cwcross cross vss 20f
+cwcrossed crossed vss 20f
 cwo1n o1n vss 15f
 cwo1p o1p vss 15f
 cwtopn topn vss 15f

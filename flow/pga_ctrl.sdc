@@ -19,11 +19,11 @@ set_timing_derate -late 1.05 -net_delay
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.02 [all_outputs]
 
-# Time the reset release, the selects and cross against the clock
+# Time the reset release, the selects and crossed against the clock
 set_input_delay -max $input_max -clock clk [get_ports rst_n]
 set_input_delay -min 0.5 -clock clk [get_ports rst_n]
-set_output_delay -max $output_max -clock clk [get_ports {sel3 sel2 sel1 sel0 cross}]
-set_output_delay -min 0.0 -clock clk [get_ports {sel3 sel2 sel1 sel0 cross}]
+set_output_delay -max $output_max -clock clk [get_ports {sel3 sel2 sel1 sel0 crossed}]
+set_output_delay -min 0.0 -clock clk [get_ports {sel3 sel2 sel1 sel0 crossed}]
 
 # Bound the asynchronous gain pins to the first stage
 # The pins change at any time against clk and the synchroniser absorbs the

@@ -9,7 +9,7 @@ module pga_ctrl (
   output logic sel2,
   output logic sel1,
   output logic sel0,
-  output logic \cross
+  output logic crossed
 );
 
   logic [1:0] first;
@@ -42,8 +42,6 @@ module pga_ctrl (
   assign sel3 = code == 2'd3;
 
   // Cross one Miller unit a side at 12 and 18 dB
-  // The port is an escaped name, because cross is a SystemVerilog keyword.
-  // Its net name stays cross in the netlists.
-  assign \cross = code[1];
+  assign crossed = code[1];
 
 endmodule

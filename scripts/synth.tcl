@@ -8,7 +8,7 @@ set build [file join $root build]
 set netlist [file join $root cells pga_ctrl.spice]
 set log [file join $build synth.log]
 set top pga_ctrl
-set pins {clk rst_n gain1 gain0 sel3 sel2 sel1 sel0 cross}
+set pins {clk rst_n gain1 gain0 sel3 sel2 sel1 sel0 crossed}
 
 # Locate the kit
 if {![info exists ::env(PDK_ROOT)]} {

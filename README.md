@@ -112,35 +112,33 @@ The `model` bench (`signoff sim signoff/nisa-pga.toml model --corner CORNER`, sc
 
 ## Gain register
 
-pga_ctrl is the only logic. The gain pins are asynchronous to `clk` and pass three register stages. The code register loads the third stage only when the second and third agree, and a one-hot decode drives the four selects. The register's MSB is the `cross` output, with no decode gate, and it changes on the same clock edge as the selects. Under reset every output but sel0 is low. The analog benches simulate `cells/pga_ctrl.spice`, which `scripts/synth.tcl` maps from the RTL to kit cells.
+pga_ctrl is the only logic. The gain pins are asynchronous to `clk` and pass three register stages. The code register loads the third stage only when the second and third agree, and a one-hot decode drives the four selects. The register's MSB is the `crossed` output, with no decode gate, and it changes on the same clock edge as the selects. Under reset every output but sel0 is low. The analog benches simulate `cells/pga_ctrl.spice`, which `scripts/synth.tcl` maps from the RTL to kit cells.
 
 | Output | High for code | Use |
 |---|---|---|
 | sel0, sel1, sel2, sel3 | 00, 01, 10, 11 | ladder tap of that gain |
-| cross | 10 and 11 (12 and 18 dB) | switches in pga_core that cross one Miller unit of each side to the other side, which halves the differential compensation |
-
-Because `cross` is a SystemVerilog keyword, the RTL declares the port under the escaped name `\cross`. A SystemVerilog instance connects it as `.\cross (net)`, and the name is plain `cross` in the netlists.
+| crossed | 10 and 11 (12 and 18 dB) | switches of pga_cross that cross one Miller unit of each side to the other side, which halves the differential compensation |
 
 ### Logic bench
 
-`make logic` (the `logic` bench of signoff/nisa-pga.toml) runs scripts/logic.tcl, which compiles and runs three testbenches in Icarus Verilog. benches/logic_reset_tb.sv holds reset from power-up with the pins floating and then moving, releases it, and asserts it again during a change. It checks every select and `cross` twice a cycle and counts each unknown or floating one. benches/logic_power_tb.sv and benches/logic_tb.sv drive pga_ctrl with a 50 MHz clock and the real-number model of the PGA (model/pga_model.sv, with tests/cases/model_nominal.params) at 50 mV of differential input. After each sequence they check that the selects and `cross` hold exactly the expected code and, once the model has had 1 µs to settle, that its gain is within 3% of the nominal one. The power-up cases run in their own short simulation, because each register that is never reset needs a model of its own.
+`make logic` (the `logic` bench of signoff/nisa-pga.toml) runs scripts/logic.tcl, which compiles and runs three testbenches in Icarus Verilog. benches/logic_reset_tb.sv holds reset from power-up with the pins floating and then moving, releases it, and asserts it again during a change. It checks every select and `crossed` twice a cycle and counts each unknown or floating one. benches/logic_power_tb.sv and benches/logic_tb.sv drive pga_ctrl with a 50 MHz clock and the real-number model of the PGA (model/pga_model.sv, with tests/cases/model_nominal.params) at 50 mV of differential input. After each sequence they check that the selects and `crossed` hold exactly the expected code and, once the model has had 1 µs to settle, that its gain is within 3% of the nominal one. The power-up cases run in their own short simulation, because each register that is never reset needs a model of its own.
 
 | Cases | Sequence |
 |---|---|
 | change_A_to_B | every ordered pair of codes, loaded on the fourth edge |
-| stopped_clock_after_N_edges | the clock stops 0 to 3 edges after a change, for 3 µs; the old code, its gain and `cross` hold, and the new code loads once the clock restarts |
-| power_up_without_reset_code_N, power_up_without_reset_gain_N | four registers that are never reset, one for each code on their pins; the selects and `cross` are valid and equal the pins from the fourth edge on |
+| stopped_clock_after_N_edges | the clock stops 0 to 3 edges after a change, for 3 µs; the old code, its gain and `crossed` hold, and the new code loads once the clock restarts |
+| power_up_without_reset_code_N, power_up_without_reset_gain_N | four registers that are never reset, one for each code on their pins; the selects and `crossed` are valid and equal the pins from the fourth edge on |
 | both_bits_on_one_edge_A_to_B | both pins change on a rising edge (00 and 11, 01 and 10, in both directions) |
 | skew_gainN_first_A_to_B | the same changes with one pin 2 ns before an edge and the other 2 ns after it |
 | reset_after_N_edges_of_a_change | reset asserted 1 to 3 edges into a change; 0 dB at once, the new code after release |
-| glitch_one_cycle_*, glitch_narrow_* | one pin inverted for one clock period, or for 4 ns across an edge, at every code; neither the selects nor `cross` move |
-| cross_moves_A_to_B | the eight changes between 00 or 01 and 10 or 11, in both directions; `cross` changes once, on the fourth edge and at the same time as the selects |
-| cross_holds_A_to_B | 00 to 01 and 10 to 11, in both directions; the selects change and `cross` does not |
-| one_hot_monitor | the outputs are checked every half cycle and at every change from the first release of reset; the selects must be one-hot and one of the codes that the running case allows, and `cross` must equal sel2 or sel3 |
+| glitch_one_cycle_*, glitch_narrow_* | one pin inverted for one clock period, or for 4 ns across an edge, at every code; neither the selects nor `crossed` move |
+| cross_moves_A_to_B | the eight changes between 00 or 01 and 10 or 11, in both directions; `crossed` changes once, on the fourth edge and at the same time as the selects |
+| cross_holds_A_to_B | 00 to 01 and 10 to 11, in both directions; the selects change and `crossed` does not |
+| one_hot_monitor | the outputs are checked every half cycle and at every change from the first release of reset; the selects must be one-hot and one of the codes that the running case allows, and `crossed` must equal sel2 or sel3 |
 
-Every case also fails if `cross` changes at a time when the selects do not.
+Every case also fails if `crossed` changes at a time when the selects do not.
 
-The bench prints each case as it runs. `signoff sim signoff/nisa-pga.toml logic` gives 0 failed cases of 70 (8 power-up cases and 62 others) and 0 unknown outputs in 62 reset checks, from the RTL and the model in Icarus. Its figures are the number of failed cases (`logic.failures`, with a failed reset test counted as one) and the unknown selects and `cross` of the reset test (`logic.reset_unknown`). The planted fault tests/faults/one_sample_load.patch loads the code from the third stage without the compare, and the glitch and skew cases must catch it. On a patched copy, `make logic` fails 25 cases (the 8 skew cases, the 16 glitch cases and the monitor). Icarus does not model a metastable flip-flop, so the bench shows that a code held by one sample never loads, not that the synchroniser resolves.
+The bench prints each case as it runs. `signoff sim signoff/nisa-pga.toml logic` gives 0 failed cases of 70 (8 power-up cases and 62 others) and 0 unknown outputs in 62 reset checks, from the RTL and the model in Icarus. Its figures are the number of failed cases (`logic.failures`, with a failed reset test counted as one) and the unknown selects and `crossed` of the reset test (`logic.reset_unknown`). The planted fault tests/faults/one_sample_load.patch loads the code from the third stage without the compare, and the glitch and skew cases must catch it. On a patched copy, `make logic` fails 25 cases (the 8 skew cases, the 16 glitch cases and the monitor). Icarus does not model a metastable flip-flop, so the bench shows that a code held by one sample never loads, not that the synchroniser resolves.
 
 ### Flow
 
@@ -152,7 +150,7 @@ The bench prints each case as it runs. `signoff sim signoff/nisa-pga.toml logic`
 | Derate | 5% early and late, cell and net delays |
 | rst_n | 0.5 to 4 ns after clk, recovery and removal checked |
 | gain1, gain0 | asynchronous, at most 10 ns to the first stage, no hold check |
-| sel3 to sel0, cross | 0 to 4 ns before clk, 20 fF |
+| sel3 to sel0, crossed | 0 to 4 ns before clk, 20 fF |
 
 | Figure | Limit | Result |
 |---|---|---|
