@@ -66,24 +66,57 @@ let a_second = db((v(outp) - v(outn))/(v(o1n) - v(o1p)))
 meas ac a0_db find a_total at=10
 meas ac a1_db find a_first at=10
 meas ac a2_db find a_second at=10
-meas ac ugf when a_total=0
-let ugf_mhz = ugf/1e6
 
-* folding pole
-* Take it where the folding node's gain falls 3 dB below its level at
-* ugf/10. Above the dominant pole that node follows gm1/gm3 until gm3/C_fold
-* takes over.
-let a_fold = db((v(xcore.xota.foldp) - v(xcore.xota.foldn))/ota_in)
-let f_ref = ugf/10
-meas ac fold_ref_db find a_fold at=$&f_ref
-let fold_corner_db = fold_ref_db - 3.0103
-meas ac fold_pole when a_fold=$&fold_corner_db fall=1 from=$&f_ref
-let fold_pole_mhz = fold_pole/1e6
-let fold_ratio = fold_pole_mhz/ugf_mhz
-print ugf_mhz fold_pole_mhz fold_ratio
+* folding pole at every setting
+* Take it where the folding node's gain falls 3 dB below its level at a
+* tenth of the unity-gain frequency. Above the dominant pole that node
+* follows gm1/gm3 until gm3/C_fold takes over. Hold it against the larger of
+* the 0 dB crossing and the dominant-pole asymptote taken at 1 MHz, because
+* the nulling resistor flattens the gain near the crossing and the crossed
+* settings move the crossing down while they double the asymptote.
+set worst = 1e6
+foreach setting 3 2 1 0
+  alter vs0 dc = 0
+  alter vs1 dc = 0
+  alter vs2 dc = 0
+  alter vs3 dc = 0
+  alter vs{$setting} dc = $vsupply
+  alter vcross dc = 0
+  if $setting ge 2
+    alter vcross dc = $vsupply
+  end
+  ac dec 40 1 10g
+  let ota_in = v(tapp) - v(tapn)
+  let a_total = db((v(outp) - v(outn))/ota_in)
+  meas ac ugf_g when a_total=0
+  meas ac a_1meg find a_total at=1e6
+  let gbw = 1e6*10^(a_1meg/20)
+  let unity = ugf_g
+  if gbw > ugf_g
+    let unity = gbw
+  end
+  let a_fold = db((v(xcore.xota.foldp) - v(xcore.xota.foldn))/ota_in)
+  let f_ref = unity/10
+  meas ac fold_ref_db find a_fold at=$&f_ref
+  let fold_corner_db = fold_ref_db - 3.0103
+  meas ac fold_pole_g when a_fold=$&fold_corner_db fall=1 from=$&f_ref
+  let ratio = fold_pole_g/unity
+  let fold_mhz = fold_pole_g/1e6
+  echo "fold_pole_g{$setting}_mhz = $&fold_mhz"
+  let unity_mhz = unity/1e6
+  echo "unity_g{$setting}_mhz = $&unity_mhz"
+  echo "fold_ratio_g{$setting} = $&ratio"
+  if ratio < $worst
+    set worst = "$&ratio"
+  end
+end
+let fold_ratio = $worst
+print fold_ratio
 
 * tail and pair headroom, 0 dB
 alter vs3 dc = 0
+alter vs2 dc = 0
+alter vs1 dc = 0
 alter vs0 dc = $vsupply
 alter vcross dc = 0
 op
