@@ -34,10 +34,13 @@ netlist.
        loses its tail current and the drivers stay on. A CMFB that steers
        40 µA of a 200 µA sink cannot pull the first-stage outputs back.
      - serious
-     - The CMFB steers 150 µA of each 250 µA sink through ``cmctl``, so the
-       sink can fall to 100 µA, under the 150 µA that the PMOS loads supply.
-     - startup bench, three starts at 0 dB (1 µs ramp, 100 µs ramp, outputs
-       preset to VDD); startup row
+     - The CMFB steers 170 µA of each 364 µA sink through ``cmctl`` (tt,
+       schematic). With ``cmctl`` at zero the sink falls to the 194 µA of
+       its ``nbias`` part, 0.88 to 0.92 times the 217 µA that the PMOS loads
+       supply at the five corners, so the CMFB alone can raise the
+       first-stage outputs (row 31).
+     - startup bench, four starts at 0 dB (1 µs ramp, 100 µs ramp, outputs
+       preset to VDD, outputs held at VDD); startup row
    * - 3
      - The CMFB pair's common source sits at 0.14 to 0.2 V at ss_cold, so a
        tail sized like the other sinks loses current and the output common
@@ -313,3 +316,129 @@ The register was changed before the logic bench was written.
        that a code held by one sample never loads; Icarus does not model
        the metastable stage itself. logic_bench row and the planted fault
        one_sample_load
+
+Review of the switched compensation
+-----------------------------------
+
+A review of the plan to switch the compensation with the gain, by reading
+and hand calculation, found the first three faults below (B1, B2 and B4 of
+that review). The others came from running the signed-off design as a user
+would and from its records. Figures marked extracted come from the drawn
+pga_core through ``signoff sim signoff/nisa-pga.toml`` or ``signoff run``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 25
+     - A Miller unit crossed at its bottom plate switches at the output
+       level, near 0.9 V, where at ss_cold neither an nfet_01v8 nor a
+       pfet_01v8 conducts and an LVT PMOS has 0.1 to 0.15 V of overdrive,
+       about 7 kΩ. The crossed unit stops cancelling above about 15 MHz.
+     - serious
+     - The top plates are switched, between o1n and o1p (0.59 V at ss_cold
+       to 1.09 V at ff_cold), by an nfet_01v8 of 50/0.15 µm beside a
+       pfet_01v8_lvt of 100/0.35 µm, at most RON_MAX Ω at the worst corner.
+       Each pair of gates turns off at once and on after its own RC ramp,
+       from ``crossed`` of pga_ctrl, so a stopped clock leaves the drives
+       to finish alone.
+     - miller bench: on-resistance of each switch, break before make and
+       the state with the clock stopped after the loading edge, at five
+       corners; miller_ron, miller_break, miller_float and miller_state rows
+   * - 26
+     - Halving the differential compensation doubles the OTA's unity-gain
+       frequency at the crossed settings, where the loop bench measured the
+       fold ratio (3.80 at ss_cold), so the ratio would fall to about 1.8.
+     - serious
+     - The loop bench now measures the folding pole at every setting
+       against the larger of the 0 dB crossing and the dominant-pole
+       asymptote taken at 1 MHz, and the row takes the worst. The crossed
+       settings keep 6.6 to 8.5, because the asymptote rises 1.7 times and
+       the nulling resistor no longer holds the crossing up. The worst is
+       FOLD_MIN at 0 dB (extracted), so the cascodes were left as they are.
+     - loop bench, fold_ratio_g0 to fold_ratio_g3; fold_pole row
+   * - 27
+     - The model has one slew rate, from 0 dB. Crossed, the differential
+       slew rate about doubles and each output drives four units from its
+       NMOS load, so the two edges differ.
+     - moderate
+     - The model bench measures the slew rate of each setting and edge,
+       and the model uses the one of the selected setting and the sign of
+       the rate.
+     - model bench at five corners; model_settle_18db stretch row (the
+       model's 18 dB step against the transistors')
+   * - 28
+     - The common-mode margin was 53.35° at ff_hot (extracted), 3.35° over
+       its limit. Two poles of the CMFB path cost it: the error pair's
+       gate (0.69 pF) on the bypassed sense node, a doublet at 4.6 and
+       7.8 MHz that took about 10°, and the branch-load node ``db``, where
+       1.2 pF of the 3:1 mirror put a pole near 80 MHz that took about 12°.
+     - serious
+     - The error pair is 75/0.5 µm (150/1 before) and the branch loads and
+       mirror L = 0.75 µm (45 and 135 µm, from 60 and 180 at 1 µm). The
+       switches and the wider sinks take back about 4°. pm_cm is PM_CM_WORST°
+       at its worst corner (extracted).
+     - stab bench at every setting; pm_cm row
+   * - 29
+     - ``make sim`` failed on a fresh clone, because the whole-circuit
+       benches simulate the merged extraction and ``sim`` did not make it.
+     - moderate
+     - ``sim`` depends on ``extract``, and both README commands print a line
+       before each long step.
+     - a fresh clone with an empty HOME, ``make sim`` and ``make test``
+   * - 30
+     - A0 at ss_hot fell steeply with the bench current (74.5, 71.7 and
+       67.2 dB at 0.9, 1 and 1.1 times), because the folding node rose with
+       ``ncas`` while the first-stage output fell, and xm3/xm4 kept about
+       80 mV over V_DS,sat at 1.1 times.
+     - moderate
+     - The ``ncas`` diode xmn2 is 1.2/1.4 µm (1/1.4 before), about 50 mV
+       lower, and the output drivers are 96/1 µm (72/1 before), which lifts
+       the first-stage output 74 mV at ss_hot. A0 is 77.7, 77.0 and 75.9 dB
+       (extracted), 1.7 dB apart.
+     - ``signoff sim review/review.toml loop_bias --corner ss_hot``
+       (review/loop_bias.sp)
+   * - 31
+     - With ``cmctl`` at zero the ``nbias`` sinks alone carried more than
+       the PMOS loads supply at four of five corners, so with the pair
+       off the CMFB could not raise the first-stage outputs, and row 2 no
+       longer described the circuit.
+     - serious
+     - The ``nbias`` sinks are 108/2 µm and the ``cmctl`` sinks 72/2 µm
+       (120 and 80 before), with the cmctl diode 126/2 µm. Row 2 is
+       corrected.
+     - startup bench, start from outputs held at VDD with the OTA inputs
+       high; startup row
+   * - 32
+     - The start-up post compared the output common mode with a fixed
+       0.9 V, so the row held only for that vocm.
+     - low
+     - It compares with v(vocm) of each copy in the deck.
+     - startup bench; start-up script tests
+   * - 33
+     - The guard rings of the CMFB error pair had no metal tie and reached
+       vss through the substrate.
+     - low
+     - Each ring side has a via to a vss lane across the pair row.
+     - pga-core DRC and LVS
+   * - 34
+     - The merged extraction kept the wiring of signoff's own, but its
+       drain junctions differed by 8 to 20% on o1 and the outputs and by
+       about 50% on ``cmctl`` and the CMFB common source.
+     - moderate
+     - The merge sums each net's drawn junctions.
+     - ``make extract``, compared per net with ``signoff extract``
+   * - 35
+     - The sweep targets installed gnuplot with its recommended packages
+       and rewrote committed plots, the fault patches applied only with
+       line offsets, and the pending row named one best figure.
+     - low
+     - gnuplot installs quietly without recommends, plots go under build/
+       unless a record run is asked for, and the patches apply exactly.
+     - ``make sweeps``; signoff's fault runs
+

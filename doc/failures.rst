@@ -147,4 +147,48 @@ power. Attempt 3 at 4.7 µm would bring the figure nearer but not under
 200 ns, and the extracted core would keep about 51° of common-mode margin,
 if it lost the 2.7° that the unchanged design loses (56.1° on the schematic,
 53.4° extracted).
-The design stays as it is, and the row stays open with its best figure.
+The design stayed as it was, and the row stayed open with its best figure
+until the compensation was switched with the gain.
+
+A fourth change closed it. At 12 and 18 dB one Miller unit of each side is
+crossed to the other side's first-stage output (pga_cross), which halves the
+differential compensation and leaves the common mode four units, so the
+common-mode margin no longer bounds the high gains. The 18 dB step now
+settles in SETTLE18 ns at its worst corner (signoff run, extracted core),
+and settle_0db, settle_12db and settle_18db are gating rows.
+
+CMFB mirror at L = 0.5 µm
+-------------------------
+
+The first repair of the common-mode margin shortened the CMFB branch loads
+and the cmctl mirror (xmpa, xmpb, xmpm) to L = 0.5 µm, which gave 69.7° at
+ff_hot. The mirror's output conductance then put its 3:1 copy about 10%
+off at 1.62 V and 125 °C, and the output common mode rested 14.6 mV above
+vocm there, against 20 mV for the start-up row. The three devices are now
+L = 0.75 µm, which keeps 3.4 mV of error and 65.7° (schematic).
+
+Drive devices of 3 µm fingers at ff, 125 °C
+-------------------------------------------
+
+The first drive inverters of pga_cross used nfet_01v8 fingers of 3 µm. At
+ff and 125 °C the kit's model bin for that width has a negative mobility,
+and ngspice stopped in its parameter check with no operating point. The
+drive fingers are now 2 µm for the NMOS and 3 or 4 µm for the PMOS, widths
+that the ladder's drivers use at every corner.
+
+Wide gate tie of the output sinks
+---------------------------------
+
+With the folding sinks at 9 µm fingers, their gate strap came 1 µm nearer
+the output sinks, and the block that ties the output sinks' gates to
+``nbias`` grew over 3 µm in both directions. It then took the large-metal
+spacing of 0.28 µm to the sink strips 0.16 µm below it, and both DRC decks
+failed. The tie is now a row of 2 µm bars.
+
+Switched unit's pin beside the bottom plate
+-------------------------------------------
+
+The first pin of each switched Miller unit's top plate sat 0.9 µm below the
+units' met3 bottom plates, under the 1.2 µm that the MIM rules ask between a
+bottom plate and other met3. The pin now sits below the compensation cell.
+
