@@ -73,10 +73,18 @@ proc measure::column {rows index} {
 
 # Read a time and value waveform
 proc measure::read_wave {path} {
+    return [read_waves $path 1]
+}
+
+# Read waveforms that share one time column
+proc measure::read_waves {path count} {
     set rows [read_table $path]
     set width [llength [lindex $rows 0]]
-    if {$width != 2} {
-        error "$path: $width columns, expected time and value"
+    if {$width != $count + 1} {
+        if {$count == 1} {
+            error "$path: $width columns, expected time and value"
+        }
+        error "$path: $width columns, expected time and $count values"
     }
     if {[llength $rows] < 2} {
         error "$path: fewer than two samples"
@@ -89,7 +97,19 @@ proc measure::read_wave {path} {
         }
         set previous $time
     }
-    return [list $times [column $rows 1]]
+    set waves [list $times]
+    for {set index 1} {$index <= $count} {incr index} {
+        lappend waves [column $rows $index]
+    }
+    return $waves
+}
+
+# Check a figure name
+proc measure::check_name {name} {
+    if {![regexp {^[A-Za-z]\w*$} $name]} {
+        error "figure name '$name'"
+    }
+    return $name
 }
 
 # Interpolate at one time
@@ -195,6 +215,31 @@ proc measure::settling_time {times values band start end} {
         error "does not settle before the last 2% of the window $start to $end"
     }
     return [expr {$entry - $start}]
+}
+
+# Measure a recovery time
+#
+# Like a settling time, but the band is a fraction of the final value rather
+# than of the step, since the step out of a clipped output depends on the
+# corner. The output must stay in the band for the last quarter of the
+# window at least, so that a slow tail cannot pass for its own final value.
+proc measure::recovery_time {times values band start end} {
+    if {$end <= $start} {
+        error "window $start to $end is empty"
+    }
+    set tail_start [expr {$end - 0.02 * ($end - $start)}]
+    set final [average $times $values $tail_start $end]
+    if {abs($final) < 1e-3} {
+        error "final value of [format %.3g $final] V in window $start to $end is under 1 mV"
+    }
+    set half_width [expr {$band * abs($final)}]
+    if {[catch {last_entry $times $values $final $half_width $start $end} entry]} {
+        error "does not recover in the window $start to $end: $entry"
+    }
+    if {$entry > $end - 0.25 * ($end - $start)} {
+        error "does not recover before the last quarter of the window $start to $end"
+    }
+    return [list [expr {$entry - $start}] $final]
 }
 
 # Measure a start-up time

@@ -88,6 +88,22 @@ proc write_wave {path times values {header ""}} {
     return $path
 }
 
+# Write waveforms that share one time column
+proc write_columns {path times args} {
+    set channel [open $path w]
+    set index 0
+    foreach time $times {
+        set line [format " %.8e" $time]
+        foreach values $args {
+            append line [format "  %.8e" [lindex $values $index]]
+        }
+        puts $channel $line
+        incr index
+    }
+    close $channel
+    return $path
+}
+
 # Write a text file
 proc write_text {path text} {
     set channel [open $path w]
