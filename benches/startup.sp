@@ -1,4 +1,4 @@
-startup: whole circuit at 0 dB from three starts, and its power at rest
+startup: whole circuit at 0 dB from four starts, and its power at rest
 
 * start 1, 1 us ramp
 vdd1 vdd1 0 pwl(0 0 1u {vdd})
@@ -16,6 +16,14 @@ ib3 vdd3 ibias3 20u
 vrst3 rst3_src 0 pwl(0 0 0.2u 0 0.201u {vdd})
 .ic v(outp3)={vdd} v(outn3)={vdd}
 
+* start 4, outputs held at vdd until 1 us
+* The pull-ups hold the OTA inputs high through the ladder, so the first
+* stage starts cut off, and they are released once the bias has settled.
+vdd4 vdd4 0 {vdd}
+ib4 vdd4 ibias4 20u
+vrst4 rst4_src 0 pwl(0 0 0.2u 0 0.201u {vdd})
+vhold4 hold4_src 0 pwl(0 0 1u 0 1.001u {vdd})
+
 * common references
 vvocm vocm_src 0 0.9
 vcm cm 0 0.4
@@ -23,7 +31,7 @@ vlow low 0 0
 
 .include $ROOT/cells/pga_top.spice
 
-* three copies of the circuit
+* four copies of the circuit
 rvocm1 vocm_src vocm1 1k
 rsp1 cm inp1 25
 rsn1 cm inn1 25
@@ -54,6 +62,19 @@ xtop3 inp3 inn3 outp3 outn3 vocm3 ibias3 clk3 rst3 gain3 gain3 vdd3 0 pga_top
 xclp3 outp3 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xcln3 outn3 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
+rvocm4 vocm_src vocm4 1k
+rsp4 cm inp4 25
+rsn4 cm inn4 25
+rrst4 rst4_src rst4 50
+rclk4 low clk4 50
+rgain4 low gain4 50
+rhold4 hold4_src hold4 50
+xtop4 inp4 inn4 outp4 outn4 vocm4 ibias4 clk4 rst4 gain4 gain4 vdd4 0 pga_top
+xclp4 outp4 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xcln4 outn4 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xpullp4 outp4 hold4 vdd4 vdd4 sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=10 ad=15 as=15 pd=100 ps=100
+xpulln4 outn4 hold4 vdd4 vdd4 sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=10 ad=15 as=15 pd=100 ps=100
+
 .control
 set num_threads=1
 
@@ -66,14 +87,18 @@ tran 1n 110u 0 20n
 meas tran sel0_1_v find v(xtop1.sel0) at=109u
 meas tran sel0_2_v find v(xtop2.sel0) at=109u
 meas tran sel0_3_v find v(xtop3.sel0) at=109u
+meas tran sel0_4_v find v(xtop4.sel0) at=109u
 
-* output common modes
+* output common modes beside their vocm pins
 let vcm1 = (v(outp1) + v(outn1))/2
 let vcm2 = (v(outp2) + v(outn2))/2
 let vcm3 = (v(outp3) + v(outn3))/2
-wrdata startup1.dat vcm1
-wrdata startup2.dat vcm2
-wrdata startup3.dat vcm3
+let vcm4 = (v(outp4) + v(outn4))/2
+set wr_singlescale
+wrdata startup1.dat vcm1 v(vocm1)
+wrdata startup2.dat vcm2 v(vocm2)
+wrdata startup3.dat vcm3 v(vocm3)
+wrdata startup4.dat vcm4 v(vocm4)
 
 * power at rest, bench current included
 meas tran supply_a avg i(vdd1) from=105u to=110u
