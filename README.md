@@ -73,6 +73,28 @@ The project adds five rows of its own in the same run. The first three come from
 
 Three more own rows, stretch rows that gate nothing, print the settling time of the same 1 V step at 0, 12 and 18 dB from the settle_gains bench, which loads each code through the pins. doc/sweep_settling.rst gives their figures at the five corners from `signoff sim`, and the step at 18 dB takes longer than 200 ns at four of them.
 
+Four own rows load the outputs as the converter does. The sample bench connects each output through a sampling switch to a 2 pF cap_mim_m3_1, with no other load, and resets the capacitor to the 0.9 V vocm source between samples. The switch is a transmission gate of nfet_01v8 (90/0.15 µm) and pfet_01v8 (270/0.15 µm), at most 97 Ω at tt, 155 Ω at ss_hot and 41 Ω at ff_hot over the output range. Each 250 ns cycle tracks for 200 ns and resets for 42 ns, with 2 ns of non-overlap and 1 ns edges. At each gain, with the input held at a 0.5 V differential output, the switch is first held closed for at least 0.9 µs to give the static output, and three samples follow. Each row takes the worst of its three samples, read as the switch starts to open, against the static output, and must be within 0.1% at every corner. `signoff sim signoff/nisa-pga.toml sample` at the five corners (extracted core) gives the figures below. At 18 dB and ss_hot, the sampled voltage is within about 3% of the static output 10 ns after the switch closes, and the rest decays with the closed loop's time constant of about 41 ns.
+
+| Row | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| sample_0db | < 0.001% | < 0.001% | < 0.001% | < 0.001% | < 0.001% |
+| sample_6db | < 0.001% | < 0.001% | < 0.001% | < 0.001% | < 0.001% |
+| sample_12db | < 0.001% | < 0.001% | 0.0014% | < 0.001% | < 0.001% |
+| sample_18db | 0.0045% | 0.0042% | 0.027% | < 0.001% | 0.010% |
+
+Three own stretch rows time the recovery from an overload in the overload bench, at 0, 6 and 18 dB into the usual 2 pF. The input is held for 500 ns at twice full scale (2 V differential divided by the gain, with 1 V of differential output taken as full scale), which clips both outputs, and then returns to the level of a 0.5 V differential output of the same sign. Each row is the time from the input's return until the output stays within 0.1% of its final value, against 500 ns (two converter cycles). While the outputs are clipped, the output common mode falls, because the side whose driver is cut off is pulled low by its NMOS load. The bench prints that fall (`overload_cm_drop_mv`, the average over the last 100 ns of the overload against the common mode before it), which has no row. At ff_cold the common mode rises instead, and the fall is printed as a negative figure. The figures are from `signoff sim signoff/nisa-pga.toml overload` at the five corners (extracted core).
+
+| Figure | Gain | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| Recovery | 0 dB | 99 ns | 110 ns | 124 ns | 87 ns | 111 ns |
+| Recovery | 6 dB | 116 ns | 130 ns | 149 ns | 98 ns | 102 ns |
+| Recovery | 18 dB | 256 ns | 251 ns | 332 ns | 199 ns | 286 ns |
+| Common-mode fall | 0 dB | 13 mV | 119 mV | 140 mV | -101 mV | 103 mV |
+| Common-mode fall | 6 dB | 34 mV | 128 mV | 151 mV | -56 mV | 133 mV |
+| Common-mode fall | 18 dB | 24 mV | 64 mV | 66 mV | -14 mV | 59 mV |
+
+The startup bench compares each copy's output common mode with its own vocm pin, not with a fixed 0.9 V, so that the startup row holds for any vocm. It also has a fourth start, in which two pfet_01v8 pull-ups hold both outputs at VDD until 1 µs, so that the ladder holds the OTA inputs high and the first stage starts cut off. The startup row is the worst of the four starts. `signoff sim signoff/nisa-pga.toml startup` gives 0.111 µs at tt, 0.140 µs at ss_cold, 0.121 µs at ss_hot, 0.100 µs at ff_cold and 0.097 µs at ff_hot (extracted core). The fourth start is the slowest at every corner but ff_cold, where the start from preset outputs is slower by 0.2 ns. The table above still gives the three-start figure of the CI run.
+
 The rows of the logic bench and the logic flow are met (see Gain register below). The three planted faults of this configuration are caught: the 6 and 12 dB selects swapped in pga_ladder (gain row), the tail bias diode at twice its width, which halves the tail current (model_noise row), and a code that loads on one sample in pga_ctrl (logic row). The run ends in SIGNOFF PASS. `signoff/pending`, which CI prints, holds one row of the project's own: the settle_18db stretch row, missed after three recorded attempts (doc/failures.rst). doc/datasheet.rst gives the minimum, typical and maximum of each figure over the five corners from the same run.
 
 `signoff run signoff/nisa-pga.toml --release` and `signoff run signoff/pga-core.toml --release`, run on commit 5609448 with the same figures, also end in SIGNOFF PASS. signoff judges its own rows, so the pending settle_18db row (286 ns at ss_hot against 200 ns, a stretch row that gates nothing) does not enter its verdict. doc/datasheet.rst and doc/failures.rst explain that figure.
