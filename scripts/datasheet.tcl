@@ -17,11 +17,19 @@ set entries {
     {"Input offset, sigma" "0 dB, 30 mismatch samples" row:offset mV "3" extracted}
     {"Open-loop DC gain" "18 dB ladder and 2 pF" row:a0 dB "66 min" extracted}
     {"Phase margin, differential loop" "0 dB" row:pm_dm deg "55 min" extracted}
+    {"Phase margin, differential loop" "6, 12 and 18 dB, worst" row:pm_dm_gains deg "55 min" extracted}
     {"Phase margin, common-mode loop" "worst setting" row:pm_cm deg "50 min" extracted}
-    {"Settling to 0.1%, 1 V step" "0 dB" row:settle_0db ns "none" extracted}
+    {"Settling to 0.1%, 1 V step" "0 dB" row:settle_0db ns "200" extracted}
     {"Settling to 0.1%, 1 V step" "6 dB" row:settle ns "200" extracted}
-    {"Settling to 0.1%, 1 V step" "12 dB" row:settle_12db ns "none" extracted}
-    {"Settling to 0.1%, 1 V step" "18 dB" row:settle_18db ns "none" extracted}
+    {"Settling to 0.1%, 1 V step" "12 dB, units crossed" row:settle_12db ns "200" extracted}
+    {"Settling to 0.1%, 1 V step" "18 dB, units crossed" row:settle_18db ns "200" extracted}
+    {"Sampling error, 200 ns track" "0 dB, 100 Ω and 2 pF" row:sample_0db % "0.1" extracted}
+    {"Sampling error, 200 ns track" "6 dB, 100 Ω and 2 pF" row:sample_6db % "0.1" extracted}
+    {"Sampling error, 200 ns track" "12 dB, 100 Ω and 2 pF" row:sample_12db % "0.1" extracted}
+    {"Sampling error, 200 ns track" "18 dB, 100 Ω and 2 pF" row:sample_18db % "0.1" extracted}
+    {"Overload recovery to 0.1%" "0 dB, from twice full scale" row:overload_0db ns "none" extracted}
+    {"Overload recovery to 0.1%" "6 dB, from twice full scale" row:overload_6db ns "none" extracted}
+    {"Overload recovery to 0.1%" "18 dB, from twice full scale" row:overload_18db ns "none" extracted}
     {"Settling to 0.1%, 1 V step" "6 dB, model" model:settle_model_ns ns "none" model}
     {"Model against transistors" "6 dB settling time" row:model % "15 at tt" model}
     {"Slew rate, differential" "0 dB, 1.2 V step" model:slew_v_us V/µs "none" extracted}
@@ -32,7 +40,7 @@ set entries {
     {"Output swing, differential" "0 dB, 90% of the slope" row:swing Vpp "none" extracted}
     {"Output clipping level" "0 dB, positive" model:clip_high_v V "none" extracted}
     {"Output common mode" "vocm at 0.9 V" model:vocm_v V "none" extracted}
-    {"Start-up to 20 mV of vocm" "worst of three starts" row:startup µs "5" extracted}
+    {"Start-up to 20 mV of vocm" "worst of four starts" row:startup µs "5" extracted}
     {"Supply power" "at rest" row:power mW "4.7" extracted}
 }
 
