@@ -94,7 +94,9 @@ pga_core (pga_ota and pga_cmfb, with the Miller capacitors, nulling resistors, s
 | Area | 48,400 µm² (220 by 220 µm) |
 | Wiring capacitance | 3,159 fF |
 
-The whole-circuit configuration simulates `build/layout/pga_core.spice`, written by `make extract`. It is Magic's extraction of the same layout with its parallel fingers merged (47 devices for 566), which runs the transient benches near four times faster, and it holds the same 3,159 fF of wiring.
+The whole-circuit configuration simulates `build/layout/pga_core.spice`, written by `make extract`. It is Magic's extraction of the same layout with its parallel fingers merged (47 devices for 566), which runs the transient benches near four times faster. Fingers are merged when they share the model, W, L and all four nets, with source and drain in either order. Each merged transistor gets the finger count as m and mult, and its ad, as, pd and ps are the sums of its fingers' drain and source junctions divided by that count. The junction area and perimeter on every net are therefore those of the unmerged extraction, which equal signoff's own. Resistors, MIM capacitors and the 3,159 fF of wiring capacitance are kept as extracted.
+
+Note that the figures under Results were simulated before this merge was corrected. Magic's own merge had copied one finger's junctions to all of them, which gave the first-stage and second-stage outputs 10 to 14% too little junction area, `cmctl` 22% and the CMFB common source 52% too much, and the tail 4.6 times its drawn junction area through its shorted dummies. Those figures have not been rerun with the corrected netlist.
 
 ## Real-number model
 
