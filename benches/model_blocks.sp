@@ -48,8 +48,10 @@ foreach setting 0 1 2 3
   let nominal = 2^$setting
   let half = 0.2/nominal
   let span = 0.9/nominal
+  let slew_step = 0.6/nominal
   set level = "$&half"
   set span_level = "$&span"
+  set step_level = "$&slew_step"
 
   * gain from two operating points
   alter vip dc = -$level
@@ -90,15 +92,13 @@ foreach setting 0 1 2 3
   let vin_pins = v(inp) - v(inn)
   let vout = v(outp) - v(outn)
   wrdata model_dc{$setting}.dat vin_pins vout
+
+  * step of 2.4 V up and down for the slew rates
+  alter @vstep[pwl] = [ 0 -$step_level 100n -$step_level 101n $step_level 400n $step_level 401n -$step_level ]
+  tran 0.1n 600n
+  let vout = v(outp) - v(outn)
+  wrdata model_slew{$setting}.dat vout
   alter @vstep[pwl] = [ 0 0 1 0 ]
 end
-
-* slew at 0 dB
-alter vs3 dc = 0
-alter vs0 dc = $vsupply
-alter @vstep[pwl] = [ 0 -0.3 100n -0.3 101n 0.3 400n 0.3 401n -0.3 ]
-tran 0.1n 600n
-let vout = v(outp) - v(outn)
-wrdata model_slew.dat vout
 .endc
 .end

@@ -178,7 +178,7 @@ outputs. You can use it in a mixed-signal testbench in place of the
 transistors. Its equations, for the setting that the one-hot selects choose,
 are these:
 
-- a dominant pole, slew-limited: dy/dt = clamp((G (v_in + n) - y) / tau, ±SR),
+- a dominant pole, slew-limited: dy/dt = clamp((G (v_in + n) - y) / tau, -SR_fall, SR_rise),
 - two further poles and two zeros: out = (1 + b1 s + b2 s²) / (1 + a1 s + a2 s²) y,
 - static compression and clipping: out + k3 out³, held within the clip levels,
 - outp and outn at vocm ± out/2.
@@ -193,10 +193,12 @@ The model bench (``signoff sim signoff/nisa-pga.toml model --corner CORNER``)
 makes the parameter file for a corner. It runs the whole circuit with the
 extracted core at that corner: operating points for the gains, an AC sweep
 that it fits with three poles and two zeros for each setting, .noise, a slow
-ramp across the output range, and a 1.2 V step for the slew rate. It then runs
-the model's 6 dB step in Icarus and compares its settling time with the
-transistors' step from the settling bench. model_records.rst lists the
-parameters at the five corners.
+ramp across the output range, and a 2.4 V step up and down at each setting.
+SR_rise and SR_fall are the slopes of that step's rising and falling edges
+between 20% and 50% of the swing, where the OTA still slews at 18 dB. The
+bench then runs the model's 6 and 18 dB steps in Icarus and compares their
+settling times with the transistors' steps through the pins.
+model_records.rst lists the parameters at the five corners.
 
 The model leaves out what its equations do not name. Its distortion is the
 static compression at DC, so it reads lower than the transistors at 100 kHz:

@@ -101,9 +101,18 @@ The first model bench took the slew rate as the steepest slope of a 1.2 V
 step at 0 dB, 80 V/µs at tt. That slope is the feedthrough of the Miller
 capacitors in the first nanoseconds, and the sustained slew rate is near
 38 V/µs. The model then settled the 6 dB step in 75.6 ns against the
-transistors' 83.8 ns. The bench now takes the slope between 20% and 80% of
-each edge, 35.4 V/µs, and the model settles in 83.5 ns (model bench at tt,
+transistors' 83.8 ns. The bench then took the slope between 20% and 80% of
+each edge, 35.4 V/µs, and the model settled in 83.5 ns (model bench at tt,
 extracted core).
+
+That slope is still not a slew rate at 18 dB, where the loop leaves slewing
+early in the edge. A 1.2 V step at 18 dB read 16 V/µs from 20% to 80%
+against 36 V/µs while the OTA slewed, which would have slowed the model's
+18 dB step. The bench now steps 2.4 V at every setting and reads each edge
+from 20% to 50%, 36.8 V/µs at 0 dB and 34.7 V/µs at 18 dB. The model then
+settles the 6 dB step in 82.2 ns against 83.8 ns and the 18 dB step in
+217.2 ns against 210.8 ns (model bench at tt, extracted core with the
+corrected junctions, before the compensation was switched at 12 and 18 dB).
 
 A model with the dominant closed-loop pole alone settled in 61 ns at tt.
 A fit with three poles and two zeros below 100 MHz follows the measured

@@ -24,9 +24,10 @@ module pga_model #(
   real zero_b2 [0:3];
   real noise [0:3];        // input-referred density, V/rtHz
   real compression [0:3];  // output cubic term, 1/V^2
+  real slew_rise [0:3];    // differential slew rates, V/s
+  real slew_fall [0:3];
 
   // Parameters of the output
-  real slew;               // differential slew rate, V/s
   real clip_high;          // differential output limits, V
   real clip_low;
   real vocm;               // output common mode, V
@@ -68,8 +69,7 @@ module pga_model #(
   task automatic store(input string name, input real value);
     bit known;
     known = 1;
-    if (name == "slew") slew = value;
-    else if (name == "clip_high") clip_high = value;
+    if (name == "clip_high") clip_high = value;
     else if (name == "clip_low") clip_low = value;
     else if (name == "vocm") vocm = value;
     else known = 0;
@@ -82,6 +82,8 @@ module pga_model #(
       if (name == $sformatf("zero_b2_%0d", k)) begin zero_b2[k] = value; known = 1; end
       if (name == $sformatf("noise_%0d", k)) begin noise[k] = value; known = 1; end
       if (name == $sformatf("compression_%0d", k)) begin compression[k] = value; known = 1; end
+      if (name == $sformatf("slew_rise_%0d", k)) begin slew_rise[k] = value; known = 1; end
+      if (name == $sformatf("slew_fall_%0d", k)) begin slew_fall[k] = value; known = 1; end
     end
     if (!known)
       $fatal(1, "pga_model: unknown parameter %s", name);
@@ -98,8 +100,9 @@ module pga_model #(
     for (int k = 0; k < 4; k++) begin
       gain[k] = nan; tau[k] = nan; pole_a1[k] = nan; pole_a2[k] = nan;
       zero_b1[k] = nan; zero_b2[k] = nan; noise[k] = nan; compression[k] = nan;
+      slew_rise[k] = nan; slew_fall[k] = nan;
     end
-    slew = nan; clip_high = nan; clip_low = nan; vocm = nan;
+    clip_high = nan; clip_low = nan; vocm = nan;
     if (!$value$plusargs("model_params=%s", path))
       $fatal(1, "pga_model: no +model_params=FILE");
     void'($value$plusargs("model_seed=%d", seed));
@@ -108,10 +111,11 @@ module pga_model #(
     read_parameters(path);
     for (int k = 0; k < 4; k++) begin
       if (missing(gain[k]) || missing(tau[k]) || missing(pole_a1[k]) || missing(pole_a2[k])
-          || missing(zero_b1[k]) || missing(zero_b2[k]) || missing(noise[k]) || missing(compression[k]))
+          || missing(zero_b1[k]) || missing(zero_b2[k]) || missing(noise[k]) || missing(compression[k])
+          || missing(slew_rise[k]) || missing(slew_fall[k]))
         $fatal(1, "pga_model: %s lacks a parameter of setting %0d", path, k);
     end
-    if (missing(slew) || missing(clip_high) || missing(clip_low) || missing(vocm))
+    if (missing(clip_high) || missing(clip_low) || missing(vocm))
       $fatal(1, "pga_model: %s lacks an output parameter", path);
     step = STEP_NS * 1e-9;
   end
@@ -127,12 +131,12 @@ module pga_model #(
     endcase
   end
 
-  // Slew-limited dominant pole
-  function automatic real dominant_rate(input real target, input real state, input real time_constant);
+  // Slew-limited dominant pole, each edge at its own rate
+  function automatic real dominant_rate(input real target, input real state, input int k);
     real rate;
-    rate = (target - state) / time_constant;
-    if (rate > slew) rate = slew;
-    if (rate < -slew) rate = -slew;
+    rate = (target - state) / tau[k];
+    if (rate > slew_rise[k]) rate = slew_rise[k];
+    if (rate < -slew_fall[k]) rate = -slew_fall[k];
     return rate;
   endfunction
 
@@ -158,19 +162,19 @@ module pga_model #(
       // add the input noise, white to half the step rate
       target = gain[k] * ((inp - inn) + noise_scale * noise[k] * $sqrt(0.5 / step) * $dist_normal(seed, 0, 1000000) * 1e-6);
 
-      d1 = dominant_rate(target, dominant, tau[k]);
+      d1 = dominant_rate(target, dominant, k);
       s1 = second_rate;
       r1 = second_acceleration(dominant, second, second_rate, k);
 
-      d2 = dominant_rate(target, dominant + 0.5 * step * d1, tau[k]);
+      d2 = dominant_rate(target, dominant + 0.5 * step * d1, k);
       s2 = second_rate + 0.5 * step * r1;
       r2 = second_acceleration(dominant + 0.5 * step * d1, second + 0.5 * step * s1, s2, k);
 
-      d3 = dominant_rate(target, dominant + 0.5 * step * d2, tau[k]);
+      d3 = dominant_rate(target, dominant + 0.5 * step * d2, k);
       s3 = second_rate + 0.5 * step * r2;
       r3 = second_acceleration(dominant + 0.5 * step * d2, second + 0.5 * step * s2, s3, k);
 
-      d4 = dominant_rate(target, dominant + step * d3, tau[k]);
+      d4 = dominant_rate(target, dominant + step * d3, k);
       s4 = second_rate + step * r3;
       r4 = second_acceleration(dominant + step * d3, second + step * s3, s4, k);
 

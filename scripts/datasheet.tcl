@@ -23,8 +23,13 @@ set entries {
     {"Settling to 0.1%, 1 V step" "12 dB" row:settle_12db ns "none" extracted}
     {"Settling to 0.1%, 1 V step" "18 dB" row:settle_18db ns "none" extracted}
     {"Settling to 0.1%, 1 V step" "6 dB, model" model:settle_model_ns ns "none" model}
+    {"Settling to 0.1%, 1 V step" "18 dB, model" model:settle18_model_ns ns "none" model}
     {"Model against transistors" "6 dB settling time" row:model % "15 at tt" model}
-    {"Slew rate, differential" "0 dB, 1.2 V step" model:slew_v_us V/µs "none" extracted}
+    {"Model against transistors" "18 dB settling time" row:model_settle_18db % "none" model}
+    {"Slew rate, differential, rising" "0 dB, 2.4 V step" model:slew_rise_0_v_us V/µs "none" extracted}
+    {"Slew rate, differential, falling" "0 dB, 2.4 V step" model:slew_fall_0_v_us V/µs "none" extracted}
+    {"Slew rate, differential, rising" "18 dB, 2.4 V step" model:slew_rise_3_v_us V/µs "none" extracted}
+    {"Slew rate, differential, falling" "18 dB, 2.4 V step" model:slew_fall_3_v_us V/µs "none" extracted}
     {"Input noise density, 1 MHz" "18 dB (.noise estimate)" row:noise nV/√Hz "18" extracted}
     {"Input noise density, 1 MHz" "0 dB (.noise estimate)" model:noise_0_nv nV/√Hz "none" extracted}
     {"Output noise over the gain" "18 dB, 1 kHz to 10 MHz" row:noise_total µVrms "60" extracted}

@@ -218,18 +218,20 @@ proc fit::cubic {xs ys limit} {
     return [least_squares $rows $targets]
 }
 
-# Slew rate from 20% to 80%
-proc fit::edge_slope {times values start end} {
+# Signed slope between two fractions of an edge
+proc fit::edge_slope {times values start end {low 0.2} {high 0.8}} {
+    if {!($low >= 0.0 && $low < $high && $high <= 1.0)} {
+        error "edge fractions $low and $high must rise within 0 to 1"
+    }
     set before [measure::value_at $times $values $start]
     set after [measure::value_at $times $values $end]
     set swing [expr {$after - $before}]
     if {$swing == 0.0} {
         error "no edge between $start and $end"
     }
-    set low [expr {$before + 0.2 * $swing}]
-    set high [expr {$before + 0.8 * $swing}]
     set crossings {}
-    foreach level [list $low $high] {
+    foreach fraction [list $low $high] {
+        set level [expr {$before + $fraction * $swing}]
         set previous_time ""
         set found ""
         foreach time $times value $values {
@@ -246,9 +248,26 @@ proc fit::edge_slope {times values start end} {
         }
         lappend crossings $found
     }
-    lassign $crossings t20 t80
-    if {$t80 <= $t20} {
-        error "the edge crosses 80% before 20%"
+    lassign $crossings first second
+    if {$second <= $first} {
+        error "the edge crosses [expr {round(100 * $high)}]% before [expr {round(100 * $low)}]%"
     }
-    return [expr {abs(0.6 * $swing / ($t80 - $t20))}]
+    return [expr {($high - $low) * $swing / ($second - $first)}]
+}
+
+# Rising and falling slew rates of one step up and down
+#
+# Each edge is read from 20% to 50% of its swing, because at 18 dB the OTA
+# stops slewing well before 80% of even the largest step that the output
+# range allows.
+proc fit::slew_rates {times values rise_start rise_end fall_start fall_end} {
+    set rising [edge_slope $times $values $rise_start $rise_end 0.2 0.5]
+    set falling [edge_slope $times $values $fall_start $fall_end 0.2 0.5]
+    if {$rising <= 0.0} {
+        error "the edge between $rise_start and $rise_end falls"
+    }
+    if {$falling >= 0.0} {
+        error "the edge between $fall_start and $fall_end rises"
+    }
+    return [list $rising [expr {-$falling}]]
 }

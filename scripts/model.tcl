@@ -63,6 +63,15 @@ proc script_figures {arguments} {
     return $figures
 }
 
+# Settling time of the worse edge
+proc settling_ns {script wave windows} {
+    set figures [script_figures [list $script $wave 0.001 1 {*}$windows]]
+    if {![dict exists $figures settle_ns]} {
+        error "the settling script printed no settle_ns for $wave"
+    }
+    return [dict get $figures settle_ns]
+}
+
 proc main {} {
     global root fit_limit compression_limit
     set dir [require_env SIGNOFF_DIR]
@@ -77,6 +86,9 @@ proc main {} {
     say "6 dB step on transistors"
     write_deck [file join $root benches settle.sp] step.sp $header $netlist
     run_ngspice step.sp step.log
+    say "18 dB step on transistors"
+    write_deck [file join $root benches model_settle18.sp] step18.sp $header $netlist
+    run_ngspice step18.sp step18.log
 
     set parameters {}
 
@@ -133,11 +145,13 @@ proc main {} {
         }
     }
 
-    # slew rate, both edges averaged
-    lassign [measure::read_wave model_slew.dat] times values
-    set rising [fit::edge_slope $times $values 99e-9 399e-9]
-    set falling [fit::edge_slope $times $values 399e-9 599e-9]
-    dict set parameters slew [expr {0.5 * ($rising + $falling)}]
+    # slew rates of each setting and edge
+    foreach setting {0 1 2 3} {
+        lassign [measure::read_wave model_slew$setting.dat] times values
+        lassign [fit::slew_rates $times $values 99e-9 399e-9 399e-9 599e-9] rising falling
+        dict set parameters slew_rise_$setting $rising
+        dict set parameters slew_fall_$setting $falling
+    }
 
     # write the model parameters
     set channel [open model.params w]
@@ -147,44 +161,49 @@ proc main {} {
     }
     close $channel
 
-    # run the model's 6 dB step
-    say "6 dB step on the model"
-    set amplitude [expr {1.0 / [dict get $parameters gain_1]}]
+    # compile the model's step
     if {[catch {
         exec iverilog -g2012 -o model_step.vvp \
             [file join $root model pga_model.sv] [file join $root benches model_step_tb.sv]
     } message]} {
         error "iverilog failed: $message"
     }
-    if {[catch {
-        exec vvp -n model_step.vvp +model_params=model.params +model_noise=0 \
-            +setting=1 +amplitude=$amplitude +out=model_step.dat
-    } message]} {
-        error "vvp failed: $message"
-    }
 
-    # measure both settling times
-    set transistor [script_figures [list [file join $root scripts settle.tcl] settle.dat 0.001 1 0.5e-6 1e-6 1e-6 1.5e-6]]
-    set model [script_figures [list [file join $root scripts settle.tcl] model_step.dat 0.001 1 0.5e-6 1e-6 1e-6 1.5e-6]]
-    foreach figures [list $transistor $model] {
-        if {![dict exists $figures settle_ns]} {
-            error "the settling script printed no settle_ns"
+    # settle the 6 and 18 dB steps on both
+    set settle [file join $root scripts settle.tcl]
+    set agreement {}
+    foreach {name setting decibels transistor_wave transistor_windows model_wave} {
+        settle 1 6 settle.dat {0.5e-6 1e-6 1e-6 1.5e-6} model_step.dat
+        settle18 3 18 settle18.dat {0.6e-6 1.1e-6 1.1e-6 1.6e-6} model_step18.dat
+    } {
+        say "$decibels dB step on the model"
+        set amplitude [expr {1.0 / [dict get $parameters gain_$setting]}]
+        if {[catch {
+            exec vvp -n model_step.vvp +model_params=model.params +model_noise=0 \
+                +setting=$setting +amplitude=$amplitude +out=$model_wave
+        } message]} {
+            error "vvp failed: $message"
         }
+        set transistor_ns [settling_ns $settle $transistor_wave $transistor_windows]
+        set model_ns [settling_ns $settle $model_wave {0.5e-6 1e-6 1e-6 1.5e-6}]
+        dict set agreement $name [list $transistor_ns $model_ns]
     }
-    set transistor_ns [dict get $transistor settle_ns]
-    set model_ns [dict get $model settle_ns]
 
     # print agreement and parameters
-    puts [format "settle_transistor_ns = %.4g" $transistor_ns]
-    puts [format "settle_model_ns = %.4g" $model_ns]
-    puts [format "settle_error_pct = %.4g" [expr {100.0 * abs($model_ns - $transistor_ns) / $transistor_ns}]]
+    dict for {name times} $agreement {
+        lassign $times transistor_ns model_ns
+        puts [format "%s_transistor_ns = %.4g" $name $transistor_ns]
+        puts [format "%s_model_ns = %.4g" $name $model_ns]
+        puts [format "%s_error_pct = %.4g" $name [expr {100.0 * abs($model_ns - $transistor_ns) / $transistor_ns}]]
+    }
     foreach setting {0 1 2 3} {
         puts [format "gain_%d = %.6g" $setting [dict get $parameters gain_$setting]]
         puts [format "tau_%d_ns = %.4g" $setting [expr {1e9 * [dict get $parameters tau_$setting]}]]
         puts [format "noise_%d_nv = %.4g" $setting [expr {1e9 * [dict get $parameters noise_$setting]}]]
         puts [format "fit_misfit_%d_pct = %.3g" $setting [expr {100.0 * [dict get $misfits $setting]}]]
+        puts [format "slew_rise_%d_v_us = %.4g" $setting [expr {1e-6 * [dict get $parameters slew_rise_$setting]}]]
+        puts [format "slew_fall_%d_v_us = %.4g" $setting [expr {1e-6 * [dict get $parameters slew_fall_$setting]}]]
     }
-    puts [format "slew_v_us = %.4g" [expr {1e-6 * [dict get $parameters slew]}]]
     puts [format "clip_high_v = %.4g" [dict get $parameters clip_high]]
     puts [format "clip_low_v = %.4g" [dict get $parameters clip_low]]
     puts [format "vocm_v = %.4g" [dict get $parameters vocm]]

@@ -169,7 +169,12 @@ puts $channel "----------------"
 puts $channel ""
 puts $channel "Each column comes from ``signoff sim signoff/nisa-pga.toml model --corner CORNER``."
 puts $channel ""
-set names {settle_transistor_ns settle_model_ns settle_error_pct gain_0 gain_1 gain_2 gain_3 tau_0_ns tau_1_ns tau_2_ns tau_3_ns noise_0_nv noise_1_nv noise_2_nv noise_3_nv slew_v_us clip_high_v clip_low_v vocm_v}
+set names {
+    settle_transistor_ns settle_model_ns settle_error_pct settle18_transistor_ns settle18_model_ns settle18_error_pct
+    gain_0 gain_1 gain_2 gain_3 tau_0_ns tau_1_ns tau_2_ns tau_3_ns noise_0_nv noise_1_nv noise_2_nv noise_3_nv
+    slew_rise_0_v_us slew_rise_1_v_us slew_rise_2_v_us slew_rise_3_v_us slew_fall_0_v_us slew_fall_1_v_us slew_fall_2_v_us slew_fall_3_v_us
+    clip_high_v clip_low_v vocm_v
+}
 set header [format "%-22s" Figure]
 set rule [string repeat = 22]
 foreach corner $corners {

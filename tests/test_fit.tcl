@@ -131,11 +131,73 @@ case slope_rising_edge {
 
 case slope_falling_edge {
     lassign [slewing_edge -1] times values
-    check_relative slope [fit::edge_slope $times $values 10e-9 290e-9] 40e6 0.01
+    check_relative slope [fit::edge_slope $times $values 10e-9 290e-9] -40e6 0.01
+}
+
+case slope_fractions {
+    lassign [slewing_edge 1] times values
+    check_relative slope [fit::edge_slope $times $values 10e-9 290e-9 0.2 0.5] 40e6 0.01
+    foreach {low high} {0.5 0.2 0.3 0.3 -0.1 0.5 0.2 1.2} {
+        expect_error {*edge fractions*} fit::edge_slope $times $values 10e-9 290e-9 $low $high
+    }
 }
 
 case slope_without_edge {
     if {![catch {fit::edge_slope {0 1e-9 2e-9} {0.5 0.5 0.5} 0 2e-9}]} {
         error "a flat line gave a slope"
     }
+}
+
+# Write a 2.4 V step up at 100 ns and down at 400 ns
+#
+# Each edge slews at its rate to 60% of the swing and then settles
+# exponentially with the same slope, as the loop does at 18 dB.
+proc slewing_step {rise fall} {
+    set times {}
+    set values {}
+    set swing 2.4
+    for {set i 0} {$i <= 6000} {incr i} {
+        set time [expr {$i * 0.1e-9}]
+        set value -1.2
+        foreach {start rate sign} [list 100e-9 $rise 1.0 400e-9 $fall -1.0] {
+            if {$time < $start} break
+            set knee [expr {0.6 * $swing / $rate}]
+            set elapsed [expr {$time - $start}]
+            if {$elapsed < $knee} {
+                set moved [expr {$rate * $elapsed}]
+            } else {
+                set tail [expr {0.4 * $swing / $rate}]
+                set moved [expr {$swing - 0.4 * $swing * exp(-($elapsed - $knee) / $tail)}]
+            }
+            set value [expr {-$sign * 1.2 + $sign * $moved}]
+        }
+        lappend times $time
+        lappend values $value
+    }
+    return [list $times $values]
+}
+
+case slew_rates_of_both_edges {
+    foreach {rise fall} {40e6 20e6 20e6 40e6} {
+        lassign [slewing_step $rise $fall] times values
+        lassign [fit::slew_rates $times $values 99e-9 399e-9 399e-9 599e-9] rising falling
+        check_relative rising $rising $rise 0.01
+        check_relative falling $falling $fall 0.01
+    }
+}
+
+case slew_rates_read_before_the_settling {
+    lassign [slewing_step 40e6 40e6] times values
+    set late [fit::edge_slope $times $values 99e-9 399e-9]
+    if {$late > 0.9 * 40e6} {
+        error "the 20% to 80% slope $late does not show the settling tail"
+    }
+    lassign [fit::slew_rates $times $values 99e-9 399e-9 399e-9 599e-9] rising falling
+    check_relative rising $rising 40e6 0.01
+}
+
+case slew_rates_swapped_edges {
+    lassign [slewing_step 40e6 20e6] times values
+    expect_error {*falls*} fit::slew_rates $times $values 399e-9 599e-9 99e-9 399e-9
+    expect_error {*no edge*} fit::slew_rates $times $values 0 90e-9 399e-9 599e-9
 }

@@ -71,7 +71,7 @@ The project adds five rows of its own in the same run. The first three come from
 | Gain error of 30 mismatch samples at 18 dB | ≤ 1% | 0.25% | tt, sample 24 | extracted |
 | Model's input noise parameter at 1 MHz and 18 dB (.noise estimate) | ≤ 18 nV/√Hz | 15.2 nV/√Hz | ss_hot | extracted |
 
-Three more own rows, stretch rows that gate nothing, print the settling time of the same 1 V step at 0, 12 and 18 dB from the settle_gains bench, which loads each code through the pins. doc/sweep_settling.rst gives their figures at the five corners from `signoff sim`, and the step at 18 dB takes longer than 200 ns at four of them.
+Three more own rows, stretch rows that gate nothing, print the settling time of the same 1 V step at 0, 12 and 18 dB from the settle_gains bench, which loads each code through the pins. A fourth stretch row, model_settle_18db, holds the model's 18 dB settling time within 15% of the transistors' at tt. doc/sweep_settling.rst gives their figures at the five corners from `signoff sim`, and the step at 18 dB takes longer than 200 ns at four of them.
 
 The rows of the logic bench and the logic flow are met (see Gain register below). The three planted faults of this configuration are caught: the 6 and 12 dB selects swapped in pga_ladder (gain row), the tail bias diode at twice its width, which halves the tail current (model_noise row), and a code that loads on one sample in pga_ctrl (logic row). The run ends in SIGNOFF PASS. `signoff/pending`, which CI prints, holds one row of the project's own: the settle_18db stretch row, missed after three recorded attempts (doc/failures.rst). doc/datasheet.rst gives the minimum, typical and maximum of each figure over the five corners from the same run.
 
@@ -100,15 +100,23 @@ Note that the figures under Results were simulated before this merge was correct
 
 ## Real-number model
 
-model/pga_model.sv is a SystemVerilog model of the whole amplifier, from the input pins to the outputs, for mixed-signal testbenches. For the setting that the one-hot selects choose, it has a slew-limited dominant pole, two more poles and two zeros, static cubic compression, clipping at the measured output levels, the output common mode, and white input noise from a seeded source at the density that .noise gives at 1 MHz. It reads its parameters at time zero from the file named by `+model_params=`, with `+model_seed=` and `+model_noise=` for the noise, and stops on a missing or unknown parameter. Both outputs are NaN unless exactly one select is high.
+model/pga_model.sv is a SystemVerilog model of the whole amplifier, from the input pins to the outputs, for mixed-signal testbenches. For the setting that the one-hot selects choose, it has a dominant pole limited by a rising and a falling slew rate, two more poles and two zeros, static cubic compression, clipping at the measured output levels, the output common mode, and white input noise from a seeded source at the density that .noise gives at 1 MHz. It reads its parameters at time zero from the file named by `+model_params=`, with `+model_seed=` and `+model_noise=` for the noise, and stops on a missing or unknown parameter. Both outputs are NaN unless exactly one select is high.
 
-The `model` bench (`signoff sim signoff/nisa-pga.toml model --corner CORNER`, scripts/model.tcl) makes every parameter at the corner it runs: it simulates the whole circuit with the extracted core (operating points for the gains, an AC sweep fitted with three poles and two zeros per setting, .noise, a slow ramp across the output range and a 1.2 V step for the slew rate), writes the parameter file, runs the model's 6 dB 1 V step in Icarus, and measures both settling times with the same script as the settle bench.
+The `model` bench (`signoff sim signoff/nisa-pga.toml model --corner CORNER`, scripts/model.tcl) makes every parameter at the corner it runs: it simulates the whole circuit with the extracted core (operating points for the gains, an AC sweep fitted with three poles and two zeros per setting, .noise, a slow ramp across the output range, and a 2.4 V step up and down at each setting for the slew rate of each edge), writes the parameter file, runs the model's 6 and 18 dB 1 V steps in Icarus, and measures their settling times and those of the transistors with the same script as the settle bench. The transistors' 18 dB step (benches/model_settle18.sp) loads its code through the pins, as the 6 dB step of the settle bench does. The bench takes about 80 s at tt.
 
 | Figure (signoff run, extracted core) | tt | Worst corner |
 |---|---|---|
 | Model settling against the transistors, 6 dB | 0.41% (83.5 against 83.8 ns) | 7.9% at ff_hot (not a limit there) |
 | Slew rate, differential | 35.4 V/µs | 30.0 V/µs at ss_hot |
 | Input noise at 18 dB, 1 MHz | 12.7 nV/√Hz | 15.2 nV/√Hz at ss_hot |
+
+The slew rate in this table is the older figure, the average of both edges of a 1.2 V step at 0 dB. `signoff sim signoff/nisa-pga.toml model --corner tt`, with the corrected extraction and before the compensation was switched at 12 and 18 dB, prints these figures.
+
+| Figure (signoff sim at tt, extracted core) | Value |
+|---|---|
+| Model settling against the transistors, 6 dB | 1.8% (82.2 against 83.8 ns) |
+| Model settling against the transistors, 18 dB | 3.0% (217.2 against 210.8 ns) |
+| Slew rate at 0, 6, 12 and 18 dB, both edges | 36.8, 38.3, 38.9 and 34.7 V/µs |
 
 `make model-records` runs the records too long for the transistors and writes doc/model_records.rst with its plots: the parameters at the five corners, the settling of all four gains with and without input noise, and a 65,536-point THD record at 12 dB. The model's THD there is -103.2 dBc against the transistors' -86.6 dBc, because its distortion is the static compression at DC and leaves out the fall of the loop gain at 100 kHz. With input noise, the 18 dB output never stays in the 0.1% band for long, so that record gives the last excursion (about 454 ns) rather than a settling time.
 
