@@ -3,6 +3,10 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
+# Recorded runs write their tables and plots under build/doc, and into doc/ with RECORD=1
+RECORD ?=
+RECORD_OPTION := $(if $(filter 1,$(RECORD)),-record)
+
 .PHONY: all cells check-cells sim logic flow test unit signoff layout extract layout-png crossings headroom \
 	function-steps gnuplot sweeps sweep-settling sweep-gain sweep-noise sweep-loop sweep-load sweep-step model-records \
 	datasheet clean
@@ -19,7 +23,8 @@ check-cells: cells
 	git diff --exit-code -- cells/pga_ladder.spice cells/pga_ctrl.spice
 
 # Run the whole circuit's function bench at one corner
-sim:
+sim: extract
+	@echo "sim: function bench at $(CORNER), about 2 minutes"
 	signoff sim signoff/nisa-pga.toml function --corner $(CORNER)
 
 # Run the logic bench and the reset test in Icarus
@@ -32,6 +37,7 @@ flow:
 
 # Draw the core and write its GDS
 layout:
+	@echo "layout: drawing the core into build/layout/pga_core.gds"
 	mkdir -p build/layout
 	rm -f build/layout/pga_core.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/pga_core.tcl < /dev/null > build/layout/magic.log 2>&1
@@ -41,6 +47,7 @@ layout:
 
 # Extract the drawn core with its parallel fingers merged
 extract: layout
+	@echo "extract: extracting the core and merging its fingers"
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/pga_core_extract.tcl < /dev/null > build/layout/extract.log 2>&1
 	@grep -i 'error' build/layout/extract.log && exit 1 || true
 	@grep 'extract:' build/layout/extract.log
@@ -68,19 +75,23 @@ SWEEPS := settling gain noise loop load step
 sweeps: extract gnuplot
 	@status=0; for sweep in $(SWEEPS); do \
 		echo "sweep $$sweep"; \
-		JOBS=$(JOBS) tclsh scripts/sweep.tcl $$sweep || status=1; \
+		JOBS=$(JOBS) tclsh scripts/sweep.tcl $(RECORD_OPTION) $$sweep || status=1; \
 	done; exit $$status
 
 $(addprefix sweep-,$(SWEEPS)): sweep-%: extract gnuplot
-	JOBS=$(JOBS) tclsh scripts/sweep.tcl $*
+	@echo "sweep-$*: at most $(JOBS) simulations at once"
+	JOBS=$(JOBS) tclsh scripts/sweep.tcl $(RECORD_OPTION) $*
 
 # Install Debian's gnuplot-nox when gnuplot is missing
 gnuplot:
-	@command -v gnuplot > /dev/null || { apt-get update && apt-get install -y gnuplot-nox; }
+	@command -v gnuplot > /dev/null || { \
+		echo "gnuplot: installing Debian's gnuplot-nox"; \
+		apt-get update -q && apt-get install -y -q --no-install-recommends gnuplot-nox; }
 
 # Long records on the model, with parameters from the model bench at each corner
 model-records: extract gnuplot
-	tclsh scripts/model_records.tcl
+	@echo "model-records: model bench at five corners, then the records"
+	tclsh scripts/model_records.tcl $(RECORD_OPTION)
 
 # Fill the datasheet's characteristics table from the last signoff run of nisa-pga
 datasheet:
@@ -90,11 +101,12 @@ datasheet:
 test: unit signoff
 
 unit:
+	@echo "unit: measurement tests, about 15 s"
 	tclsh tests/run.tcl
 
 signoff: extract
 	@for config in $(CONFIGS); do \
-		echo "signoff run $$config"; \
+		echo "signoff run $$config, several minutes"; \
 		signoff run $$config || exit 1; \
 	done
 

@@ -6,12 +6,26 @@ cd $root
 source [file join $root scripts fit.tcl]
 source [file join $root scripts spectrum.tcl]
 
+# Write under build/doc, or into doc/ for a record run
+switch -- [join $argv] {
+    "" { set docs build/doc }
+    -record { set docs doc }
+    default {
+        puts stderr "usage: model_records.tcl \[-record\]"
+        exit 1
+    }
+}
+if {[auto_execok gnuplot] eq ""} {
+    puts stderr "model records: gnuplot not found (make model-records installs gnuplot-nox)"
+    exit 1
+}
+
 set corners {tt ss_cold ss_hot ff_cold ff_hot}
 set seeds {1 2 3}
 set jobs [expr {[info exists env(JOBS)] ? $env(JOBS) : 3}]
-set output doc/model_records.rst
+set output $docs/model_records.rst
 set work build/model
-file mkdir $work
+file mkdir $work $docs
 
 # Run commands in parallel
 proc run_all {commands} {
@@ -136,14 +150,14 @@ close $channel
 set folder $work/tt/spec/model/tt
 set plot [open $work/plots.gp w]
 puts $plot "set terminal pngcairo size 640,400 font ',10'"
-puts $plot "set output 'doc/model_step.png'"
+puts $plot "set output '$docs/model_step.png'"
 puts $plot "set xlabel 'time after the step (ns)'"
 puts $plot "set ylabel 'differential output (V)'"
 puts $plot "set key bottom right"
 puts $plot "set grid"
 puts $plot "plot \[-5:150\] '$folder/settle.dat' using (\$1*1e9-500):2 every ::1 with lines lw 2 title 'transistors, extracted core', \\"
 puts $plot "  '$folder/model_step.dat' using (\$1*1e9-500):2 with lines lw 1 dt 2 title 'model'"
-puts $plot "set output 'doc/model_spectrum.png'"
+puts $plot "set output '$docs/model_spectrum.png'"
 puts $plot "set xlabel 'frequency (Hz)'"
 puts $plot "set ylabel 'level (dBc)'"
 puts $plot "set logscale x"
@@ -162,7 +176,7 @@ puts $channel ""
 puts $channel "These records are too long for the transistors, so they run on the real-number"
 puts $channel "model. Its parameters come from the model bench's closed-loop runs of the whole"
 puts $channel "circuit, with pga_core simulated from its extracted layout, at each corner. The"
-puts $channel "records were made by ``make model-records`` (scripts/model_records.tcl)."
+puts $channel "records were made by ``make model-records RECORD=1`` (scripts/model_records.tcl)."
 puts $channel ""
 puts $channel "Model parameters"
 puts $channel "----------------"
@@ -260,4 +274,4 @@ puts $channel "The transistors' own figure is the thd row of the signoff run."
 puts $channel ""
 puts $channel ".. image:: model_spectrum.png"
 close $channel
-puts "model records: wrote $output, doc/model_step.png and doc/model_spectrum.png"
+puts "model records: wrote $output, $docs/model_step.png and $docs/model_spectrum.png"

@@ -9,6 +9,7 @@ namespace eval sweep {
     variable corners {tt ss_cold ss_hot ff_cold ff_hot}
     variable loads {1p 1.5p 2p 2.5p 3p}
     variable jobs 3
+    variable docs build/doc
     variable queue {}
     variable running 0
     variable done 0
@@ -220,6 +221,7 @@ proc sweep::format_row {widths cells} {
 
 # Write a sweep document
 proc sweep::document {name title lead table notes images run} {
+    variable docs
     set text "$title\n[string repeat = [string length $title]]\n\n"
     foreach paragraph $lead {
         append text [wrap $paragraph] "\n\n"
@@ -232,11 +234,12 @@ proc sweep::document {name title lead table notes images run} {
         append text ".. figure:: $image\n\n" [wrap $caption "   "] "\n\n"
     }
     append text [wrap $run] "\n"
-    set channel [open doc/$name.rst w]
+    file mkdir $docs
+    set channel [open $docs/$name.rst w]
     fconfigure $channel -encoding utf-8
     puts -nonewline $channel $text
     close $channel
-    puts "sweep: wrote doc/$name.rst"
+    puts "sweep: wrote $docs/$name.rst"
 }
 
 # Join words as "a, b and c"
@@ -280,6 +283,7 @@ proc sweep::write_data {name rows} {
 
 # Draw a plot with gnuplot
 proc sweep::plot {name label commands} {
+    variable docs
     if {[auto_execok gnuplot] eq ""} {
         error "gnuplot not found (the make targets install gnuplot-nox)"
     }
@@ -289,7 +293,7 @@ proc sweep::plot {name label commands} {
     fconfigure $channel -encoding utf-8
     puts $channel "set encoding utf8"
     puts $channel "set terminal pngcairo size 640,400 font 'sans,9'"
-    puts $channel "set output 'doc/$name.png'"
+    puts $channel "set output '$docs/$name.png'"
     puts $channel "set datafile missing '?'"
     puts $channel "set grid"
     puts $channel "set key outside right top"
@@ -297,7 +301,7 @@ proc sweep::plot {name label commands} {
     puts $channel $commands
     close $channel
     exec gnuplot $path 2>@1
-    puts "sweep: wrote doc/$name.png"
+    puts "sweep: wrote $docs/$name.png"
 }
 
 # Place one of two panels
@@ -409,7 +413,7 @@ proc sweep::settling {} {
         lappend notes "Every figure is within 200 ns."
     }
     lappend notes [failure_text $failures]
-    set run "Made by ``make sweep-settling`` (scripts/sweep.tcl), which runs\
+    set run "Made by ``make sweep-settling RECORD=1`` (scripts/sweep.tcl), which runs\
         ``signoff sim review/sweeps.toml BENCH --corner CORNER --out\
         build/sweeps/BENCH_CORNER -j 1 --samples 0`` for the settle bench (6 dB)\
         and the settle_gains bench (0, 12 and 18 dB, codes loaded through the\
@@ -481,7 +485,7 @@ proc sweep::gain {} {
         lappend notes "The largest error is [format %.3f $value]% at code $bits and $corner."
     }
     lappend notes [failure_text $failures]
-    set run "Made by ``make sweep-gain`` (scripts/sweep.tcl), which runs ``signoff sim\
+    set run "Made by ``make sweep-gain RECORD=1`` (scripts/sweep.tcl), which runs ``signoff sim\
         review/sweeps.toml gain --corner CORNER --out build/sweeps/gain_CORNER -j 1\
         --samples 0`` at each of the five corners. The gain bench's mismatch row\
         is left out. $origin"
@@ -567,7 +571,7 @@ proc sweep::noise {} {
     set notes [list "The worst corner at 1 MHz is $worst, with\
         [format %.2f [expr {1e9 * [dict get $at_1mhz $worst]}]] nV/\u221aHz, and the\
         plot shows it beside tt." [failure_text $failures]]
-    set run "Made by ``make sweep-noise`` (scripts/sweep.tcl), which runs ``signoff sim\
+    set run "Made by ``make sweep-noise RECORD=1`` (scripts/sweep.tcl), which runs ``signoff sim\
         review/sweeps.toml noise_spectrum --corner CORNER --out\
         build/sweeps/noise_CORNER -j 1 --samples 0`` at each of the five corners.\
         The deck (review/noise_spectrum.sp) writes the gain and the output noise\
@@ -618,7 +622,7 @@ proc sweep::loop {} {
         the differential loop at 0 dB and 50\u00b0 in the common-mode loop at the\
         worst setting, which is the last column."]
     set notes [list [failure_text $failures]]
-    set run "Made by ``make sweep-loop`` (scripts/sweep.tcl), which runs ``signoff sim\
+    set run "Made by ``make sweep-loop RECORD=1`` (scripts/sweep.tcl), which runs ``signoff sim\
         review/sweeps.toml stab --corner CORNER --out build/sweeps/stab_CORNER -j 1\
         --samples 0`` at each of the five corners and draws the loop gain from\
         dm_g0.dat and cm_g0.dat of the tt run. $origin"
@@ -689,7 +693,7 @@ proc sweep::load {} {
         on each output, at tt. The load is a square cap_mim_m3_1 sized at\
         2 fF/\u00b5m\u00b2, which gives the benches' 2 pF at 31.6 \u00b5m."]
     set notes [list [failure_text $failures]]
-    set run "Made by ``make sweep-load`` (scripts/sweep.tcl), which writes the decks\
+    set run "Made by ``make sweep-load RECORD=1`` (scripts/sweep.tcl), which writes the decks\
         build/sweeps/decks/settle_load.sp and stab_load.sp from the settle and\
         stab benches with the load set by the parameter cload, and runs\
         ``signoff sim review/sweeps.toml BENCH --corner tt --out\
@@ -763,7 +767,7 @@ proc sweep::step {extras} {
         ``tclsh scripts/sweep.tcl step FILE TITLE`` draws another waveform of time\
         and differential output over it, such as a model's, which must step up at\
         0.5 \u00b5s as the settle bench does."
-    set run "Made by ``make sweep-step`` (scripts/sweep.tcl), which runs ``signoff sim\
+    set run "Made by ``make sweep-step RECORD=1`` (scripts/sweep.tcl), which runs ``signoff sim\
         review/sweeps.toml settle --corner tt --out build/sweeps/step_tt -j 1\
         --samples 0``. $origin"
     set table [table {Step "Settling to 0.1% (ns)" "Final value (V)"} \
@@ -773,11 +777,26 @@ proc sweep::step {extras} {
         pga_core with the other blocks as schematics (make sweep-step)."] $run
 }
 
+# Write under build/doc, or into doc/ for a record run
+proc sweep::options {arguments} {
+    variable docs
+    set docs build/doc
+    if {[lindex $arguments 0] eq "-record"} {
+        set docs doc
+        set arguments [lrange $arguments 1 end]
+    }
+    if {[string match -* [lindex $arguments 0]]} {
+        error "unknown option [lindex $arguments 0]"
+    }
+    return $arguments
+}
+
 proc sweep::main {arguments} {
     variable root
     variable jobs
     global env
     cd $root
+    set arguments [options $arguments]
     if {[info exists env(JOBS)]} {
         if {![string is integer -strict $env(JOBS)] || $env(JOBS) < 1} {
             error "JOBS=$env(JOBS) is not a count"
@@ -799,7 +818,7 @@ proc sweep::main {arguments} {
             step $extras
         }
         default {
-            error "usage: sweep.tcl settling|gain|noise|loop|load|step \[FILE TITLE ...\]"
+            error "usage: sweep.tcl \[-record\] settling|gain|noise|loop|load|step \[FILE TITLE ...\]"
         }
     }
 }

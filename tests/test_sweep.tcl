@@ -106,3 +106,21 @@ case sweep_wrap {
         }
     }
 }
+
+case sweep_documents_under_build {
+    if {[sweep::options {settling}] ne "settling" || $sweep::docs ne "build/doc"} {
+        error "a plain run writes to $sweep::docs"
+    }
+    if {[sweep::options {-record step wave.dat model}] ne "step wave.dat model" || $sweep::docs ne "doc"} {
+        error "a record run writes to $sweep::docs"
+    }
+    expect_error {*unknown option -recrod*} sweep::options {-recrod settling}
+
+    # write a document where the option points
+    set sweep::docs [file join $::scratch docs]
+    sweep::document sweep_test "Test" {"Lead."} "table" {} {} "Made here."
+    set text [measure::read_text [file join $::scratch docs sweep_test.rst]]
+    if {![string match "Test\n====\n\nLead.\n\ntable\n\nMade here.\n" $text]} {
+        error "document:\n$text"
+    }
+}
