@@ -24,7 +24,7 @@ check-cells: cells
 
 # Run the whole circuit's function bench at one corner
 sim: extract
-	@echo "sim: function bench at $(CORNER), about 2 minutes"
+	@echo "sim: function bench at $(CORNER), about a minute"
 	signoff sim signoff/nisa-pga.toml function --corner $(CORNER)
 
 # Run the logic bench and the reset test in Icarus
@@ -86,7 +86,7 @@ $(addprefix sweep-,$(SWEEPS)): sweep-%: extract gnuplot
 gnuplot:
 	@command -v gnuplot > /dev/null || { \
 		echo "gnuplot: installing Debian's gnuplot-nox"; \
-		apt-get update -q && apt-get install -y -q --no-install-recommends gnuplot-nox; }
+		apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q --no-install-recommends gnuplot-nox; }
 
 # Long records on the model, with parameters from the model bench at each corner
 model-records: extract gnuplot

@@ -287,7 +287,7 @@ proc sweep::plot {name label commands} {
     if {[auto_execok gnuplot] eq ""} {
         error "gnuplot not found (the make targets install gnuplot-nox)"
     }
-    file mkdir build/sweeps/plots
+    file mkdir build/sweeps/plots $docs
     set path build/sweeps/plots/$name.gp
     set channel [open $path w]
     fconfigure $channel -encoding utf-8

@@ -118,7 +118,7 @@ The slew rate in this table is the older figure, the average of both edges of a 
 | Model settling against the transistors, 18 dB | 3.0% (217.2 against 210.8 ns) |
 | Slew rate at 0, 6, 12 and 18 dB, both edges | 36.8, 38.3, 38.9 and 34.7 V/µs |
 
-`make model-records` runs the records too long for the transistors and writes doc/model_records.rst with its plots: the parameters at the five corners, the settling of all four gains with and without input noise, and a 65,536-point THD record at 12 dB. The model's THD there is -103.2 dBc against the transistors' -86.6 dBc, because its distortion is the static compression at DC and leaves out the fall of the loop gain at 100 kHz. With input noise, the 18 dB output never stays in the 0.1% band for long, so that record gives the last excursion (about 454 ns) rather than a settling time.
+`make model-records RECORD=1` runs the records too long for the transistors and writes doc/model_records.rst with its plots: the parameters at the five corners, the settling of all four gains with and without input noise, and a 65,536-point THD record at 12 dB. The model's THD there is -103.2 dBc against the transistors' -86.6 dBc, because its distortion is the static compression at DC and leaves out the fall of the loop gain at 100 kHz. With input noise, the 18 dB output never stays in the 0.1% band for long, so that record gives the last excursion (about 454 ns) rather than a settling time.
 
 ## Gain register
 
@@ -170,7 +170,9 @@ make sim     # the whole circuit's function bench at typical, with its figures
 make test    # the measurement tests, then signoff run on each configuration
 ```
 
-`make sim CORNER=ss_cold` runs another corner. `make layout` draws the core into build/layout/pga_core.gds, `make extract` writes its netlist with merged fingers, and `make layout-png` redraws the picture above. `make crossings`, `make headroom` and `make function-steps` repeat the recorded runs in doc/ (they take 10 to 40 minutes and are not part of CI). `make sweeps` runs the recorded sweeps of scripts/sweep.tcl through review/sweeps.toml (settling against gain and corner, gain error, noise density, loop gain, load and the 6 dB step) and writes each one's table and plot to doc/sweep_*.rst and doc/sweep_*.png, while `make sweep-settling`, `sweep-gain`, `sweep-noise`, `sweep-loop`, `sweep-load` and `sweep-step` run one. They start at most `JOBS` simulations at once (3 unless set), take about 4 minutes in all, and install Debian's gnuplot-nox when gnuplot is missing. `make logic` and `make flow` run the logic bench and the flow (about a minute each). `make model-records` makes the model's long records, and `make datasheet` fills the characteristics table of doc/datasheet.rst from the last `signoff run signoff/nisa-pga.toml`, and stops if a bench, cell or limit has changed since that run. `make cells` regenerates the two typed-out netlists, `cells/pga_ladder.spice` from `scripts/ladder.tcl` and `cells/pga_ctrl.spice` from `rtl/pga_ctrl.sv` through `scripts/synth.tcl`.
+On a fresh clone, both commands draw and extract the core first, which takes about 5 s. `make sim` takes about 80 s in all. `make test` runs the measurement tests in about 15 s and then `signoff run` on the two configurations, which takes many minutes. Each long step prints a line as it starts.
+
+`make sim CORNER=ss_cold` runs another corner. `make layout` draws the core into build/layout/pga_core.gds, `make extract` writes its netlist with merged fingers, and `make layout-png` redraws the picture above. `make crossings`, `make headroom` and `make function-steps` repeat the recorded runs in doc/ (they take 10 to 40 minutes and are not part of CI). `make sweeps` runs the recorded sweeps of scripts/sweep.tcl through review/sweeps.toml (settling against gain and corner, gain error, noise density, loop gain, load and the 6 dB step) and writes each one's table and plot to build/doc/, while `make sweep-settling`, `sweep-gain`, `sweep-noise`, `sweep-loop`, `sweep-load` and `sweep-step` run one. They start at most `JOBS` simulations at once (3 unless set), take about 4 minutes in all, and install Debian's gnuplot-nox without its recommended packages when gnuplot is missing. With `RECORD=1` they write doc/sweep_*.rst and doc/sweep_*.png, the recorded copies, instead. `make logic` and `make flow` run the logic bench and the flow (about a minute each). `make model-records` makes the model's long records in build/doc/ (in doc/ with `RECORD=1`), and `make datasheet` fills the characteristics table of doc/datasheet.rst from the last `signoff run signoff/nisa-pga.toml`, and stops if a bench, cell or limit has changed since that run. `make cells` regenerates the two typed-out netlists, `cells/pga_ladder.spice` from `scripts/ladder.tcl` and `cells/pga_ctrl.spice` from `rtl/pga_ctrl.sv` through `scripts/synth.tcl`.
 
 ## Layout of the project
 
