@@ -20,9 +20,12 @@ vs2 sel2 0 0
 vs1 sel1 0 0
 vs0 sel0 0 {vdd}
 
+* compensation crossing, high with sel2 or sel3
+vcross cross 0 0
+
 * circuit, wired as in pga_top
 xbias ibias nbias ncas pbias pcas ptail ntail vdd 0 pga_bias
-xcore tapp tapn outp outn outp outn vocm nbias ncas pbias pcas ptail ntail vdd 0 pga_core
+xcore tapp tapn outp outn outp outn vocm nbias ncas pbias pcas ptail ntail cross vdd 0 pga_core
 xladder inp inn outp outn tapp tapn sel3 sel2 sel1 sel0 vdd 0 pga_ladder
 cwnb nbias 0 40f
 cwpb pbias 0 40f
@@ -45,6 +48,10 @@ foreach setting 0 1 2 3
   alter vs2 dc = 0
   alter vs3 dc = 0
   alter vs{$setting} dc = $vsupply
+  alter vcross dc = 0
+  if $setting > 1
+    alter vcross dc = $vsupply
+  end
   let nominal = 2^$setting
   let half = 0.2/nominal
   let span = 0.9/nominal
