@@ -46,11 +46,11 @@ proc spice_value {text} {
 # count, so each net keeps its drawn junctions.
 proc merge_fingers {text} {
     regsub -all {\n\+} $text { } text
-    set lines {}
+    set entries {}
     set groups {}
     foreach line [split $text \n] {
         if {![regexp {^X\S+ (\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__[np]fet_\S+) (.*)$} $line -> drain gate source bulk model rest]} {
-            lappend lines $line
+            lappend entries [list line $line]
             continue
         }
         set junctions {}
@@ -67,8 +67,8 @@ proc merge_fingers {text} {
         }
         set key [list $model $gate $bulk [lsort [list $drain $source]] $shape]
         if {![dict exists $groups $key]} {
-            dict set groups $key [dict create drain $drain source $source count 0 ad 0.0 as 0.0 pd 0.0 ps 0.0 line [llength $lines]]
-            lappend lines $key
+            dict set groups $key [dict create drain $drain source $source count 0 ad 0.0 as 0.0 pd 0.0 ps 0.0]
+            lappend entries [list group $key]
         }
 
         # add the finger's junctions on the group's drain and source
@@ -90,8 +90,9 @@ proc merge_fingers {text} {
     set index 0
     set merged 0
     set transistors 0
-    foreach line $lines {
-        if {![dict exists $groups $line]} {
+    foreach entry $entries {
+        lassign $entry kind line
+        if {$kind eq "line"} {
             if {[regsub {^X\S+ } $line "X$index " line]} {
                 incr index
             }
