@@ -20,9 +20,12 @@ vs2 sel2 0 0
 vs1 sel1 0 0
 vs0 sel0 0 {vdd}
 
+* compensation crossing, high with sel2 or sel3
+vcross cross 0 0
+
 * circuit, wired as in pga_top
 xbias ibias nbias ncas pbias pcas ptail ntail vdd 0 pga_bias
-xcore tapp tapn outp outn outp outn vocm nbias ncas pbias pcas ptail ntail vdd 0 pga_core
+xcore tapp tapn outp outn outp outn vocm nbias ncas pbias pcas ptail ntail cross vdd 0 pga_core
 xladder inp inn outp outn tapp tapn sel3 sel2 sel1 sel0 vdd 0 pga_ladder
 cwnb nbias 0 40f
 cwpb pbias 0 40f
@@ -45,11 +48,17 @@ foreach setting 0 1 2 3
   alter vs2 dc = 0
   alter vs3 dc = 0
   alter vs{$setting} dc = $vsupply
+  alter vcross dc = 0
+  if $setting > 1
+    alter vcross dc = $vsupply
+  end
   let nominal = 2^$setting
   let half = 0.2/nominal
   let span = 0.9/nominal
+  let slew_step = 0.6/nominal
   set level = "$&half"
   set span_level = "$&span"
+  set step_level = "$&slew_step"
 
   * gain from two operating points
   alter vip dc = -$level
@@ -90,15 +99,13 @@ foreach setting 0 1 2 3
   let vin_pins = v(inp) - v(inn)
   let vout = v(outp) - v(outn)
   wrdata model_dc{$setting}.dat vin_pins vout
+
+  * step of 2.4 V up and down for the slew rates
+  alter @vstep[pwl] = [ 0 -$step_level 100n -$step_level 101n $step_level 400n $step_level 401n -$step_level ]
+  tran 0.1n 600n
+  let vout = v(outp) - v(outn)
+  wrdata model_slew{$setting}.dat vout
   alter @vstep[pwl] = [ 0 0 1 0 ]
 end
-
-* slew at 0 dB
-alter vs3 dc = 0
-alter vs0 dc = $vsupply
-alter @vstep[pwl] = [ 0 -0.3 100n -0.3 101n 0.3 400n 0.3 401n -0.3 ]
-tran 0.1n 600n
-let vout = v(outp) - v(outn)
-wrdata model_slew.dat vout
 .endc
 .end

@@ -71,7 +71,7 @@ The project adds five rows of its own in the same run. The first three come from
 | Gain error of 30 mismatch samples at 18 dB | ≤ 1% | 0.25% | tt, sample 24 | extracted |
 | Model's input noise parameter at 1 MHz and 18 dB (.noise estimate) | ≤ 18 nV/√Hz | 15.2 nV/√Hz | ss_hot | extracted |
 
-Three more own rows, stretch rows that gate nothing, print the settling time of the same 1 V step at 0, 12 and 18 dB from the settle_gains bench, which loads each code through the pins. doc/sweep_settling.rst gives their figures at the five corners from `signoff sim`, and the step at 18 dB takes longer than 200 ns at four of them.
+Three more own rows, stretch rows that gate nothing, print the settling time of the same 1 V step at 0, 12 and 18 dB from the settle_gains bench, which loads each code through the pins. A fourth stretch row, model_settle_18db, holds the model's 18 dB settling time within 15% of the transistors' at tt. doc/sweep_settling.rst gives their figures at the five corners from `signoff sim`, and the step at 18 dB takes longer than 200 ns at four of them.
 
 Four own rows load the outputs as the converter does. The sample bench connects each output through a sampling switch to a 2 pF cap_mim_m3_1, with no other load, and resets the capacitor to the 0.9 V vocm source between samples. The switch is a transmission gate of nfet_01v8 (90/0.15 µm) and pfet_01v8 (270/0.15 µm), at most 97 Ω at tt, 155 Ω at ss_hot and 41 Ω at ff_hot over the output range. Each 250 ns cycle tracks for 200 ns and resets for 42 ns, with 2 ns of non-overlap and 1 ns edges. At each gain, with the input held at a 0.5 V differential output, the switch is first held closed for at least 0.9 µs to give the static output, and three samples follow. Each row takes the worst of its three samples, read as the switch starts to open, against the static output, and must be within 0.1% at every corner. `signoff sim signoff/nisa-pga.toml sample` at the five corners (extracted core) gives the figures below. At 18 dB and ss_hot, the sampled voltage is within about 3% of the static output 10 ns after the switch closes, and the rest decays with the closed loop's time constant of about 41 ns.
 
@@ -116,13 +116,15 @@ pga_core (pga_ota and pga_cmfb, with the Miller capacitors, nulling resistors, s
 | Area | 48,400 µm² (220 by 220 µm) |
 | Wiring capacitance | 3,159 fF |
 
-The whole-circuit configuration simulates `build/layout/pga_core.spice`, written by `make extract`. It is Magic's extraction of the same layout with its parallel fingers merged (47 devices for 566), which runs the transient benches near four times faster, and it holds the same 3,159 fF of wiring.
+The whole-circuit configuration simulates `build/layout/pga_core.spice`, written by `make extract`. It is Magic's extraction of the same layout with its parallel fingers merged (47 devices for 566), which runs the transient benches near four times faster. Fingers are merged when they share the model, W, L and all four nets, with source and drain in either order. Each merged transistor gets the finger count as m and mult, and its ad, as, pd and ps are the sums of its fingers' drain and source junctions divided by that count. The junction area and perimeter on every net are therefore those of the unmerged extraction, which match signoff's own extraction net by net. Resistors, MIM capacitors and the 3,159 fF of wiring capacitance are kept as extracted.
+
+Note that the figures under Results were simulated before this merge was corrected. Magic's own merge had copied one finger's junctions to all of them, which gave the first-stage and second-stage outputs 10 to 14% too little junction area, `cmctl` 22% and the CMFB common source 52% too much, and the tail 4.6 times its drawn junction area through its shorted dummies. Those figures have not been rerun with the corrected netlist.
 
 ## Real-number model
 
-model/pga_model.sv is a SystemVerilog model of the whole amplifier, from the input pins to the outputs, for mixed-signal testbenches. For the setting that the one-hot selects choose, it has a slew-limited dominant pole, two more poles and two zeros, static cubic compression, clipping at the measured output levels, the output common mode, and white input noise from a seeded source at the density that .noise gives at 1 MHz. It reads its parameters at time zero from the file named by `+model_params=`, with `+model_seed=` and `+model_noise=` for the noise, and stops on a missing or unknown parameter. Both outputs are NaN unless exactly one select is high.
+model/pga_model.sv is a SystemVerilog model of the whole amplifier, from the input pins to the outputs, for mixed-signal testbenches. For the setting that the one-hot selects choose, it has a dominant pole limited by a rising and a falling slew rate, two more poles and two zeros, static cubic compression, clipping at the measured output levels, the output common mode, and white input noise from a seeded source at the density that .noise gives at 1 MHz. It reads its parameters at time zero from the file named by `+model_params=`, with `+model_seed=` and `+model_noise=` for the noise, and stops on a missing or unknown parameter. Both outputs are NaN unless exactly one select is high.
 
-The `model` bench (`signoff sim signoff/nisa-pga.toml model --corner CORNER`, scripts/model.tcl) makes every parameter at the corner it runs: it simulates the whole circuit with the extracted core (operating points for the gains, an AC sweep fitted with three poles and two zeros per setting, .noise, a slow ramp across the output range and a 1.2 V step for the slew rate), writes the parameter file, runs the model's 6 dB 1 V step in Icarus, and measures both settling times with the same script as the settle bench.
+The `model` bench (`signoff sim signoff/nisa-pga.toml model --corner CORNER`, scripts/model.tcl) makes every parameter at the corner it runs: it simulates the whole circuit with the extracted core (operating points for the gains, an AC sweep fitted with three poles and two zeros per setting, .noise, a slow ramp across the output range, and a 2.4 V step up and down at each setting for the slew rate of each edge), writes the parameter file, runs the model's 6 and 18 dB 1 V steps in Icarus, and measures their settling times and those of the transistors with the same script as the settle bench. The transistors' 18 dB step (benches/model_settle18.sp) loads its code through the pins, as the 6 dB step of the settle bench does. The bench takes about 80 s at tt.
 
 | Figure (signoff run, extracted core) | tt | Worst corner |
 |---|---|---|
@@ -130,7 +132,15 @@ The `model` bench (`signoff sim signoff/nisa-pga.toml model --corner CORNER`, sc
 | Slew rate, differential | 35.4 V/µs | 30.0 V/µs at ss_hot |
 | Input noise at 18 dB, 1 MHz | 12.7 nV/√Hz | 15.2 nV/√Hz at ss_hot |
 
-`make model-records` runs the records too long for the transistors and writes doc/model_records.rst with its plots: the parameters at the five corners, the settling of all four gains with and without input noise, and a 65,536-point THD record at 12 dB. The model's THD there is -103.2 dBc against the transistors' -86.6 dBc, because its distortion is the static compression at DC and leaves out the fall of the loop gain at 100 kHz. With input noise, the 18 dB output never stays in the 0.1% band for long, so that record gives the last excursion (about 454 ns) rather than a settling time.
+The slew rate in this table is the older figure, the average of both edges of a 1.2 V step at 0 dB. `signoff sim signoff/nisa-pga.toml model --corner tt`, with the corrected extraction and before the compensation was switched at 12 and 18 dB, prints these figures.
+
+| Figure (signoff sim at tt, extracted core) | Value |
+|---|---|
+| Model settling against the transistors, 6 dB | 1.8% (82.2 against 83.8 ns) |
+| Model settling against the transistors, 18 dB | 3.0% (217.2 against 210.8 ns) |
+| Slew rate at 0, 6, 12 and 18 dB, both edges | 36.8, 38.3, 38.9 and 34.7 V/µs |
+
+`make model-records RECORD=1` runs the records too long for the transistors and writes doc/model_records.rst with its plots: the parameters at the five corners, the settling of all four gains with and without input noise, and a 65,536-point THD record at 12 dB. The model's THD there is -103.2 dBc against the transistors' -86.6 dBc, because its distortion is the static compression at DC and leaves out the fall of the loop gain at 100 kHz. With input noise, the 18 dB output never stays in the 0.1% band for long, so that record gives the last excursion (about 454 ns) rather than a settling time.
 
 ## Gain register
 
@@ -191,7 +201,9 @@ make sim     # the whole circuit's function bench at typical, with its figures
 make test    # the measurement tests, then signoff run on each configuration
 ```
 
-`make sim CORNER=ss_cold` runs another corner. `make layout` draws the core into build/layout/pga_core.gds, `make extract` writes its netlist with merged fingers, and `make layout-png` redraws the picture above. `make crossings`, `make headroom` and `make function-steps` repeat the recorded runs in doc/ (they take 10 to 40 minutes and are not part of CI). `make sweeps` runs the recorded sweeps of scripts/sweep.tcl through review/sweeps.toml (settling against gain and corner, gain error, noise density, loop gain, load and the 6 dB step) and writes each one's table and plot to doc/sweep_*.rst and doc/sweep_*.png, while `make sweep-settling`, `sweep-gain`, `sweep-noise`, `sweep-loop`, `sweep-load` and `sweep-step` run one. They start at most `JOBS` simulations at once (3 unless set), take about 4 minutes in all, and install Debian's gnuplot-nox when gnuplot is missing. `make logic` and `make flow` run the logic bench and the flow (about a minute each). `make model-records` makes the model's long records, and `make datasheet` fills the characteristics table of doc/datasheet.rst from the last `signoff run signoff/nisa-pga.toml`, and stops if a bench, cell or limit has changed since that run. `make cells` regenerates the two typed-out netlists, `cells/pga_ladder.spice` from `scripts/ladder.tcl` and `cells/pga_ctrl.spice` from `rtl/pga_ctrl.sv` through `scripts/synth.tcl`.
+On a fresh clone, both commands draw and extract the core first, which takes about 5 s. `make sim` takes about 80 s in all. `make test` runs the measurement tests in about 15 s and then `signoff run` on the two configurations, which takes many minutes. Each long step prints a line as it starts.
+
+`make sim CORNER=ss_cold` runs another corner. `make layout` draws the core into build/layout/pga_core.gds, `make extract` writes its netlist with merged fingers, and `make layout-png` redraws the picture above. `make crossings`, `make headroom` and `make function-steps` repeat the recorded runs in doc/ (they take 10 to 40 minutes and are not part of CI). `make sweeps` runs the recorded sweeps of scripts/sweep.tcl through review/sweeps.toml (settling against gain and corner, gain error, noise density, loop gain, load and the 6 dB step) and writes each one's table and plot to build/doc/, while `make sweep-settling`, `sweep-gain`, `sweep-noise`, `sweep-loop`, `sweep-load` and `sweep-step` run one. They start at most `JOBS` simulations at once (3 unless set), take about 4 minutes in all, and install Debian's gnuplot-nox without its recommended packages when gnuplot is missing. With `RECORD=1` they write doc/sweep_*.rst and doc/sweep_*.png, the recorded copies, instead. `make logic` and `make flow` run the logic bench and the flow (about a minute each). `make model-records` makes the model's long records in build/doc/ (in doc/ with `RECORD=1`), in about 15 minutes with `JOBS=1`, and `make datasheet` fills the characteristics table of doc/datasheet.rst from the last `signoff run signoff/nisa-pga.toml`, and stops if a bench, cell or limit has changed since that run. `make cells` regenerates the two typed-out netlists, `cells/pga_ladder.spice` from `scripts/ladder.tcl` and `cells/pga_ctrl.spice` from `rtl/pga_ctrl.sv` through `scripts/synth.tcl`.
 
 ## Layout of the project
 
