@@ -77,6 +77,17 @@ The rows of the logic bench and the logic flow are met (see Gain register below)
 
 `signoff run signoff/nisa-pga.toml --release` and `signoff run signoff/pga-core.toml --release`, run on commit 5609448 with the same figures, also end in SIGNOFF PASS. signoff judges its own rows, so the pending settle_18db row (286 ns at ss_hot against 200 ns, a stretch row that gates nothing) does not enter its verdict. doc/datasheet.rst and doc/failures.rst explain that figure.
 
+The `miller` bench (benches/miller.sp, with scripts/miller.tcl) checks the switches of pga_cross, which cross one Miller unit of each side at 12 and 18 dB. Its first part places pga_bias, pga_core, pga_cross and pga_ladder at the top level at 18 dB, drives 1 A of AC current at 1 kHz into each top plate with the crossing input held low and then high, and takes the voltage across the switch that is on as its resistance. Its second part runs the whole pga_top through the codes 00 to 10 and back to 00, with the clock stopped for 1.1 µs right after the fourth edge loads each code. The script takes the gap from the time the old pair is fully off (NMOS gate under 10% of VDD and PMOS gate over 90%) to the time the new pair starts to conduct, and counts the pairs that are not fully on or fully off as they should be at the end of each stop. The figures below come from `signoff sim signoff/nisa-pga.toml miller --corner CORNER` at each corner, with pga_core extracted and the other blocks from their schematics. The bench is not yet part of a recorded `signoff run`, and each corner takes about one minute.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| miller_ron, worst on-resistance of the four switches at 18 dB | ≤ 150 Ω | 79.6 Ω | 121.8 Ω | 61.9 Ω | 100.6 Ω | 50.8 Ω |
+| miller_break, smaller gap of the two changes | ≥ 0.1 ns | 0.57 ns | 0.50 ns | 0.84 ns | 0.18 ns | 0.53 ns |
+| miller_float, longer gap, while the unit floats | ≤ 10 ns | 0.58 ns | 0.55 ns | 0.89 ns | 0.18 ns | 0.58 ns |
+| miller_state, pairs in the wrong state after the stops | 0 | 0 | 0 | 0 | 0 | 0 |
+
+The four switches give the same resistance at each corner, because the bench holds both sides at the same level. The gap at ff_hot is the closest of these figures to its limit.
+
 ## Drawn core
 
 ![pga_core layout](doc/pga_core_layout.png)
