@@ -18,7 +18,7 @@ xinvn crossb crossed vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 * straight enable, on while crossed is low
 xsup ramps crossb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsdown slows crossb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsdelay ramps slows vss sky130_fd_pr__res_high_po w=0.35 l=20
+xsdelay ramps slows vss sky130_fd_pr__res_high_po w=0.35 l=40
 xshold vss ramps vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsenp straighton ramps vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.9 as=0.9 pd=6 ps=6
 xsenn straighton ramps vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.6 as=0.6 pd=4 ps=4
@@ -28,7 +28,7 @@ xsbarn straightoff straighton vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad
 * crossed enable, on while crossed is high
 xxup rampx crossed vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xxdown slowx crossed vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xxdelay rampx slowx vss sky130_fd_pr__res_high_po w=0.35 l=20
+xxdelay rampx slowx vss sky130_fd_pr__res_high_po w=0.35 l=40
 xxhold vss rampx vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xxenp crosson rampx vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.9 as=0.9 pd=6 ps=6
 xxenn crosson rampx vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.6 as=0.6 pd=4 ps=4
