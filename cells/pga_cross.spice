@@ -11,9 +11,9 @@
 xinvp crossb crossed vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xinvn crossb crossed vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Turn each pair of gates off at once and on about 2 ns later, through its
-* own RC ramp, so that the top plates never join both sides, even when the
-* clock stops during a change.
+* Turn each pair of gates off at once and on after its own RC ramp, so
+* that the top plates never join both sides, even when the clock stops
+* during a change.
 
 * straight enable, on while crossed is low
 xsup ramps crossb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
