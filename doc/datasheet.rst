@@ -4,7 +4,7 @@ nisa-pga datasheet
 nisa-pga is a fully differential programmable-gain amplifier that drives the
 2 pF switched-capacitor input of an ADC on SKY130. You select a gain of 0, 6,
 12 or 18 dB with two pins, and the output settles a 1 V differential step to
-0.1% well within 200 ns at 6 dB. The output common mode follows the vocm pin
+0.1% within 200 ns at every gain. The output common mode follows the vocm pin
 (0.9 V). It runs from 1.62 to 1.98 V and from -40 to 125 °C.
 
 Each side is an inverting resistive-feedback stage around one two-stage Miller
@@ -14,7 +14,8 @@ transmission gate. The gate carries no signal current, so its on-resistance
 never enters the gain. The OTA has a folded-cascode first stage with a
 pfet_01v8_lvt input pair and a common-source second stage. Continuous-time
 common-mode feedback senses both outputs through resistors and steers part of
-the folding current. A wide-swing cascode bias generator runs from the 20 µA
+the folding current. At 12 and 18 dB one Miller unit of each side is crossed
+to the other side, which halves the differential compensation. A wide-swing cascode bias generator runs from the 20 µA
 bench current on ibias, and a small register (pga_ctrl) turns the gain code
 into the tap selects.
 
@@ -125,14 +126,28 @@ Supply power                       at rest                               4.354  
 
 .. end characteristics
 
-The settling limit of 200 ns binds the 6 dB setting. At 18 dB the step takes
-longer than 200 ns at four corners, because the feedback factor is 1/9 against
-1/3 at 6 dB and the closed loop is about three times slower (the model's
-dominant pole, 31.6 ns against 11.3 ns at tt). A wider OTA bandwidth would
-close the gap, but the common-mode loop shares the Miller capacitors, and its
-phase margin fell under 50° before the 18 dB step reached 200 ns (design
-failures, settling at 18 dB). You can keep the 18 dB setting to signals that
-change more slowly, or give the converter more time at 18 dB.
+The compensation follows the gain. At 12 and 18 dB, where the feedback factor
+is 1/5 and 1/9, one of the four Miller units of each side is switched from its
+own first-stage output to the other side's (pga_cross). For a differential
+signal it then cancels one of the other three, so the differential
+compensation halves and the OTA's bandwidth about doubles, while the common
+mode still sees all four units and its loop is unchanged. The switches move on
+the same clock edge as the tap selects and finish on their own local delays,
+so a clock that stops during a change never leaves a unit floating or joined
+to both sides. Every setting therefore settles within 200 ns at every corner.
+
+The converter's sampling capacitor sees the output through its switch. When
+the switch closes on a capacitor reset to vocm, the output first falls by
+about half and then recovers with the closed-loop time constant. The sampling
+rows give the error at the end of a 200 ns track against the static output.
+
+When the input exceeds full scale, both outputs clip and the output common
+mode moves, because the side whose driver is cut off is pulled toward vss by
+its NMOS load and the CMFB loses its hold on it. The fall reaches about
+CMFALL mV at ss_hot (overload bench). The common mode returns with the
+differential output, within the overload recovery times in the table, so no
+clamp is fitted. If your converter samples during an overload, expect a
+common-mode error of that size.
 
 Typical performance
 -------------------
@@ -218,13 +233,15 @@ pga_core is drawn in Magic from the kit's device generators. The input pair is
 common-centroid and interdigitated with dummies, in its own n-well inside a
 p+ ring. The folding and output stage lies below it with its halves mirrored
 about the centre line, and the Miller capacitors sit at the bottom. Every port
-is labelled on met3. The core passes the kit's DRC and matches its schematic
-in LVS (``signoff run signoff/pga-core.toml``). pga_bias and pga_ladder are
-not drawn, and the table above simulates them from their schematics.
+is labelled on met3. The inner bottom Miller unit of each side has its top
+plate on a pin of its own below the capacitors, for the crossing switches.
+The core passes the kit's DRC and matches its schematic in LVS (``signoff run
+signoff/pga-core.toml``). pga_bias, pga_cross and pga_ladder are not drawn,
+and the table above simulates them from their schematics.
 
 pga_ctrl is placed and routed as a 60 by 60 µm block of sky130_fd_sc_hd cells
 by the kit's OpenROAD flow (``make flow``). At a 50 MHz clock with a 5% derate
-its worst slack is 0.445 ns at the slow Liberty view and 0.307 ns at the fast
+its worst slack is 0.458 ns at the slow Liberty view and 0.292 ns at the fast
 one, both hold, with no routing, antenna or DRC violation (``signoff sim
 signoff/nisa-pga.toml flow``). The analog figures simulate its synthesised
 netlist, without the flow's clock tree and hold buffers.
@@ -232,12 +249,12 @@ netlist, without the flow's clock tree and hold buffers.
 Known limitations
 -----------------
 
-- Settling at 18 dB takes longer than 200 ns at four of the five corners, as
-  the table above shows.
 - The NMOS cascodes of the folding stage leave saturation at the ends of the
   output swing at the sf corner, 1.62 V, 125 °C and low resistors. No row fails
   there (design review row 20).
-- The guard rings of the CMFB error pair reach vss through the substrate, not
-  through metal of their own.
+- pga_cross, the Miller crossing switches and their drives, is not drawn yet.
+  Its figures come from its schematic with estimated wire loads.
+- While the outputs are clipped, the output common mode leaves vocm by up to
+  about CMFALL mV.
 - Noise figures are .noise estimates, and the 1/f noise of the input pair is
   not chopped.

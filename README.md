@@ -2,7 +2,7 @@
 
 nisa-pga is a fully differential programmable-gain ADC driver for SKY130. It gives 0, 6, 12 or 18 dB of gain in front of a 2 pF switched-capacitor converter input, with the output common mode at 0.9 V, from 1.62 to 1.98 V and -40 to 125 °C. The inputs are driven at a 0.4 V common mode by a low-impedance stage.
 
-The amplifier is an inverting resistive-feedback stage around a two-stage Miller OTA. Each side has one res_high_po string of 4 kΩ from its input pin to the opposite output. The OTA input of that side sits on one tap of the string through a transmission gate, which carries no signal current, so its on-resistance never enters the gain. The first stage is a folded cascode with a pfet_01v8_lvt input pair, the second a common-source LVT driver. Continuous-time common-mode feedback senses both outputs through res_high_po resistors and steers 40% of each folding sink (80 of 200 µm). A wide-swing bias generator copies a 20 µA bench current, and a small SystemVerilog register selects the gain. The user's guide, with the pins, operating conditions and electrical characteristics over the five corners, is [doc/datasheet.rst](doc/datasheet.rst).
+The amplifier is an inverting resistive-feedback stage around a two-stage Miller OTA. Each side has one res_high_po string of 4 kΩ from its input pin to the opposite output. The OTA input of that side sits on one tap of the string through a transmission gate, which carries no signal current, so its on-resistance never enters the gain. The first stage is a folded cascode with a pfet_01v8_lvt input pair, the second a common-source LVT driver. Continuous-time common-mode feedback senses both outputs through res_high_po resistors and steers 40% of each folding sink (72 of 180 µm). Each side's Miller capacitor is four MIM units, and at 12 and 18 dB pga_cross switches the top plate of one unit of each side to the other side's first-stage output. For a differential signal that unit cancels one of the other three, so the differential compensation halves where the feedback factor is low, while the common-mode loop still sees four units. A wide-swing bias generator copies a 20 µA bench current, and a small SystemVerilog register selects the gain. The user's guide, with the pins, operating conditions and electrical characteristics over the five corners, is [doc/datasheet.rst](doc/datasheet.rst).
 
 ```
             +--------------------- pga_ladder ---------------------+
@@ -13,9 +13,12 @@ The amplifier is an inverting resistive-feedback stage around a two-stage Miller
             +-----------v------------------------------+------------+
             | pga_core: pga_ota (folded cascode + CS, Miller RC)    |---> outp, outn
  vocm ----->|           pga_cmfb (sense resistors, error pair)     |     2 pF each
-            +-----------^------------------------------^------------+
-                        | nbias ncas pbias pcas ptail  | sel3..sel0
- ibias ---> pga_bias ---+ ntail              pga_ctrl -+<--- clk rst_n gain1 gain0
+            +-----------^-----------------^--------------^----------+
+                        |         o1n o1p | topn topp    | sel3..sel0
+                        |        pga_cross (crossing     |
+                        |        switches) <- crossed ---+
+                        | nbias ncas pbias pcas ptail    |
+ ibias ---> pga_bias ---+ ntail                pga_ctrl -+<--- clk rst_n gain1 gain0
 ```
 
 ## Pins
@@ -114,7 +117,7 @@ The four switches give the same resistance at each corner, because the bench hol
 
 ![pga_core layout](doc/pga_core_layout.png)
 
-pga_core (pga_ota and pga_cmfb, with the Miller capacitors, nulling resistors, sense resistors and bypass capacitors) is drawn by layout/pga_core.tcl from the kit's device generators. The input pair sits at the top in its own n-well on the tail, common-centroid and interdigitated with dummies at the row ends, inside a p+ ring. The folding and output stage is below it, its two halves mirror images about the centre line, and the Miller capacitors (four 27 µm MIM units a side) are at the bottom. The CMFB stands beside the folding stage, so that `cmctl` runs straight across. The guard rings of the CMFB error pair have no metal tie of their own and reach vss through the substrate and the neighbouring rings, which are tied. Every port and the probed inner nets (`xota_foldp`, `xota_foldn`, `xota_o1p`, `xota_o1n`, `xota_tail`) are labelled on met3 in the top cell.
+pga_core (pga_ota and pga_cmfb, with the Miller capacitors, nulling resistors, sense resistors and bypass capacitors) is drawn by layout/pga_core.tcl from the kit's device generators. The input pair sits at the top in its own n-well on the tail, common-centroid and interdigitated with dummies at the row ends, inside a p+ ring. The folding and output stage is below it, its two halves mirror images about the centre line, and the Miller capacitors (four 27 µm MIM units a side, placed one by one at the array pitch) are at the bottom. The inner bottom unit of each side has no met4 stub to the others, and its top plate leaves on its own pin below the capacitors (`topn`, `topp`). The CMFB stands beside the folding stage, so that `cmctl` runs straight across, and every guard ring of its error pair has a via to a vss lane. Every port, with the first-stage outputs `o1n` and `o1p` that pga_cross switches, and the probed inner nets (`xota_foldp`, `xota_foldn`, `xota_tail`) are labelled on met3 in the top cell. pga_cross is not drawn yet, and it stands in signoff/pending.
 
 `signoff run signoff/pga-core.toml` signs the drawn core off on signoff's own extraction, and ends in SIGNOFF PASS.
 
@@ -220,7 +223,7 @@ On a fresh clone, both commands draw and extract the core first, which takes abo
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit a file: pga_bias, pga_ota, pga_cmfb, pga_core, pga_ladder (generated), pga_ctrl (generated), pga_top |
+| cells/ | one SPICE subcircuit a file: pga_bias, pga_ota, pga_cmfb, pga_core, pga_cross, pga_ladder (generated), pga_ctrl (generated), pga_top |
 | layout/ | Magic Tcl for the drawn core: the input stage, the folding and output stage, the CMFB and Miller capacitors, the top cell and its extraction |
 | rtl/ | pga_ctrl.sv |
 | model/ | pga_model.sv, the real-number model of the whole amplifier |
