@@ -22,15 +22,10 @@ vcross cross 0 {vdd}
 
 * circuit, wired as in pga_top
 xbias ibias nbias ncas pbias pcas ptail ntail vdd 0 pga_bias
-xcore tapp tapn outp outn outp outn vocm nbias ncas pbias pcas ptail ntail o1n o1p topn topp vdd 0 pga_core
-xcross o1p o1n topp topn cross vdd 0 pga_cross
+xcore tapp tapn outp outn outp outn vocm nbias ncas pbias pcas ptail ntail cross vdd 0 pga_core
 xladder inp inn outp outn tapp tapn sel3 sel2 sel1 sel0 vdd 0 pga_ladder
 cwnb nbias 0 40f
 cwpb pbias 0 40f
-cwo1n o1n 0 15f
-cwo1p o1p 0 15f
-cwtopn topn 0 15f
-cwtopp topp 0 15f
 
 * tail and pair replicas
 * Their drains and sources are held by sources set from the operating
@@ -52,7 +47,7 @@ set num_threads=1
 op
 let vsup = v(vdd)
 set vsupply = "$&vsup"
-let o1_level_v = v(o1p)
+let o1_level_v = v(xcore.o1p)
 let fold_level_v = v(xcore.xota.foldp)
 let cm_error_mv = 1000*((v(outp)+v(outn))/2 - v(vocm))
 print o1_level_v fold_level_v cm_error_mv
@@ -61,8 +56,8 @@ print o1_level_v fold_level_v cm_error_mv
 ac dec 40 1 10g
 let ota_in = v(tapp) - v(tapn)
 let a_total = db((v(outp) - v(outn))/ota_in)
-let a_first = db((v(o1n) - v(o1p))/ota_in)
-let a_second = db((v(outp) - v(outn))/(v(o1n) - v(o1p)))
+let a_first = db((v(xcore.o1n) - v(xcore.o1p))/ota_in)
+let a_second = db((v(outp) - v(outn))/(v(xcore.o1n) - v(xcore.o1p)))
 meas ac a0_db find a_total at=10
 meas ac a1_db find a_first at=10
 meas ac a2_db find a_second at=10

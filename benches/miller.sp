@@ -11,32 +11,33 @@ vcm cm 0 0.4
 rsp cm inp 25
 rsn cm inn 25
 
-* 18 dB select, crossing set by the bench
+* 18 dB select, switches straight
 vs3 sel3 0 {vdd}
 vs2 sel2 0 0
 vs1 sel1 0 0
 vs0 sel0 0 0
 vcrossed crossed 0 0
 
-* blocks at the top level, so that the switch terminals are probed directly
+* circuit, wired as in pga_top
 xbias ibias nbias ncas pbias pcas ptail ntail vdd 0 pga_bias
-xcore tapp tapn outp outn outp outn vocm nbias ncas pbias pcas ptail ntail o1n o1p topn topp vdd 0 pga_core
-xcross o1p o1n topp topn crossed vdd 0 pga_cross
+xcore tapp tapn outp outn outp outn vocm nbias ncas pbias pcas ptail ntail crossed vdd 0 pga_core
 xladder inp inn outp outn tapp tapn sel3 sel2 sel1 sel0 vdd 0 pga_ladder
 cwnb nbias 0 40f
 cwpb pbias 0 40f
-cwo1n o1n 0 15f
-cwo1p o1p 0 15f
-cwtopn topn 0 15f
-cwtopp topp 0 15f
 
 * 2 pF converter input
 xclp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xcln outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
-* test currents into the top plates
-itopn 0 topn dc 0 ac 0
-itopp 0 topp dc 0 ac 0
+* replica of one switch, on, between a source at the o1 level and a test
+* current
+* The drawn switches sit inside pga_core with no port on their terminals,
+* so their on-resistance is read on this copy of the same two devices,
+* held at the level that the circuit's operating point gives o1n.
+vrside rside 0 0
+xrn rplate vdd rside 0 sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.5 as=7.5 pd=50 ps=50
+xrp rplate 0 rside vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=15 as=15 pd=100 ps=100
+irplate 0 rplate dc 0 ac 1
 
 * whole circuit for the switching run, small DC input
 vtp tsrcp 0 0.405
@@ -72,60 +73,37 @@ op
 let vsup = v(vdd)
 set vsupply = "$&vsup"
 
-* measure each switch at 1 kHz, straight then crossed
-* The unit capacitor's own path is over 100 Mohm at 1 kHz, so the whole
-* test current flows through the switch that is on.
-foreach state 0 1
-  if $state eq 0
-    alter vcrossed dc = 0
-  else
+* measure the replica at the o1 level of each state
+* The switch is passive, so 1 A of AC current at 1 kHz gives its
+* resistance in volts.
+set worst = 0
+foreach state 0 1 2 3
+  alter vcrossed dc = 0
+  if $state ge 2
     alter vcrossed dc = $vsupply
   end
-
-  alter @itopn[acmag] = 1
-  alter @itopp[acmag] = 0
-  ac lin 1 1k 1k
-  let to_o1n = mag(v(topn) - v(o1n))
-  let to_o1p = mag(v(topn) - v(o1p))
-  if $state eq 0
-    set ron_sn = "$&to_o1n"
-  else
-    set ron_xn = "$&to_o1p"
+  op
+  let level = v(xcore.o1n)
+  if $state eq 1 or $state eq 3
+    let level = v(xcore.o1p)
   end
-
-  alter @itopn[acmag] = 0
-  alter @itopp[acmag] = 1
+  alter vrside dc = $&level
   ac lin 1 1k 1k
-  let to_o1n = mag(v(topp) - v(o1n))
-  let to_o1p = mag(v(topp) - v(o1p))
-  if $state eq 0
-    set ron_sp = "$&to_o1p"
-  else
-    set ron_xp = "$&to_o1n"
+  let ron = mag(v(rplate) - v(rside))
+  echo "ron_{$state}_ohm = $&ron"
+  if ron > $worst
+    set worst = "$&ron"
   end
 end
-
-* print the on-resistances and the worst
-let ron_straight_n_ohm = $ron_sn
-let ron_straight_p_ohm = $ron_sp
-let ron_cross_n_ohm = $ron_xn
-let ron_cross_p_ohm = $ron_xp
-print ron_straight_n_ohm ron_straight_p_ohm ron_cross_n_ohm ron_cross_p_ohm
-compose straight values $ron_sn $ron_sp
-compose cross values $ron_xn $ron_xp
-compose every values $ron_sn $ron_sp $ron_xn $ron_xp
-let ron_straight_ohm = vecmax(straight)
-let ron_cross_ohm = vecmax(cross)
-let ron_ohm = vecmax(every)
-print ron_straight_ohm ron_cross_ohm ron_ohm
+let ron_ohm = $worst
+print ron_ohm
 
 * run the two changes with the clock stopped after each
 alter vcrossed dc = 0
-alter @itopp[acmag] = 0
-save v(vdd) v(xtop.xcross.straighton) v(xtop.xcross.straightoff) v(xtop.xcross.crosson) v(xtop.xcross.crossoff)
+save v(vdd) v(xtop.xcore.xcross.straighton) v(xtop.xcore.xcross.straightoff) v(xtop.xcore.xcross.crosson) v(xtop.xcore.xcross.crossoff)
 tran 0.05n 3.1u 0 0.25n
 set wr_singlescale
 set wr_vecnames
-wrdata miller.dat v(vdd) v(xtop.xcross.straighton) v(xtop.xcross.straightoff) v(xtop.xcross.crosson) v(xtop.xcross.crossoff)
+wrdata miller.dat v(vdd) v(xtop.xcore.xcross.straighton) v(xtop.xcore.xcross.straightoff) v(xtop.xcore.xcross.crosson) v(xtop.xcore.xcross.crossoff)
 .endc
 .end

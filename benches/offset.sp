@@ -20,15 +20,10 @@ vcross cross 0 0
 
 * circuit, wired as in pga_top
 xbias ibias nbias ncas pbias pcas ptail ntail vdd 0 pga_bias
-xcore tapp tapn outp outn outp outn vocm nbias ncas pbias pcas ptail ntail o1n o1p topn topp vdd 0 pga_core
-xcross o1p o1n topp topn cross vdd 0 pga_cross
+xcore tapp tapn outp outn outp outn vocm nbias ncas pbias pcas ptail ntail cross vdd 0 pga_core
 xladder inp inn outp outn tapp tapn sel3 sel2 sel1 sel0 vdd 0 pga_ladder
 cwnb nbias 0 40f
 cwpb pbias 0 40f
-cwo1n o1n 0 15f
-cwo1p o1p 0 15f
-cwtopn topn 0 15f
-cwtopp topp 0 15f
 
 * 2 pF converter input
 xclp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6

@@ -2,8 +2,7 @@
 
 .subckt pga_top inp inn outp outn vocm ibias clk rst_n gain1 gain0 vdd vss
 xbias ibias nbias ncas pbias pcas ptail ntail vdd vss pga_bias
-xcore tapp tapn outp outn outp outn vocm nbias ncas pbias pcas ptail ntail o1n o1p topn topp vdd vss pga_core
-xcross o1p o1n topp topn crossed vdd vss pga_cross
+xcore tapp tapn outp outn outp outn vocm nbias ncas pbias pcas ptail ntail crossed vdd vss pga_core
 xladder inp inn outp outn tapp tapn sel3 sel2 sel1 sel0 vdd vss pga_ladder
 xctrl clk rst_n gain1 gain0 sel3 sel2 sel1 sel0 crossed vdd vss pga_ctrl
 
@@ -15,8 +14,4 @@ cws2 sel2 vss 20f
 cws1 sel1 vss 20f
 cws0 sel0 vss 20f
 cwcrossed crossed vss 20f
-cwo1n o1n vss 15f
-cwo1p o1p vss 15f
-cwtopn topn vss 15f
-cwtopp topp vss 15f
 .ends pga_top

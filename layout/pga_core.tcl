@@ -4,6 +4,7 @@ set here [file dirname [info script]]
 source [file join $here ota_input.tcl]
 source [file join $here ota_fold.tcl]
 source [file join $here cmfb.tcl]
+source [file join $here cross.tcl]
 
 proc top_rect {layer x1 y1 x2 y2} {
     box [format %.3fum [expr {min($x1, $x2)}]] [format %.3fum [expr {min($y1, $y2)}]] \
@@ -36,8 +37,19 @@ proc top_route {width points} {
     }
 }
 
+# Label a probed net on a narrow riser
+proc top_probe {net x y} {
+    lappend ::labels [list $net $x $y probe]
+    top_rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    label $net c metal3
+}
+
 # Label a net or port
 proc top_label {net x y {port 1}} {
+    if {$port eq "probe"} {
+        top_probe $net $x $y
+        return
+    }
     lappend ::labels [list $net $x $y $port]
     top_rect metal3 [expr {$x - 1}] [expr {$y - 1}] [expr {$x + 1}] [expr {$y + 1}]
     label $net c metal3
@@ -95,13 +107,14 @@ set input [draw_ota_input]
 set fold [draw_ota_fold]
 set cmfb [draw_cmfb]
 set comp [draw_comp]
+set cross [draw_cross]
 
 cellname create pga_core
 load pga_core
 
 # Place the parts
 set fold_x 10.0
-set fold_y 105.0
+set fold_y 125.0
 lassign [dict get $fold size] fold_w fold_h
 set centre [expr {$fold_x + $fold_w / 2}]
 set comp_x [expr {$centre - [lindex [dict get $comp size] 0] / 2}]
@@ -119,6 +132,20 @@ set fold [top_place pga_core_fold xfold $fold_x $fold_y [dict get $fold pins]]
 set comp [top_place pga_core_comp xcomp $comp_x $comp_y [dict get $comp pins]]
 set input [top_place pga_core_input xinput $input_x $input_y [dict get $input pins]]
 set cmfb [top_place pga_core_cmfb xcmfb $cmfb_x $cmfb_y [dict get $cmfb pins]]
+
+# Place the crossing switches on the centre line under the capacitors
+lassign [dict get $cross size] cross_w cross_h
+set cross_x [expr {$centre - $cross_w / 2}]
+set cross_y 5.8
+set cross_probes {}
+foreach net {straighton straightoff crosson crossoff} {
+    dict set cross_probes $net [dict get $cross pins $net]
+}
+set cross [top_place pga_core_cross xcross $cross_x $cross_y [dict get $cross pins]]
+set bus_y [lindex [dict get $cmfb vss] 1]
+if {$cross_y + $cross_h > $bus_y - 1.2} {
+    error "the crossing switches reach the CMFB ground bus"
+}
 
 set right_x [expr {$cmfb_x + $cmfb_w + 8}]
 
@@ -143,6 +170,27 @@ foreach net {outn outp} {
     lassign [dict get $comp $net] x2 y2
     top_route 1.2 [list [list $x1 $y1] [list $x1 $high_y] [list $x2 $high_y] [list $x2 $y2]]
 }
+
+# Join the switches to the first-stage outputs, the plates and the supply
+foreach {net x_side} [list o1n 0 o1p 1] {
+    lassign [dict get $fold $net] x1 y1
+    lassign [dict get $cross $net] x2 y2
+    set x3 [expr {$x_side ? $x2 + 2.0 : $x2 - 2.0}]
+    top_route 1.2 [list [list $x1 $low_y] [list $x1 $y2] [list $x3 $y2]]
+    top_rect metal4 $x3 [expr {$y2 - 0.3}] $x2 [expr {$y2 + 0.3}]
+}
+foreach net {topn topp} {
+    lassign [dict get $comp $net] x1 y1
+    lassign [dict get $cross $net] x2 y2
+    top_rect metal3 [expr {$x1 - 0.6}] $y2 [expr {$x1 + 0.6}] $y1
+    cmfb::via via3 $x1 $y2
+}
+lassign [dict get $fold vdd] x1 y1
+lassign [dict get $cross vdd] x2 y2
+top_route 1.2 [list [list $x1 $y1] [list $x1 $y2] [list [expr {$x2 - 1.0}] $y2]]
+lassign [dict get $cross crossed] x2 y2
+top_rect metal4 [expr {$x2 - 2.0}] [expr {$y2 - 0.3}] $x2 [expr {$y2 + 0.3}]
+top_via3 [expr {$x2 - 2.5}] $y2
 
 # Run cmctl straight across
 lassign [dict get $fold cmctl] x1 y1
@@ -175,15 +223,24 @@ top_via3 $x1 $rail_y
 # Label ports in schematic order
 foreach {net part} {inp input inn input outp fold outn fold sensep cmfb sensen cmfb
                     vocm cmfb nbias fold ncas fold pbias fold pcas fold ptail input
-                    ntail cmfb o1n fold o1p fold topn comp topp comp} {
+                    ntail cmfb} {
     top_label $net {*}[dict get [set $part] $net]
 }
+lassign [dict get $cross crossed] x y
+top_label crossed [expr {$x - 2.5}] $y
 top_label vdd [lindex [dict get $input vdd] 0] $rail_y
 top_label vss $vss_x $bus_y
 
 # Label the probed inner nets
 foreach {net part} {foldn fold foldp fold tail input} {
     top_label xota_$net {*}[dict get [set $part] $net] 0
+}
+foreach net {o1n o1p} {
+    top_label $net {*}[dict get $fold $net] 0
+}
+dict for {net point} $cross_probes {
+    lassign $point x y
+    top_probe xcross_$net [expr {$cross_x + $x}] [expr {$cross_y + $y}]
 }
 
 # Write the GDS before any check, which would drop the resistor marker.

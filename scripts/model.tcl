@@ -6,7 +6,9 @@ set root [file dirname $script_dir]
 source [file join $script_dir fit.tcl]
 
 # Response fit limit
-set fit_limit 100e6
+# Keep the fit under 30 MHz. Up to 100 MHz, the crossed settings at ff_hot
+# fit a third pole in the right half-plane, which a zero then cancels.
+set fit_limit 30e6
 
 # Compression fit limit
 set compression_limit 0.6
