@@ -62,8 +62,19 @@ rrst rst_src trst_n 50
 rg1 gain1_src tgain1 50
 rg0 gain0_src tgain0 50
 
-.include $ROOT/cells/pga_top.spice
-xtop tinp tinn toutp toutn tvocm tibias tclk trst_n tgain1 tgain0 vdd 0 pga_top
+* whole circuit, wired as in pga_top, with the core at the top level so
+* that its inner nets can be probed
+xtbias tibias tnbias tncas tpbias tpcas tptail tntail vdd 0 pga_bias
+xtcore ttapp ttapn toutp toutn toutp toutn tvocm tnbias tncas tpbias tpcas tptail tntail tcrossed vdd 0 pga_core
+xtladder tinp tinn toutp toutn ttapp ttapn tsel3 tsel2 tsel1 tsel0 vdd 0 pga_ladder
+xtctrl tclk trst_n tgain1 tgain0 tsel3 tsel2 tsel1 tsel0 tcrossed vdd 0 pga_ctrl
+ctwnb tnbias 0 40f
+ctwpb tpbias 0 40f
+ctws3 tsel3 0 20f
+ctws2 tsel2 0 20f
+ctws1 tsel1 0 20f
+ctws0 tsel0 0 20f
+ctwcrossed tcrossed 0 20f
 xtclp toutp 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xtcln toutn 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
@@ -100,10 +111,14 @@ print ron_ohm
 
 * run the two changes with the clock stopped after each
 alter vcrossed dc = 0
-save v(vdd) v(xtop.xcore.xcross.straighton) v(xtop.xcore.xcross.straightoff) v(xtop.xcore.xcross.crosson) v(xtop.xcore.xcross.crossoff)
+save v(vdd) v(xtcore.xcross.straighton) v(xtcore.xcross.straightoff) v(xtcore.xcross.crosson) v(xtcore.xcross.crossoff)
 tran 0.05n 3.1u 0 0.25n
 set wr_singlescale
 set wr_vecnames
-wrdata miller.dat v(vdd) v(xtop.xcore.xcross.straighton) v(xtop.xcore.xcross.straightoff) v(xtop.xcore.xcross.crosson) v(xtop.xcore.xcross.crossoff)
+let straighton = v(xtcore.xcross.straighton)
+let straightoff = v(xtcore.xcross.straightoff)
+let crosson = v(xtcore.xcross.crosson)
+let crossoff = v(xtcore.xcross.crossoff)
+wrdata miller.dat v(vdd) straighton straightoff crosson crossoff
 .endc
 .end

@@ -227,17 +227,18 @@ Layout
 
 .. figure:: pga_core_layout.png
 
-   pga_core, 220 by 220 µm.
+   pga_core with its crossing switches, CORE_SIZE.
 
 pga_core is drawn in Magic from the kit's device generators. The input pair is
 common-centroid and interdigitated with dummies, in its own n-well inside a
 p+ ring. The folding and output stage lies below it with its halves mirrored
 about the centre line, and the Miller capacitors sit at the bottom. Every port
 is labelled on met3. The inner bottom Miller unit of each side has its top
-plate on a pin of its own below the capacitors, for the crossing switches.
-The core passes the kit's DRC and matches its schematic in LVS (``signoff run
-signoff/pga-core.toml``). pga_bias, pga_cross and pga_ladder are not drawn,
-and the table above simulates them from their schematics.
+plate on a riser of its own, down to the crossing switches under the
+capacitors, which are mirrored about the centre line with their drives on
+either side. The core passes the kit's DRC and matches its schematic in LVS
+(``signoff run signoff/pga-core.toml``). pga_bias and pga_ladder are not
+drawn, and the table above simulates them from their schematics.
 
 pga_ctrl is placed and routed as a 60 by 60 µm block of sky130_fd_sc_hd cells
 by the kit's OpenROAD flow (``make flow``). At a 50 MHz clock with a 5% derate
@@ -252,8 +253,6 @@ Known limitations
 - The NMOS cascodes of the folding stage leave saturation at the ends of the
   output swing at the sf corner, 1.62 V, 125 °C and low resistors. No row fails
   there (design review row 20).
-- pga_cross, the Miller crossing switches and their drives, is not drawn yet.
-  Its figures come from its schematic with estimated wire loads.
 - While the outputs are clipped, the output common mode leaves vocm by up to
   about CMFALL mV.
 - Noise figures are .noise estimates, and the 1/f noise of the input pair is

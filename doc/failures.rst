@@ -201,3 +201,21 @@ The first pin of each switched Miller unit's top plate sat 0.9 µm below the
 units' met3 bottom plates, under the 1.2 µm that the MIM rules ask between a
 bottom plate and other met3. The pin now sits below the compensation cell.
 
+Finger pitch of the crossing switches
+-------------------------------------
+
+The first layout of the crossing switches shorted both terminals of every
+NMOS gate. The layout script placed the strip vias at the pitch of L + 0.29
+µm, but the kit's generator spreads fingers of L = 0.15 µm to 0.48 µm when a
+device has more than one, because their gate contacts alternate between the
+top and the bottom. The script now takes that pitch, and it straps both
+sides of such a device, since each side holds half of its gate contacts.
+
+Guard-ring met1 of single fingers
+---------------------------------
+
+With met1 on all four sides of its guard ring, the generator draws the ring's
+top and bottom of a single-finger device 0.08 µm from its sides, under the
+0.14 µm of met1 spacing. The drive devices of the crossing switches now take
+met1 on the ring's sides only, where their ties land.
+

@@ -13,12 +13,12 @@ The amplifier is an inverting resistive-feedback stage around a two-stage Miller
             +-----------v------------------------------+------------+
             | pga_core: pga_ota (folded cascode + CS, Miller RC)    |---> outp, outn
  vocm ----->|           pga_cmfb (sense resistors, error pair)     |     2 pF each
-            +-----------^-----------------^--------------^----------+
-                        |         o1n o1p | topn topp    | sel3..sel0
-                        |        pga_cross (crossing     |
-                        |        switches) <- crossed ---+
-                        | nbias ncas pbias pcas ptail    |
- ibias ---> pga_bias ---+ ntail                pga_ctrl -+<--- clk rst_n gain1 gain0
+            |           pga_cross (Miller unit switches)           |
+            +-----------^---------------------^--------^------------+
+                        |             crossed |        | sel3..sel0
+                        | nbias ncas pbias    +--------+
+                        | pcas ptail ntail             |
+ ibias ---> pga_bias ---+                    pga_ctrl -+<--- clk rst_n gain1 gain0
 ```
 
 ## Pins
@@ -117,7 +117,7 @@ The four switches give the same resistance at each corner, because the bench hol
 
 ![pga_core layout](doc/pga_core_layout.png)
 
-pga_core (pga_ota and pga_cmfb, with the Miller capacitors, nulling resistors, sense resistors and bypass capacitors) is drawn by layout/pga_core.tcl from the kit's device generators. The input pair sits at the top in its own n-well on the tail, common-centroid and interdigitated with dummies at the row ends, inside a p+ ring. The folding and output stage is below it, its two halves mirror images about the centre line, and the Miller capacitors (four 27 µm MIM units a side, placed one by one at the array pitch) are at the bottom. The inner bottom unit of each side has no met4 stub to the others, and its top plate leaves on its own pin below the capacitors (`topn`, `topp`). The CMFB stands beside the folding stage, so that `cmctl` runs straight across, and every guard ring of its error pair has a via to a vss lane. Every port, with the first-stage outputs `o1n` and `o1p` that pga_cross switches, and the probed inner nets (`xota_foldp`, `xota_foldn`, `xota_tail`) are labelled on met3 in the top cell. pga_cross is not drawn yet, and it stands in signoff/pending.
+pga_core (pga_ota and pga_cmfb, with the Miller capacitors, nulling resistors, sense resistors and bypass capacitors) is drawn by layout/pga_core.tcl from the kit's device generators. The input pair sits at the top in its own n-well on the tail, common-centroid and interdigitated with dummies at the row ends, inside a p+ ring. The folding and output stage is below it, its two halves mirror images about the centre line, and the Miller capacitors (four 27 µm MIM units a side, placed one by one at the array pitch) are at the bottom. The inner bottom unit of each side has no met4 stub to the others, and its top plate leaves on its own met3 riser below the capacitors. The crossing switches (pga_cross, layout/cross.tcl) sit under the capacitors on the centre line: four transmission gates in columns, mirrored about the vss riser, with each gate's NMOS below its LVT PMOS in one merged n-well, and a drive half on each side, the straight one on the left. Each drive is a row of single-finger devices with their own guard rings and its RC ramp of two res_high_po strips in series at the outer edge. The first-stage outputs come down the core's edges to the switches on met4 lanes of equal length. The CMFB stands beside the folding stage, so that `cmctl` runs straight across, and every guard ring of its error pair has a via to a vss lane. Every port and the probed inner nets (`xota_foldp`, `xota_foldn`, `xota_tail`, `o1n`, `o1p` and the four switch gate lines `xcross_straighton`, `xcross_straightoff`, `xcross_crosson`, `xcross_crossoff`) are labelled on met3 in the top cell.
 
 `signoff run signoff/pga-core.toml` signs the drawn core off on signoff's own extraction, and ends in SIGNOFF PASS.
 
