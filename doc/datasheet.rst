@@ -93,35 +93,48 @@ a transient.
 .. The table below is written by scripts/datasheet.tcl from build/signoff/nisa-pga/spec/values.csv
    and the model bench's logs of the same run. Do not edit it by hand.
 
-The figures come from ``signoff run signoff/nisa-pga.toml`` on commit 5609448,
+The figures come from ``signoff run signoff/nisa-pga.toml`` on commit 469dc4f,
 over the five corners (typical is tt).
 
 ================================== ============================ ======== ======== ======== ======= ========= ==========
 Parameter                          Conditions                   Min      Typ      Max      Unit    Limit     Source
 ================================== ============================ ======== ======== ======== ======= ========= ==========
-Gain error, each code              through the pins and logic   0.06143  0.07528  0.2733   %       ±1        extracted
-Gain error, each setting           at the input pins, untrimmed 0.06143  0.07515  0.2699   %       ±1        extracted
-Gain error, 30 mismatch samples    worst setting                0.03718           0.2531   %       ±1        extracted
-Input offset, sigma                0 dB, 30 mismatch samples             1.63              mV      3         extracted
-Open-loop DC gain                  18 dB ladder and 2 pF        71.68    81.66    83.38    dB      66 min    extracted
-Phase margin, differential loop    0 dB                         79.03    88.79    93.35    deg     55 min    extracted
-Phase margin, common-mode loop     worst setting                53.35    67.13    79.58    deg     50 min    extracted
-Settling to 0.1%, 1 V step         0 dB                         51.83    65.45    85.58    ns      none      extracted
-Settling to 0.1%, 1 V step         6 dB                         65.59    83.8     110.6    ns      200       extracted
-Settling to 0.1%, 1 V step         12 dB                        97.06    125.8    168.8    ns      none      extracted
-Settling to 0.1%, 1 V step         18 dB                        160.9    210.8    286.3    ns      none      extracted
-Settling to 0.1%, 1 V step         6 dB, model                  65.86    83.45    104.2    ns      none      model
-Model against transistors          6 dB settling time                    0.4148            %       15 at tt  model
-Slew rate, differential            0 dB, 1.2 V step             30.01    35.44    40.71    V/µs    none      extracted
-Input noise density, 1 MHz         18 dB (.noise estimate)      10.71    12.73    15.2     nV/√Hz  18        extracted
-Input noise density, 1 MHz         0 dB (.noise estimate)       21.31    25.21    30.14    nV/√Hz  none      extracted
-Output noise over the gain         18 dB, 1 kHz to 10 MHz                30.92             µVrms   60        extracted
-THD                                12 dB, 1.2 Vpp, 100 kHz               -86.59            dBc     -66       extracted
-Output swing, differential         0 dB, 90% of the slope       1.78     2.812    3.101    Vpp     none      extracted
-Output clipping level              0 dB, positive               1.263    1.532    1.62     V       none      extracted
-Output common mode                 vocm at 0.9 V                0.8916   0.8942   0.9002   V       none      extracted
-Start-up to 20 mV of vocm          worst of three starts        0.09604  0.1104   0.1355   µs      5         extracted
-Supply power                       at rest                               4.354             mW      4.7       extracted
+Gain error, each code              through the pins and logic   0.06356  0.0715   0.2218   %       ±1        extracted
+Gain error, each setting           at the input pins, untrimmed 0.06356  0.0715   0.2218   %       ±1        extracted
+Gain error, 30 mismatch samples    worst setting                0.03139           0.5161   %       ±1        extracted
+Input offset, sigma                0 dB, 30 mismatch samples             2.072             mV      3         extracted
+Open-loop DC gain                  18 dB ladder and 2 pF        72.76    82.06    83.06    dB      66 min    extracted
+Phase margin, differential loop    0 dB                         77.94    86.79    89.63    deg     55 min    extracted
+Phase margin, differential loop    6, 12 and 18 dB, worst       66.63    68.33    69.34    deg     55 min    extracted
+Phase margin, common-mode loop     worst setting                60.51    72.36    82.7     deg     50 min    extracted
+Settling to 0.1%, 1 V step         0 dB                         53.16    66.96    85.49    ns      200       extracted
+Settling to 0.1%, 1 V step         6 dB                         66.65    85.21    110.4    ns      200       extracted
+Settling to 0.1%, 1 V step         12 dB, units crossed         36.6     56.25    71.84    ns      200       extracted
+Settling to 0.1%, 1 V step         18 dB, units crossed         74.45    98.38    135.6    ns      200       extracted
+Sampling error, 200 ns track       0 dB, 100 Ω and 2 pF         5.2e-08  1.3e-06  1.3e-06  %       0.1       extracted
+Sampling error, 200 ns track       6 dB, 100 Ω and 2 pF         2e-07    8.2e-07  1.5e-05  %       0.1       extracted
+Sampling error, 200 ns track       12 dB, 100 Ω and 2 pF        4e-09    6.9e-07  3.9e-06  %       0.1       extracted
+Sampling error, 200 ns track       18 dB, 100 Ω and 2 pF        6.5e-07  2.4e-06  0.00041  %       0.1       extracted
+Overload recovery to 0.1%          0 dB, from twice full scale  81.41    105.3    114.3    ns      none      extracted
+Overload recovery to 0.1%          6 dB, from twice full scale  98.32    122.7    141.7    ns      none      extracted
+Overload recovery to 0.1%          18 dB, from twice full scale 95.5     130.9    183.7    ns      none      extracted
+Settling to 0.1%, 1 V step         6 dB, model                  66.19    84.14    105.3    ns      none      model
+Settling to 0.1%, 1 V step         18 dB, model                 78.41    102      129.9    ns      none      model
+Model against transistors          6 dB settling time                    1.26              %       15 at tt  model
+Model against transistors          18 dB settling time                   3.641             %       none      model
+Slew rate, differential, rising    0 dB, 2.4 V step             31.95    36.02    40.26    V/µs    none      extracted
+Slew rate, differential, falling   0 dB, 2.4 V step             31.96    36.03    40.26    V/µs    none      extracted
+Slew rate, differential, rising    18 dB, 2.4 V step            46.1     61.47    71.1     V/µs    none      extracted
+Slew rate, differential, falling   18 dB, 2.4 V step            46.04    61.44    71.07    V/µs    none      extracted
+Input noise density, 1 MHz         18 dB (.noise estimate)      10.47    12.44    14.87    nV/√Hz  18        extracted
+Input noise density, 1 MHz         0 dB (.noise estimate)       20.89    24.71    29.61    nV/√Hz  none      extracted
+Output noise over the gain         18 dB, 1 kHz to 10 MHz                35                µVrms   60        extracted
+THD                                12 dB, 1.2 Vpp, 100 kHz               -89.04            dBc     -66       extracted
+Output swing, differential         0 dB, 90% of the slope       2.027    3        3.122    Vpp     none      extracted
+Output clipping level              0 dB, positive               1.305    1.57     1.617    V       none      extracted
+Output common mode                 vocm at 0.9 V                0.8917   0.8993   0.9061   V       none      extracted
+Start-up to 20 mV of vocm          worst of four starts         0.05941  0.07222  0.08254  µs      5         extracted
+Supply power                       at rest                               4.345             mW      4.7       extracted
 ================================== ============================ ======== ======== ======== ======= ========= ==========
 
 .. end characteristics

@@ -380,21 +380,14 @@ proc draw_cross {} {
     lassign [dict get $left off] off_x off_y
     lassign [dict get $right on] xon_x xon_y
     lassign [dict get $right off] xoff_x xoff_y
-    foreach column [list $straight_n $straight_p] {
+    foreach column [list $straight_n $straight_p $cross_n $cross_p] \
+            gate_on [list $on_y $on_y $xon_y $xon_y] gate_off [list $off_y $off_y $xoff_y $xoff_y] {
         set x [dict get $column ngate]
-        cross::riser $x $on_y [dict get $column low]
-        cross::tap $x $on_y
+        cross::riser $x $gate_on [dict get $column low]
+        cross::tap $x $gate_on
         set x [dict get $column pgate]
-        cross::riser $x $off_y [dict get $column pgate_y]
-        cross::tap $x $off_y
-    }
-    foreach column [list $cross_n $cross_p] {
-        set x [dict get $column ngate]
-        cross::riser $x $xon_y [dict get $column low]
-        cross::tap $x $xon_y
-        set x [dict get $column pgate]
-        cross::riser $x $xoff_y [dict get $column pgate_y]
-        cross::tap $x $xoff_y
+        cross::riser $x $gate_off [dict get $column pgate_y]
+        cross::tap $x $gate_off
     }
     cross::bus $on_y $on_x [dict get $straight_p ngate]
     cross::bus $off_y $off_x [dict get $straight_p pgate]

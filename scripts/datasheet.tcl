@@ -129,7 +129,11 @@ proc number {value} {
     if {$value eq ""} {
         return ""
     }
-    return [format %.4g $value]
+    set text [format %.4g $value]
+    if {[string length $text] > 8} {
+        set text [format %.2g $value]
+    }
+    return $text
 }
 
 # Build the table

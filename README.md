@@ -45,73 +45,64 @@ A new code reaches the selects on the fourth rising clock edge after it is appli
 
 ## Results
 
-Every figure below comes from `signoff run signoff/nisa-pga.toml` on the committed design (the CI run), with pga_core simulated from its extracted layout (the Core column) and pga_bias, pga_ladder and pga_ctrl from their schematics (they are not drawn). signoff words each row as "met on the schematic" because those three blocks have no layout. Each figure is the worst over the five corners unless a corner is named. Gain figures divide by the voltage measured at the input pins.
+Every figure below comes from `signoff run signoff/nisa-pga.toml` on the committed design (the CI run). pga_core, with its crossing switches, is simulated from its extracted layout, and pga_bias, pga_ladder and pga_ctrl from their schematics, because they are not drawn yet. signoff therefore words each row as "met on the schematic". Each figure is the worst over the five corners unless a corner is named. Gain figures divide by the voltage measured at the input pins.
 
-| Row | Limit | Worst | Where | Bench | Core |
-|---|---|---|---|---|---|
-| Gain error, whole circuit, four codes through the logic | ≤ 1% | 0.27% | ss_hot | function | extracted |
-| Start-up to 20 mV of vocm, worst of three starts | ≤ 5 µs | 0.14 µs | ss_cold | startup | extracted |
-| Open-loop DC gain, 18 dB ladder and 2 pF | ≥ 66 dB | 71.7 dB | ss_hot | loop | extracted |
-| Phase margin, differential loop at 0 dB | ≥ 55° | 79.0° | ff_hot | stab | extracted |
-| Phase margin, common-mode loop, worst setting | ≥ 50° | 53.4° | ff_hot | stab | extracted |
-| Settling of a 1 V step at 6 dB to 0.1% | ≤ 200 ns | 111 ns | ss_hot | settle | extracted |
-| Input-referred noise at 1 MHz, 18 dB (.noise estimate) | ≤ 18 nV/√Hz | 15.2 nV/√Hz | ss_hot | noise | extracted |
-| Gain error at the four settings | ≤ 1% | 0.27% | ss_hot | gain | extracted |
-| Input offset sigma at 0 dB, 30 mismatch samples | ≤ 3 mV | 1.63 mV | tt | offset | extracted |
-| Power at rest | ≤ 4.7 mW | 4.35 mW | tt | startup | extracted |
-| THD at 1.2 Vpp, 100 kHz, 12 dB (stretch) | ≤ -66 dBc | -86.6 dBc | tt | thd | extracted |
-| Output noise 1 kHz to 10 MHz over the gain (stretch, .noise estimate) | ≤ 60 µVrms | 30.9 µVrms | tt | noise | extracted |
-| Differential output swing at 0 dB | printed | 1.78 Vpp | ss_hot | swing | extracted |
-| Model's 6 dB settling time against the transistors' | ≤ 15% | 0.41% | tt | model | extracted |
-
-The project adds five rows of its own in the same run. The first three come from the loop bench, which reads the folding nodes and the tail at labelled nets of the extracted core and takes V_DS,sat from replica devices. The fourth is the gain bench over 30 mismatch samples, and the fifth the model bench's own .noise run, whose figure becomes the model's noise parameter.
-
-| Row | Limit | Worst | Where | Core |
+| Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
-| Tail V_SD above its V_DS,sat at 0 dB | ≥ 0 mV | 221 mV | ss_cold | extracted |
-| Input pair V_SD above its V_DS,sat at 0 dB | ≥ 0 mV | 345 mV | ff_hot | extracted |
-| Folding pole over the OTA's unity-gain frequency | ≥ 3 | 3.80 | ss_cold | extracted |
-| Gain error of 30 mismatch samples at 18 dB | ≤ 1% | 0.25% | tt, sample 24 | extracted |
-| Model's input noise parameter at 1 MHz and 18 dB (.noise estimate) | ≤ 18 nV/√Hz | 15.2 nV/√Hz | ss_hot | extracted |
+| Gain error, whole circuit, four codes through the logic | ≤ 1% | 0.222% | ff_hot | function |
+| Start-up to 20 mV of vocm, worst of four starts | ≤ 5 µs | 0.0825 µs | ss_cold | startup |
+| Open-loop DC gain, 18 dB ladder and 2 pF | ≥ 66 dB | 72.8 dB | ff_hot | loop |
+| Phase margin, differential loop at 0 dB | ≥ 55° | 77.9° | ff_hot | stab |
+| Phase margin, common-mode loop, worst setting | ≥ 50° | 60.5° | ff_hot | stab |
+| Settling of a 1 V step at 6 dB to 0.1% | ≤ 200 ns | 110 ns | ss_hot | settle |
+| Input-referred noise at 1 MHz, 18 dB (.noise estimate) | ≤ 18 nV/√Hz | 14.9 nV/√Hz | ss_hot | noise |
+| Gain error at the four settings | ≤ 1% | 0.222% | ff_hot | gain |
+| Input offset sigma at 0 dB, 30 mismatch samples | ≤ 3 mV | 2.07 mV | tt | offset |
+| Power at rest | ≤ 4.7 mW | 4.34 mW | tt | startup |
+| THD at 1.2 Vpp, 100 kHz, 12 dB (stretch) | ≤ -66 dBc | -89.0 dBc | tt | thd |
+| Output noise 1 kHz to 10 MHz over the gain (stretch, .noise estimate) | ≤ 60 µVrms | 35.0 µVrms | tt | noise |
+| Differential output swing at 0 dB | printed | 2.03 Vpp | ss_hot | swing |
+| Model's 6 dB settling time against the transistors' | ≤ 15% | 1.26% | tt | model |
 
-Three more own rows, stretch rows that gate nothing, print the settling time of the same 1 V step at 0, 12 and 18 dB from the settle_gains bench, which loads each code through the pins. A fourth stretch row, model_settle_18db, holds the model's 18 dB settling time within 15% of the transistors' at tt. doc/sweep_settling.rst gives their figures at the five corners from `signoff sim`, and the step at 18 dB takes longer than 200 ns at four of them.
+The locked words of the startup row still say three starts, while the bench now has four (see below).
 
-Four own rows load the outputs as the converter does. The sample bench connects each output through a sampling switch to a 2 pF cap_mim_m3_1, with no other load, and resets the capacitor to the 0.9 V vocm source between samples. The switch is a transmission gate of nfet_01v8 (90/0.15 µm) and pfet_01v8 (270/0.15 µm), at most 97 Ω at tt, 155 Ω at ss_hot and 41 Ω at ff_hot over the output range. Each 250 ns cycle tracks for 200 ns and resets for 42 ns, with 2 ns of non-overlap and 1 ns edges. At each gain, with the input held at a 0.5 V differential output, the switch is first held closed for at least 0.9 µs to give the static output, and three samples follow. Each row takes the worst of its three samples, read as the switch starts to open, against the static output, and must be within 0.1% at every corner. `signoff sim signoff/nisa-pga.toml sample` at the five corners (extracted core) gives the figures below. At 18 dB and ss_hot, the sampled voltage is within about 3% of the static output 10 ns after the switch closes, and the rest decays with the closed loop's time constant of about 41 ns.
+The project adds rows of its own in the same run. They gate like the rows above, except the three stretch rows at the end.
 
-| Row | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| sample_0db | < 0.001% | < 0.001% | < 0.001% | < 0.001% | < 0.001% |
-| sample_6db | < 0.001% | < 0.001% | < 0.001% | < 0.001% | < 0.001% |
-| sample_12db | < 0.001% | < 0.001% | 0.0014% | < 0.001% | < 0.001% |
-| sample_18db | 0.0045% | 0.0042% | 0.027% | < 0.001% | 0.010% |
+| Row | Limit | Worst | Where | Bench |
+|---|---|---|---|---|
+| Tail V_SD above its V_DS,sat at 0 dB | ≥ 0 mV | 222 mV | ss_cold | loop |
+| Input pair V_SD above its V_DS,sat at 0 dB | ≥ 0 mV | 394 mV | ff_hot | loop |
+| Folding pole over the OTA's unity-gain frequency, worst setting | ≥ 3 | 3.90 | ss_cold | loop |
+| Differential phase margin at 6, 12 and 18 dB | ≥ 55° | 66.6° | ff_hot | stab |
+| Gain error of 30 mismatch samples, worst setting | ≤ 1% | 0.516% | tt, sample 5 | gain |
+| Settling of a 1 V step at 0 dB | ≤ 200 ns | 85.5 ns | ss_hot | settle_gains |
+| Settling of a 1 V step at 12 dB, units crossed | ≤ 200 ns | 71.8 ns | ss_cold | settle_gains |
+| Settling of a 1 V step at 18 dB, units crossed | ≤ 200 ns | 136 ns | ss_hot | settle_gains |
+| Sampling error after a 200 ns track, 0 dB | ≤ 0.1% | < 0.001% | tt | sample |
+| Sampling error after a 200 ns track, 6 dB | ≤ 0.1% | < 0.001% | ss_hot | sample |
+| Sampling error after a 200 ns track, 12 dB | ≤ 0.1% | < 0.001% | ss_hot | sample |
+| Sampling error after a 200 ns track, 18 dB | ≤ 0.1% | < 0.001% | ss_hot | sample |
+| On-resistance of a crossing switch (replica at the core's o1 level) | ≤ 150 Ω | 122 Ω | ss_hot | miller |
+| Break before make of the crossing switches, clock stopped | ≥ 0.1 ns | 1.25 ns | ff_hot | miller |
+| Time a switched unit floats during a change | ≤ 10 ns | 3.01 ns | ss_cold | miller |
+| Switch pairs in the wrong state after the clock stops | 0 | 0 | all | miller |
+| Model's input noise parameter at 1 MHz and 18 dB (.noise estimate) | ≤ 18 nV/√Hz | 14.9 nV/√Hz | ss_hot | model |
+| Overload recovery to 0.1%, 0 dB (stretch) | ≤ 500 ns | 114 ns | ss_hot | overload |
+| Overload recovery to 0.1%, 6 dB (stretch) | ≤ 500 ns | 142 ns | ss_hot | overload |
+| Overload recovery to 0.1%, 18 dB (stretch) | ≤ 500 ns | 184 ns | ss_hot | overload |
+| Model's 18 dB settling time against the transistors' (stretch) | ≤ 15% | 3.64% | tt | model |
 
-Three own stretch rows time the recovery from an overload in the overload bench, at 0, 6 and 18 dB into the usual 2 pF. The input is held for 500 ns at twice full scale (2 V differential divided by the gain, with 1 V of differential output taken as full scale), which clips both outputs, and then returns to the level of a 0.5 V differential output of the same sign. Each row is the time from the input's return until the output stays within 0.1% of its final value, against 500 ns (two converter cycles). While the outputs are clipped, the output common mode falls, because the side whose driver is cut off is pulled low by its NMOS load. The bench prints that fall (`overload_cm_drop_mv`, the average over the last 100 ns of the overload against the common mode before it), which has no row. At ff_cold the common mode rises instead, and the fall is printed as a negative figure. The figures are from `signoff sim signoff/nisa-pga.toml overload` at the five corners (extracted core).
+The loop bench reads the folding nodes and the tail at labelled nets of the extracted core and takes V_DS,sat from replica devices. It measures the folding pole at every setting against the larger of the 0 dB crossing and the dominant-pole asymptote at 1 MHz, because the nulling resistor holds the crossing up at the straight settings while the crossed ones double the asymptote. The settle_gains bench loads each code through the pins before its step.
 
-| Figure | Gain | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|
-| Recovery | 0 dB | 99 ns | 110 ns | 124 ns | 87 ns | 111 ns |
-| Recovery | 6 dB | 116 ns | 130 ns | 149 ns | 98 ns | 102 ns |
-| Recovery | 18 dB | 256 ns | 251 ns | 332 ns | 199 ns | 286 ns |
-| Common-mode fall | 0 dB | 13 mV | 119 mV | 140 mV | -101 mV | 103 mV |
-| Common-mode fall | 6 dB | 34 mV | 128 mV | 151 mV | -56 mV | 133 mV |
-| Common-mode fall | 18 dB | 24 mV | 64 mV | 66 mV | -14 mV | 59 mV |
+The sample bench drives the converter's sampling capacitor as it is. Each output connects through a transmission gate of nfet_01v8 (90/0.15 µm) and pfet_01v8 (270/0.15 µm), at most 155 Ω over the output range, to a 2 pF cap_mim_m3_1 with no other load, and a smaller gate resets the capacitor to the 0.9 V vocm source between samples. Each 250 ns cycle tracks for 200 ns and resets for 42 ns, with 2 ns of non-overlap and 1 ns edges. At each gain, with the input held at a 0.5 V differential output, the switch is first held closed for at least 0.9 µs to give the static output, and three samples follow. Each row takes the worst of its three samples, read as the switch starts to open, against the static output. The output falls by about half when the switch closes, but the capacitor is within a few percent 10 ns later, and only that remainder decays with the closed loop's time constant.
 
-The startup bench compares each copy's output common mode with its own vocm pin, not with a fixed 0.9 V, so that the startup row holds for any vocm. It also has a fourth start, in which two pfet_01v8 pull-ups hold both outputs at VDD until 1 µs, so that the ladder holds the OTA inputs high and the first stage starts cut off. The startup row is the worst of the four starts. `signoff sim signoff/nisa-pga.toml startup` gives 0.111 µs at tt, 0.140 µs at ss_cold, 0.121 µs at ss_hot, 0.100 µs at ff_cold and 0.097 µs at ff_hot (extracted core). The fourth start is the slowest at every corner but ff_cold, where the start from preset outputs is slower by 0.2 ns. The table above still gives the three-start figure of the CI run.
+The overload bench holds the input for 500 ns at twice full scale (2 V differential divided by the gain, with 1 V of differential output taken as full scale), which clips both outputs, and then returns it to the level of a 0.5 V differential output of the same sign. Each row is the time from the input's return until the output stays within 0.1% of its final value. While the outputs are clipped, the output common mode falls, because the side whose driver is cut off is pulled low by its NMOS load. The bench prints that fall as `overload_cm_drop_mv` (the average over the last 100 ns of the overload against the common mode before it), which has no row. It reaches 129 mV at ss_hot, and at ff_cold the common mode rises instead.
 
-The rows of the logic bench and the logic flow are met (see Gain register below). The three planted faults of this configuration are caught: the 6 and 12 dB selects swapped in pga_ladder (gain row), the tail bias diode at twice its width, which halves the tail current (model_noise row), and a code that loads on one sample in pga_ctrl (logic row). The run ends in SIGNOFF PASS. `signoff/pending`, which CI prints, holds one row of the project's own: the settle_18db stretch row, missed after three recorded attempts (doc/failures.rst). doc/datasheet.rst gives the minimum, typical and maximum of each figure over the five corners from the same run.
+The startup bench compares each copy's output common mode with its own vocm pin, so that the row holds for any vocm. Its fourth start holds both outputs at VDD with two pfet_01v8 pull-ups until 1 µs, so that the ladder holds the OTA inputs high and the first stage starts cut off, and the folding sinks on `nbias` alone then carry less than the PMOS loads, so that the CMFB can raise the first-stage outputs.
 
-`signoff run signoff/nisa-pga.toml --release` and `signoff run signoff/pga-core.toml --release`, run on commit 5609448 with the same figures, also end in SIGNOFF PASS. signoff judges its own rows, so the pending settle_18db row (286 ns at ss_hot against 200 ns, a stretch row that gates nothing) does not enter its verdict. doc/datasheet.rst and doc/failures.rst explain that figure.
+The miller bench checks the crossing switches. Its first part reads the on-resistance of a replica of one switch (the same two devices, on) with 1 A of AC current at 1 kHz, held at the level that the circuit's operating point gives o1n or o1p in each state, because the drawn switches have no port on their terminals. Its second part runs the whole circuit through the codes 00 to 10 and back to 00, with the clock stopped for 1.1 µs right after the fourth edge loads each code, and probes the four gate lines of the drawn switches. The script takes the gap from the time the old pair is fully off (NMOS gate under 10% of VDD and PMOS gate over 90%) to the time the new pair starts to conduct, and counts the pairs that are not fully on or fully off as they should be at the end of each stop.
 
-The `miller` bench (benches/miller.sp, with scripts/miller.tcl) checks the switches of pga_cross, which cross one Miller unit of each side at 12 and 18 dB. Its first part places pga_bias, pga_core, pga_cross and pga_ladder at the top level at 18 dB, drives 1 A of AC current at 1 kHz into each top plate with the crossing input held low and then high, and takes the voltage across the switch that is on as its resistance. Its second part runs the whole pga_top through the codes 00 to 10 and back to 00, with the clock stopped for 1.1 µs right after the fourth edge loads each code. The script takes the gap from the time the old pair is fully off (NMOS gate under 10% of VDD and PMOS gate over 90%) to the time the new pair starts to conduct, and counts the pairs that are not fully on or fully off as they should be at the end of each stop. The figures below come from `signoff sim signoff/nisa-pga.toml miller --corner CORNER` at each corner, with pga_core extracted and the other blocks from their schematics. The bench is not yet part of a recorded `signoff run`, and each corner takes about one minute.
-
-| Row | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
-|---|---|---|---|---|---|---|
-| miller_ron, worst on-resistance of the four switches at 18 dB | ≤ 150 Ω | 79.6 Ω | 121.8 Ω | 61.9 Ω | 100.6 Ω | 50.8 Ω |
-| miller_break, smaller gap of the two changes | ≥ 0.1 ns | 0.57 ns | 0.50 ns | 0.84 ns | 0.18 ns | 0.53 ns |
-| miller_float, longer gap, while the unit floats | ≤ 10 ns | 0.58 ns | 0.55 ns | 0.89 ns | 0.18 ns | 0.58 ns |
-| miller_state, pairs in the wrong state after the stops | 0 | 0 | 0 | 0 | 0 | 0 |
-
-The four switches give the same resistance at each corner, because the bench holds both sides at the same level. The gap at ff_hot is the closest of these figures to its limit.
+The rows of the logic bench and the logic flow are met (see Gain register below). The three planted faults of this configuration are caught: the 6 and 12 dB selects swapped in pga_ladder (gain row), the tail bias diode at twice its width, which halves the tail current (model_noise row), and a code that loads on one sample in pga_ctrl (logic row). The run ends in SIGNOFF PASS, and `signoff/pending`, which CI prints, lists nothing. doc/datasheet.rst gives the minimum, typical and maximum of each figure over the five corners from the same run.
 
 ## Drawn core
 
@@ -125,14 +116,14 @@ pga_core (pga_ota and pga_cmfb, with the Miller capacitors, nulling resistors, s
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | 0 errors |
 | LVS, Magic and netgen | match |
-| Open-loop gain of the extracted core, 18 dB ladder and 2 pF (limit ≥ 66 dB) | 71.7 dB at ss_hot |
+| Open-loop gain of the extracted core, 18 dB ladder and 2 pF (limit ≥ 66 dB) | 72.8 dB at ff_hot |
 | Planted layout fault (the pair's n-well joined to the supply well) | caught by LVS |
-| Area | 48,400 µm² (220 by 220 µm) |
-| Wiring capacitance | 3,159 fF |
+| Area | 52,795 µm² (220 by 240 µm) |
+| Wiring capacitance | 3,549 fF |
 
-The whole-circuit configuration simulates `build/layout/pga_core.spice`, written by `make extract`. It is Magic's extraction of the same layout with its parallel fingers merged (47 devices for 566), which runs the transient benches near four times faster. Fingers are merged when they share the model, W, L and all four nets, with source and drain in either order. Each merged transistor gets the finger count as m and mult, and its ad, as, pd and ps are the sums of its fingers' drain and source junctions divided by that count. The junction area and perimeter on every net are therefore those of the unmerged extraction, which match signoff's own extraction net by net. Resistors, MIM capacitors and the 3,159 fF of wiring capacitance are kept as extracted.
+The whole-circuit configuration simulates `build/layout/pga_core.spice`, written by `make extract`. It is Magic's extraction of the same layout with its parallel fingers merged (75 devices for 642 fingers), which runs the transient benches near four times faster. Fingers are merged when they share the model, W, L and all four nets, with source and drain in either order. Each merged transistor gets the finger count as m and mult, and its ad, as, pd and ps are the sums of its fingers' drain and source junctions divided by that count. The junction area and perimeter on every net are therefore those of the unmerged extraction, which match signoff's own extraction net by net. Resistors, MIM capacitors and the 3,549 fF of wiring capacitance are kept as extracted.
 
-Note that the figures under Results were simulated before this merge was corrected. Magic's own merge had copied one finger's junctions to all of them, which gave the first-stage and second-stage outputs 10 to 14% too little junction area, `cmctl` 22% and the CMFB common source 52% too much, and the tail 4.6 times its drawn junction area through its shorted dummies. Those figures have not been rerun with the corrected netlist.
+Magic's own merge had copied one finger's junctions to all of them, which gave the first-stage and second-stage outputs 10 to 14% too little junction area, `cmctl` 22% and the CMFB common source 52% too much, and the tail 4.6 times its drawn junction area through its shorted dummies. Every figure under Results comes from the corrected netlist.
 
 ## Real-number model
 
@@ -142,17 +133,13 @@ The `model` bench (`signoff sim signoff/nisa-pga.toml model --corner CORNER`, sc
 
 | Figure (signoff run, extracted core) | tt | Worst corner |
 |---|---|---|
-| Model settling against the transistors, 6 dB | 0.41% (83.5 against 83.8 ns) | 7.9% at ff_hot (not a limit there) |
-| Slew rate, differential | 35.4 V/µs | 30.0 V/µs at ss_hot |
-| Input noise at 18 dB, 1 MHz | 12.7 nV/√Hz | 15.2 nV/√Hz at ss_hot |
+| Model settling against the transistors, 6 dB | 1.3% (84.1 against 85.2 ns) | 6.7% at ff_hot (not a limit there) |
+| Model settling against the transistors, 18 dB | 3.6% (102.0 against 98.4 ns) | 7.5% at ff_hot |
+| Slew rate at 0 dB, either edge | 36.0 V/µs | 32.0 V/µs at ss_cold |
+| Slew rate at 18 dB, units crossed, either edge | 61.5 V/µs | 46.0 V/µs at ss_hot |
+| Input noise at 18 dB, 1 MHz | 12.4 nV/√Hz | 14.9 nV/√Hz at ss_hot |
 
-The slew rate in this table is the older figure, the average of both edges of a 1.2 V step at 0 dB. `signoff sim signoff/nisa-pga.toml model --corner tt`, with the corrected extraction and before the compensation was switched at 12 and 18 dB, prints these figures.
-
-| Figure (signoff sim at tt, extracted core) | Value |
-|---|---|
-| Model settling against the transistors, 6 dB | 1.8% (82.2 against 83.8 ns) |
-| Model settling against the transistors, 18 dB | 3.0% (217.2 against 210.8 ns) |
-| Slew rate at 0, 6, 12 and 18 dB, both edges | 36.8, 38.3, 38.9 and 34.7 V/µs |
+The two edges of each step agree within 0.1% at every corner, so the NMOS loads do not limit the falling edge at this swing. The crossed settings slew 1.4 to 1.8 times faster than the straight ones. The model fits the closed-loop response up to 30 MHz, since a fit up to 100 MHz put a third pole in the right half-plane at the crossed settings at ff_hot.
 
 `make model-records RECORD=1` runs the records too long for the transistors and writes doc/model_records.rst with its plots: the parameters at the five corners, the settling of all four gains with and without input noise, and a 65,536-point THD record at 12 dB. The model's THD there is -103.2 dBc against the transistors' -86.6 dBc, because its distortion is the static compression at DC and leaves out the fall of the loop gain at 100 kHz. With input noise, the 18 dB output never stays in the 0.1% band for long, so that record gives the last excursion (about 454 ns) rather than a settling time.
 
