@@ -157,7 +157,7 @@ rows give the error at the end of a 200 ns track against the static output.
 When the input exceeds full scale, both outputs clip and the output common
 mode moves, because the side whose driver is cut off is pulled toward vss by
 its NMOS load and the CMFB loses its hold on it. The fall reaches about
-CMFALL mV at ss_hot (overload bench). The common mode returns with the
+129 mV at ss_hot, 6 dB (overload bench, signoff run). The common mode returns with the
 differential output, within the overload recovery times in the table, so no
 clamp is fitted. If your converter samples during an overload, expect a
 common-mode error of that size.
@@ -240,7 +240,7 @@ Layout
 
 .. figure:: pga_core_layout.png
 
-   pga_core with its crossing switches, CORE_SIZE.
+   pga_core with its crossing switches, 220 by 240 µm.
 
 pga_core is drawn in Magic from the kit's device generators. The input pair is
 common-centroid and interdigitated with dummies, in its own n-well inside a
@@ -267,6 +267,6 @@ Known limitations
   output swing at the sf corner, 1.62 V, 125 °C and low resistors. No row fails
   there (design review row 20).
 - While the outputs are clipped, the output common mode leaves vocm by up to
-  about CMFALL mV.
+  about 130 mV.
 - Noise figures are .noise estimates, and the 1/f noise of the input pair is
   not chopped.

@@ -343,12 +343,13 @@ pga_core through ``signoff sim signoff/nisa-pga.toml`` or ``signoff run``.
      - serious
      - The top plates are switched, between o1n and o1p (0.59 V at ss_cold
        to 1.09 V at ff_cold), by an nfet_01v8 of 50/0.15 µm beside a
-       pfet_01v8_lvt of 100/0.35 µm, at most RON_MAX Ω at the worst corner.
+       pfet_01v8_lvt of 100/0.35 µm, at most 122 Ω at the worst corner (ss_hot).
        Each pair of gates turns off at once and on after its own RC ramp,
        from ``crossed`` of pga_ctrl, so a stopped clock leaves the drives
        to finish alone.
-     - miller bench: on-resistance of each switch, break before make and
-       the state with the clock stopped after the loading edge, at five
+     - miller bench: on-resistance of a replica of the switch at the
+       core's o1 level, and break before make and the state of the drawn
+       switches with the clock stopped after the loading edge, at five
        corners; miller_ron, miller_break, miller_float and miller_state rows
    * - 26
      - Halving the differential compensation doubles the OTA's unity-gain
@@ -358,9 +359,10 @@ pga_core through ``signoff sim signoff/nisa-pga.toml`` or ``signoff run``.
      - The loop bench now measures the folding pole at every setting
        against the larger of the 0 dB crossing and the dominant-pole
        asymptote taken at 1 MHz, and the row takes the worst. The crossed
-       settings keep 6.6 to 8.5, because the asymptote rises 1.7 times and
-       the nulling resistor no longer holds the crossing up. The worst is
-       FOLD_MIN at 0 dB (extracted), so the cascodes were left as they are.
+       settings keep 6.6 to 8.6 at the five corners, because the asymptote
+       rises about 1.7 times and the nulling resistor no longer holds the
+       crossing up. The worst is
+       3.90 at ss_cold and 0 dB (extracted), so the cascodes were left as they are.
      - loop bench, fold_ratio_g0 to fold_ratio_g3; fold_pole row
    * - 27
      - The model has one slew rate, from 0 dB. Crossed, the differential
@@ -374,15 +376,18 @@ pga_core through ``signoff sim signoff/nisa-pga.toml`` or ``signoff run``.
        model's 18 dB step against the transistors')
    * - 28
      - The common-mode margin was 53.35° at ff_hot (extracted), 3.35° over
-       its limit. Two poles of the CMFB path cost it: the error pair's
-       gate (0.69 pF) on the bypassed sense node, a doublet at 4.6 and
-       7.8 MHz that took about 10°, and the branch-load node ``db``, where
-       1.2 pF of the 3:1 mirror put a pole near 80 MHz that took about 12°.
+       its limit. By hand from the operating point at ff_hot, two parts of
+       the CMFB path cost the most: the error pair's gate (0.69 pF) on the
+       bypassed sense node, a pole and zero at 4.6 and 7.8 MHz worth about
+       10° at the crossover, and the branch-load node ``db``, where 1.2 pF
+       of the 3:1 mirror put a pole near 80 MHz worth about 12°.
      - serious
      - The error pair is 75/0.5 µm (150/1 before) and the branch loads and
-       mirror L = 0.75 µm (45 and 135 µm, from 60 and 180 at 1 µm). The
-       switches and the wider sinks take back about 4°. pm_cm is PM_CM_WORST°
-       at its worst corner (extracted).
+       mirror L = 0.75 µm (45 and 135 µm, from 60 and 180 at 1 µm). On the
+       schematic at ff_hot the margin went from 55.6° (with the switches)
+       to 60.6° with the pair and 65.7° with the loads, and back to 63.2°
+       with the resized sinks of row 31. pm_cm is 60.5° at its worst
+       corner, ff_hot (extracted, from 53.35°).
      - stab bench at every setting; pm_cm row
    * - 29
      - ``make sim`` failed on a fresh clone, because the whole-circuit
@@ -400,9 +405,11 @@ pga_core through ``signoff sim signoff/nisa-pga.toml`` or ``signoff run``.
      - The ``ncas`` diode xmn2 is 1.2/1.4 µm (1/1.4 before), about 50 mV
        lower, and the output drivers are 96/1 µm (72/1 before), which lifts
        the first-stage output 74 mV at ss_hot. A0 is 77.7, 77.0 and 75.9 dB
-       (extracted), 1.7 dB apart.
+       (extracted), 1.7 dB apart. The folding sinks give up the headroom
+       that the cascodes gain, and keep 69 to 118 mV over V_DS,sat at rest
+       at the five corners (schematic).
      - ``signoff sim review/review.toml loop_bias --corner ss_hot``
-       (review/loop_bias.sp)
+       (review/loop_bias.sp); ``make headroom`` (doc/headroom.rst)
    * - 31
      - With ``cmctl`` at zero the ``nbias`` sinks alone carried more than
        the PMOS loads supply at four of five corners, so with the pair

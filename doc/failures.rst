@@ -163,7 +163,7 @@ A fourth change closed it. At 12 and 18 dB one Miller unit of each side is
 crossed to the other side's first-stage output (pga_cross), which halves the
 differential compensation and leaves the common mode four units, so the
 common-mode margin no longer bounds the high gains. The 18 dB step now
-settles in SETTLE18 ns at its worst corner (signoff run, extracted core),
+settles in 136 ns at its worst corner, ss_hot (signoff run, extracted core),
 and settle_0db, settle_12db and settle_18db are gating rows.
 
 CMFB mirror at L = 0.5 µm

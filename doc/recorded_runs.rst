@@ -72,3 +72,21 @@ Supply (V)  Tail current (µA)  Output common-mode error (mV)
 1.80        295.1              -6.1
 1.98        300.3              -6.5
 =========== ================== ============================
+
+Open-loop gain against the bench current
+----------------------------------------
+
+``signoff sim review/review.toml loop_bias --corner CORNER`` runs
+review/loop_bias.sp, the loop bench's 18 dB circuit with the bench current at
+18, 20 and 22 µA, on the extracted pga_core. It backs row 30 of the design
+review.
+
+========== ========= ========= ========= ===========
+Corner     18 µA     20 µA     22 µA     Spread
+========== ========= ========= ========= ===========
+ss_hot     77.66 dB  77.04 dB  75.95 dB  1.71 dB
+tt         81.59 dB  82.07 dB  82.34 dB  0.76 dB
+========== ========= ========= ========= ===========
+
+Both corners were run on the core with its crossing switches drawn.
+
