@@ -77,9 +77,9 @@ Electrical characteristics
 
 Every figure below is simulated. The source column says how:
 
-- extracted: pga_core (the OTA, its CMFB and the Miller capacitors) from its
-  drawn and extracted layout, with pga_bias, pga_ladder and pga_ctrl from
-  their schematics,
+- extracted: pga_core (the OTA, its CMFB, the Miller capacitors and their
+  crossing switches) from its drawn and extracted layout, with pga_bias,
+  pga_ladder and pga_ctrl from their schematics,
 - model: the real-number model with its parameters from the same corner.
 
 The five corners are tt (1.8 V, 27 °C), ss_cold and ff_cold (-40 °C), and
@@ -230,8 +230,8 @@ model_records.rst lists the parameters at the five corners.
 
 The model leaves out what its equations do not name. Its distortion is the
 static compression at DC, so it reads lower than the transistors at 100 kHz:
--103.2 dBc at 12 dB, 1.2 Vpp and tt in the model's long record, against
--86.6 dBc from the transistors in the thd row of the table.
+-105.9 dBc at 12 dB, 1.2 Vpp and tt in the model's long record, against
+-89.0 dBc from the transistors in the thd row of the table.
 Its noise has no 1/f part. It has no supply, temperature or common-mode input
 of its own, since its parameters already belong to one corner.
 
@@ -268,5 +268,10 @@ Known limitations
   there (design review row 20).
 - While the outputs are clipped, the output common mode leaves vocm by up to
   about 130 mV.
+- At 12 and 18 dB the wider bandwidth of the crossed units lets more output
+  noise through, a sizeable part of the 1 mV band of a 1 V step to 0.1%. The
+  settling figures are those of the quiet circuit, and the model's records
+  with input noise (model_records.rst) show the output leaving the band
+  until late in a 500 ns window.
 - Noise figures are .noise estimates, and the 1/f noise of the input pair is
   not chopped.

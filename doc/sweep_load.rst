@@ -9,11 +9,11 @@ which gives the benches' 2 pF at 31.6 µm.
 ============= ================== ============= ==================
 Load per side 6 dB settling (ns) DM margin (°) DM crossover (MHz)
 ============= ================== ============= ==================
-1 pF          85.7               92.7          27.7
-1.5 pF        84.7               90.7          27.6
-2 pF          83.8               88.8          27.4
-2.5 pF        82.8               86.9          27.2
-3 pF          81.8               85.1          26.9
+1 pF          87.0               90.9          28.6
+1.5 pF        86.1               88.8          28.5
+2 pF          85.2               86.8          28.3
+2.5 pF        84.3               84.8          28.1
+3 pF          83.3               82.9          27.8
 ============= ================== ============= ==================
 
 Every run gave its figures.
@@ -24,10 +24,10 @@ Every run gave its figures.
    the extracted pga_core with the other blocks as schematics (make
    sweep-load).
 
-Made by ``make sweep-load`` (scripts/sweep.tcl), which writes the decks
-build/sweeps/decks/settle_load.sp and stab_load.sp from the settle and stab
-benches with the load set by the parameter cload, and runs ``signoff sim
-review/sweeps.toml BENCH --corner tt --out build/sweeps/BENCH_LOAD -j 1
+Made by ``make sweep-load RECORD=1`` (scripts/sweep.tcl), which writes the
+decks build/sweeps/decks/settle_load.sp and stab_load.sp from the settle and
+stab benches with the load set by the parameter cload, and runs ``signoff
+sim review/sweeps.toml BENCH --corner tt --out build/sweeps/BENCH_LOAD -j 1
 --samples 0 --at cload=LOAD`` for each load. pga_core is simulated from its
 extracted layout (build/layout/pga_core.spice, written by ``make extract``),
 and the other blocks from their schematics.

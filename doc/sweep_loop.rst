@@ -10,11 +10,11 @@ column.
 ======= ============= ================== ============= ================== ============================
 Corner  DM margin (°) DM crossover (MHz) CM margin (°) CM crossover (MHz) CM margin, worst setting (°)
 ======= ============= ================== ============= ================== ============================
-tt      88.8          27.4               67.1          18.4               67.1
-ss_cold 93.4          35.8               79.6          19.6               79.6
-ss_hot  87.3          20.8               70.5          14.1               70.5
-ff_cold 88.0          35.2               61.9          21.9               61.9
-ff_hot  79.0          22.0               53.4          15.6               53.4
+tt      86.8          28.3               72.4          29.9               72.4
+ss_cold 89.6          40.1               82.7          37.3               82.7
+ss_hot  86.3          22.0               76.9          22.1               76.9
+ff_cold 85.3          36.0               67.3          36.3               67.3
+ff_hot  77.9          22.2               60.5          22.2               60.5
 ======= ============= ================== ============= ================== ============================
 
 Every run gave its figures.
@@ -29,9 +29,9 @@ Every run gave its figures.
    Common-mode loop gain and phase at 0 dB and tt, from the extracted
    pga_core with the other blocks as schematics (make sweep-loop).
 
-Made by ``make sweep-loop`` (scripts/sweep.tcl), which runs ``signoff sim
-review/sweeps.toml stab --corner CORNER --out build/sweeps/stab_CORNER -j 1
---samples 0`` at each of the five corners and draws the loop gain from
-dm_g0.dat and cm_g0.dat of the tt run. pga_core is simulated from its
-extracted layout (build/layout/pga_core.spice, written by ``make extract``),
-and the other blocks from their schematics.
+Made by ``make sweep-loop RECORD=1`` (scripts/sweep.tcl), which runs
+``signoff sim review/sweeps.toml stab --corner CORNER --out
+build/sweeps/stab_CORNER -j 1 --samples 0`` at each of the five corners and
+draws the loop gain from dm_g0.dat and cm_g0.dat of the tt run. pga_core is
+simulated from its extracted layout (build/layout/pga_core.spice, written by
+``make extract``), and the other blocks from their schematics.

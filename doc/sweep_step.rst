@@ -8,7 +8,7 @@ from the final value against the 0.1% band.
 ============ ===================== ===============
 Step         Settling to 0.1% (ns) Final value (V)
 ============ ===================== ===============
-up at 0.5 µs 83.8                  0.4985
+up at 0.5 µs 85.2                  0.4985
 ============ ===================== ===============
 
 The waveform stays in build/sweeps/step_tt/spec/settle/tt/settle.dat.
@@ -21,8 +21,8 @@ and differential output over it, such as a model's, which must step up at
    1 V step at 6 dB and tt with the 0.1% band, from the extracted pga_core
    with the other blocks as schematics (make sweep-step).
 
-Made by ``make sweep-step`` (scripts/sweep.tcl), which runs ``signoff sim
-review/sweeps.toml settle --corner tt --out build/sweeps/step_tt -j 1
---samples 0``. pga_core is simulated from its extracted layout
-(build/layout/pga_core.spice, written by ``make extract``), and the other
-blocks from their schematics.
+Made by ``make sweep-step RECORD=1`` (scripts/sweep.tcl), which runs
+``signoff sim review/sweeps.toml settle --corner tt --out
+build/sweeps/step_tt -j 1 --samples 0``. pga_core is simulated from its
+extracted layout (build/layout/pga_core.spice, written by ``make extract``),
+and the other blocks from their schematics.

@@ -47,11 +47,6 @@ proc cross::bus {y x1 x2} {
         [expr {max($x1, $x2) + 0.25}] [expr {$y + 0.3}]
 }
 
-# Tie a riser to a met4 bus
-proc cross::tap {x y} {
-    cross::via3 $x $y
-}
-
 # Bring a single-finger gate out beside the ring on met2
 # The strap sits at the bottom for a PMOS and at the top for an NMOS, so
 # that both face the drive row's middle. Side is 1 for the right, -1 for
@@ -198,26 +193,26 @@ proc cross::driver {cell side} {
     set slow_y 8.5
     lassign [dict get $nets down_drain] down_x down_n down_p
     cross::riser $slow_x $head_low $slow_y
-    cross::tap $slow_x $slow_y
+    cross::via3 $slow_x $slow_y
     cross::riser $down_x $slow_y $down_n
-    cross::tap $down_x $slow_y
+    cross::via3 $down_x $slow_y
     cross::bus $slow_y $slow_x $down_x
 
     # Join the ramp to the pull-up, the hold gate and the enable gates
     set ramp_y 26.0
     cross::riser $ramp_x $head_low $ramp_y
-    cross::tap $ramp_x $ramp_y
+    cross::via3 $ramp_x $ramp_y
     cross::riser $down_x $down_p $ramp_y
-    cross::tap $down_x $ramp_y
+    cross::via3 $down_x $ramp_y
     set ends [list $ramp_x $down_x]
     lassign [dict get $nets hold_gate] x y
     cross::riser $x $y $ramp_y
-    cross::tap $x $ramp_y
+    cross::via3 $x $ramp_y
     lappend ends $x
     foreach name {en1 en2} {
         lassign [dict get $nets ${name}_gate] x y1 y2
         cross::riser $x $y2 $ramp_y
-        cross::tap $x $ramp_y
+        cross::via3 $x $ramp_y
         lappend ends $x
     }
     cross::bus $ramp_y [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends]
@@ -228,15 +223,15 @@ proc cross::driver {cell side} {
     foreach name {en1 en2} {
         lassign [dict get $nets ${name}_drain] x y1 y2
         cross::riser $x $on_y $y1
-        cross::tap $x $on_y
+        cross::via3 $x $on_y
     }
     foreach name {bar1 bar2} {
         lassign [dict get $nets ${name}_gate] x y1 y2
         cross::riser $x $on_y $y1
-        cross::tap $x $on_y
+        cross::via3 $x $on_y
         lassign [dict get $nets ${name}_drain] x y1 y2
         cross::riser $x $off_y $y1
-        cross::tap $x $off_y
+        cross::via3 $x $off_y
     }
     lassign [dict get $nets en1_drain] on_x
     lassign [dict get $nets bar1_drain] off_x
@@ -247,18 +242,18 @@ proc cross::driver {cell side} {
     if {$side eq "left"} {
         lassign [dict get $nets inv_gate] inv_x inv_y1
         cross::riser $inv_x $crossed_y $inv_y1
-        cross::tap $inv_x $crossed_y
+        cross::via3 $inv_x $crossed_y
         lassign [dict get $nets inv_drain] drain_x drain_y1 drain_y2
         set crossb_y 24.5
         cross::riser $drain_x $drain_y2 $crossb_y
-        cross::tap $drain_x $crossb_y
+        cross::via3 $drain_x $crossb_y
         cross::riser $x $y2 $crossb_y
-        cross::tap $x $crossb_y
+        cross::via3 $x $crossb_y
         cross::bus $crossb_y $drain_x $x
         set input_x $inv_x
     } else {
         cross::riser $x $crossed_y $y1
-        cross::tap $x $crossed_y
+        cross::via3 $x $crossed_y
         set input_x $x
     }
     set xs {}
@@ -384,10 +379,10 @@ proc draw_cross {} {
             gate_on [list $on_y $on_y $xon_y $xon_y] gate_off [list $off_y $off_y $xoff_y $xoff_y] {
         set x [dict get $column ngate]
         cross::riser $x $gate_on [dict get $column low]
-        cross::tap $x $gate_on
+        cross::via3 $x $gate_on
         set x [dict get $column pgate]
         cross::riser $x $gate_off [dict get $column pgate_y]
-        cross::tap $x $gate_off
+        cross::via3 $x $gate_off
     }
     cross::bus $on_y $on_x [dict get $straight_p ngate]
     cross::bus $off_y $off_x [dict get $straight_p pgate]
@@ -407,14 +402,14 @@ proc draw_cross {} {
     foreach {column y} [list $straight_n $plate_y $cross_n $plate_y $cross_p $plate_y $straight_p $plate_y] {
         set x [dict get $column plate]
         cross::riser $x [dict get $column plate_y] $y
-        cross::tap $x $y
+        cross::via3 $x $y
     }
     cross::bus $plate_y 0.5 [dict get $cross_n plate]
     cross::bus $plate_y [dict get $cross_p plate] [expr {$width - 0.5}]
     foreach {column y} [list $straight_n $o1n_y $cross_p $o1n_y $cross_n $o1p_y $straight_p $o1p_y] {
         set x [dict get $column side]
         cross::riser $x [dict get $column side_y] $y
-        cross::tap $x $y
+        cross::via3 $x $y
     }
     cross::bus $o1n_y 0.0 [dict get $cross_p side]
     cross::bus $o1p_y [dict get $cross_n side] $width

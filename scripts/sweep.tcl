@@ -388,7 +388,7 @@ proc sweep::settling {} {
     append commands "set xlabel 'Gain (dB)'\nset ylabel 'Settling time (ns)'\n"
     append commands "set xtics (0, 6, 12, 18)\nset xrange \[-1:19\]\nset yrange \[0:*\]\n"
     append commands "set bmargin 5\n"
-    set plots [list "200 with lines dashtype 2 linecolor rgb 'red' title 'limit at 6 dB'"]
+    set plots [list "200 with lines dashtype 2 linecolor rgb 'red' title 'limit'"]
     set column 2
     foreach corner $corners {
         lappend plots "'$path' using 1:$column with linespoints pointtype 7 title '$corner' noenhanced"
@@ -401,7 +401,8 @@ proc sweep::settling {} {
         to settle within 0.1% of its final value, driven from 25 \u03a9 per side into\
         2 pF per side, with the whole circuit as transistors. Each figure is the\
         worst of a step up and a step down. The specification's limit of 200 ns\
-        binds at 6 dB, and the other gains are the project's own stretch rows."]
+        binds at 6 dB, and the project's own rows hold the other gains to it,\
+        with one Miller unit a side crossed at 12 and 18 dB."]
     set notes {}
     foreach gain $gains {
         if {[dict exists $over $gain]} {

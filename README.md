@@ -141,7 +141,7 @@ The `model` bench (`signoff sim signoff/nisa-pga.toml model --corner CORNER`, sc
 
 The two edges of each step agree within 0.1% at every corner, so the NMOS loads do not limit the falling edge at this swing. The crossed settings slew 1.4 to 1.8 times faster than the straight ones. The model fits the closed-loop response up to 30 MHz, since a fit up to 100 MHz put a third pole in the right half-plane at the crossed settings at ff_hot.
 
-`make model-records RECORD=1` runs the records too long for the transistors and writes doc/model_records.rst with its plots: the parameters at the five corners, the settling of all four gains with and without input noise, and a 65,536-point THD record at 12 dB. The model's THD there is -103.2 dBc against the transistors' -86.6 dBc, because its distortion is the static compression at DC and leaves out the fall of the loop gain at 100 kHz. With input noise, the 18 dB output never stays in the 0.1% band for long, so that record gives the last excursion (about 454 ns) rather than a settling time.
+`make model-records RECORD=1` runs the records too long for the transistors and writes doc/model_records.rst with its plots: the parameters at the five corners, the settling of all four gains with and without input noise, and a 65,536-point THD record at 12 dB. The model's THD there is -105.9 dBc against the transistors' -89.0 dBc, because its distortion is the static compression at DC and leaves out the fall of the loop gain at 100 kHz. With input noise, the 12 and 18 dB outputs never stay in the 0.1% band for long, because the crossed units widen their bandwidth, so that record gives the last excursion (about 450 to 470 ns) rather than a settling time.
 
 ## Gain register
 
