@@ -202,7 +202,7 @@ make sim     # the whole circuit's function bench at typical, with its figures
 make test    # the measurement tests, then signoff run on each configuration
 ```
 
-On a fresh clone, both commands draw and extract the core first, which takes about 5 s. `make sim` takes about 80 s in all. `make test` runs the measurement tests in about 15 s and then `signoff run` on the two configurations, which takes many minutes. Each long step prints a line as it starts.
+On a fresh clone, both commands draw and extract the core first, which takes about 5 s. `make sim` takes about 90 s in all. `make test` runs the measurement tests in about 15 s and then `signoff run` on the two configurations, about 11 minutes for the whole circuit and 1 minute for the drawn core on 8 cores. `.ci/run` takes about 12 minutes in all on a fresh clone. Each long step prints a line as it starts.
 
 `make sim CORNER=ss_cold` runs another corner. `make layout` draws the core into build/layout/pga_core.gds, `make extract` writes its netlist with merged fingers, and `make layout-png` redraws the picture above. `make crossings`, `make headroom` and `make function-steps` repeat the recorded runs in doc/ (they take 10 to 40 minutes and are not part of CI). `make sweeps` runs the recorded sweeps of scripts/sweep.tcl through review/sweeps.toml (settling against gain and corner, gain error, noise density, loop gain, load and the 6 dB step) and writes each one's table and plot to build/doc/, while `make sweep-settling`, `sweep-gain`, `sweep-noise`, `sweep-loop`, `sweep-load` and `sweep-step` run one. They start at most `JOBS` simulations at once (3 unless set), take about 4 minutes in all, and install Debian's gnuplot-nox without its recommended packages when gnuplot is missing. With `RECORD=1` they write doc/sweep_*.rst and doc/sweep_*.png, the recorded copies, instead. `make logic` and `make flow` run the logic bench and the flow (about a minute each). `make model-records` makes the model's long records in build/doc/ (in doc/ with `RECORD=1`), in about 15 minutes with `JOBS=1`, and `make datasheet` fills the characteristics table of doc/datasheet.rst from the last `signoff run signoff/nisa-pga.toml`, and stops if a bench, cell or limit has changed since that run. `make cells` regenerates the two typed-out netlists, `cells/pga_ladder.spice` from `scripts/ladder.tcl` and `cells/pga_ctrl.spice` from `rtl/pga_ctrl.sv` through `scripts/synth.tcl`.
 
