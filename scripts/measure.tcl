@@ -9,6 +9,22 @@ proc measure::is_number {text} {
     return [regexp $number_pattern $text]
 }
 
+# Refuse any argument that is not a number
+proc measure::require_numbers {args} {
+    foreach text $args {
+        if {![is_number $text]} {
+            error "not a number: $text"
+        }
+    }
+}
+
+# Refuse a settling band outside 0 to 1
+proc measure::require_band {band} {
+    if {$band <= 0 || $band >= 1} {
+        error "band $band must be a fraction between 0 and 1"
+    }
+}
+
 # Read a whole text file
 proc measure::read_text {path} {
     if {![file isfile $path] || ![file readable $path]} {

@@ -8,14 +8,8 @@ proc main {arguments} {
     if {$path eq "" || [llength $windows] == 0 || [llength $windows] % 4} {
         error "usage: overload.tcl FILE BAND LEVEL NAME START RETURN END \[NAME START RETURN END ...\]"
     }
-    foreach number [list $band $level] {
-        if {![measure::is_number $number]} {
-            error "not a number: $number"
-        }
-    }
-    if {$band <= 0 || $band >= 1} {
-        error "band $band must be a fraction between 0 and 1"
-    }
+    measure::require_numbers $band $level
+    measure::require_band $band
     if {$level <= 0} {
         error "level $level V must be positive"
     }
@@ -27,11 +21,7 @@ proc main {arguments} {
         if {![regexp {^\w+$} $name]} {
             error "window name '$name'"
         }
-        foreach number [list $start $return $end] {
-            if {![measure::is_number $number]} {
-                error "not a number: $number"
-            }
-        }
+        measure::require_numbers $start $return $end
         if {!($start < $return && $return < $end)} {
             error "$name: times $start, $return and $end are not in order"
         }

@@ -19,11 +19,7 @@ proc main {arguments} {
     if {$path eq "" || [llength $ends] == 0} {
         error "usage: sample.tcl \[-name NAME\] FILE LEVEL STATIC END \[END ...\]"
     }
-    foreach number [list $level $static {*}$ends] {
-        if {![measure::is_number $number]} {
-            error "not a number: $number"
-        }
-    }
+    measure::require_numbers $level $static {*}$ends
     if {$level <= 0} {
         error "level $level V must be positive"
     }

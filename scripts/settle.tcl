@@ -15,14 +15,8 @@ proc main {arguments} {
     if {$path eq "" || [llength $windows] == 0 || [llength $windows] % 2} {
         error "usage: settle.tcl \[-name NAME\] FILE BAND STEP T0 T1 \[T0 T1 ...\]"
     }
-    foreach number [list $band $expected {*}$windows] {
-        if {![measure::is_number $number]} {
-            error "not a number: $number"
-        }
-    }
-    if {$band <= 0 || $band >= 1} {
-        error "band $band must be a fraction between 0 and 1"
-    }
+    measure::require_numbers $band $expected {*}$windows
+    measure::require_band $band
     if {$expected <= 0} {
         error "step $expected V must be positive"
     }

@@ -5,18 +5,24 @@ proc write_common {name times commons references} {
     return [write_columns [file join $::scratch $name.txt] $times $commons $references]
 }
 
-# Write an exponential start
-proc write_start {name start level tau {end 20e-6} {ripple 0.0} {vocm 0.9}} {
+# Sample a common mode and its vocm, each a lambda of time
+proc write_sampled {name end common reference} {
     set times {}
     set commons {}
     set references {}
     for {set index 0} {$index <= 4000} {incr index} {
         set time [expr {$index * $end / 4000.0}]
         lappend times $time
-        lappend commons [expr {$level + ($start - $level) * exp(-$time / $tau) + $ripple * sin(2 * acos(-1) * $time / 0.3e-6)}]
-        lappend references $vocm
+        lappend commons [apply $common $time]
+        lappend references [apply $reference $time]
     }
     return [write_common $name $times $commons $references]
+}
+
+# Write an exponential start
+proc write_start {name start level tau {end 20e-6} {ripple 0.0} {vocm 0.9}} {
+    set common [list time "expr {$level + ($start - $level) * exp(-\$time / $tau) + $ripple * sin(2 * acos(-1) * \$time / 0.3e-6)}"]
+    return [write_sampled $name $end $common [list time [list expr $vocm]]]
 }
 
 # Expected start-up time
@@ -56,17 +62,9 @@ case startup_other_vocm {
 }
 
 case startup_vocm_rising {
-    set times {}
-    set commons {}
-    set references {}
-    for {set index 0} {$index <= 4000} {incr index} {
-        set time [expr {$index * 20e-6 / 4000.0}]
-        set reference [expr {$time < 2e-6 ? 0.9 * $time / 2e-6 : 0.9}]
-        lappend times $time
-        lappend commons [expr {$reference + 0.3 * exp(-$time / 1e-6)}]
-        lappend references $reference
-    }
-    set path [write_common tracking $times $commons $references]
+    set path [write_sampled tracking 20e-6 \
+        {time {expr {($time < 2e-6 ? 0.9 * $time / 2e-6 : 0.9) + 0.3 * exp(-$time / 1e-6)}}} \
+        {time {expr {$time < 2e-6 ? 0.9 * $time / 2e-6 : 0.9}}}]
     set expected [expr {1e6 * 1e-6 * log(0.3 / 0.02)}]
     set figures [figures_of startup.tcl 0.02 $path]
     check_figure $figures startup_us $expected [expr {0.01 * $expected}]
@@ -110,16 +108,9 @@ case startup_garbled_file {
 }
 
 case startup_from_supply_edge {
-    set times {}
-    set commons {}
-    set references {}
-    for {set index 0} {$index <= 4000} {incr index} {
-        set time [expr {$index * 20e-6 / 4000.0}]
-        lappend times $time
-        lappend commons [expr {$time < 2e-6 ? 0.5 * $time / 2e-6 : 0.9 - 0.4 * exp(-($time - 2e-6) / 0.5e-6)}]
-        lappend references 0.9
-    }
-    set path [write_common edge $times $commons $references]
+    set path [write_sampled edge 20e-6 \
+        {time {expr {$time < 2e-6 ? 0.5 * $time / 2e-6 : 0.9 - 0.4 * exp(-($time - 2e-6) / 0.5e-6)}}} \
+        {time {expr 0.9}}]
     set expected [expected_us 0.5 0.5e-6]
     set figures [figures_of startup.tcl 0.02 $path@2e-6]
     check_figure $figures startup_us $expected [expr {0.01 * $expected}]
