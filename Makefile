@@ -1,6 +1,6 @@
 # nisa-pga build and verification
 
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
 # Recorded runs write their tables and plots under build/doc, and into doc/ with RECORD=1
