@@ -7,7 +7,7 @@ CORNER ?= tt
 RECORD ?=
 RECORD_OPTION := $(if $(filter 1,$(RECORD)),-record)
 
-.PHONY: all cells check-cells sim logic flow test unit signoff layout extract layout-png crossings headroom \
+.PHONY: all cells check-cells sim logic flow test unit signoff layout extract symbol layout-png crossings headroom \
 	function-steps gnuplot sweeps sweep-settling sweep-gain sweep-noise sweep-loop sweep-load sweep-step model-records \
 	datasheet clean
 
@@ -52,6 +52,10 @@ extract: layout
 	@grep -i 'error' build/layout/extract.log && exit 1 || true
 	@grep 'extract:' build/layout/extract.log
 	@grep -q '^.subckt pga_core ' build/layout/pga_core.spice
+
+# Netlist the xschem symbol of pga_top and compare its pins with the subcircuit
+symbol:
+	tclsh scripts/symbol.tcl cells cells/pga_top.spice build/symbol
 
 # Draw the layout picture for the documents
 layout-png: layout
