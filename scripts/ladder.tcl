@@ -4,22 +4,11 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 set out [file join $root cells pga_ladder.spice]
 
-# Unit strip and segments
-set strips 4
-set strip_w 5.73
-set strip_l 1.855
-set segments {10 8 12 15 45}
-
-# Gate widths, sel3 to sel0
-# Size each NMOS for 200 ohm at ss and 1.62 V at both temperature extremes.
-set gate_wn {12 13.5 16.5 30}
-set pmos_share 0.4
-
-# Driver sizes
-set up_w 2
-set delay_l 61
-set hold_w 5
-set hold_l 2.5
+# Take the units and sizes from the list that the layout draws
+source [file join $root scripts ladder_units.tcl]
+foreach name {strips strip_w strip_l segments gate_wn pmos_share up_w delay_l hold_w hold_l} {
+    set $name [set ladder::$name]
+}
 
 proc fet {name d g s b type w l} {
     set area [format %.4g [expr {$w * 0.29}]]
@@ -49,12 +38,7 @@ proc note {text} {
 
 # Find the taps
 set total [tcl::mathop::+ {*}$segments]
-set taps {}
-set count 0
-foreach segment [lrange $segments 0 end-1] {
-    incr count $segment
-    lappend taps $count
-}
+set taps [ladder::taps]
 
 # Write the header
 emit "* pga_ladder Kelvin-switched resistor ladder"
@@ -85,9 +69,6 @@ foreach select {3 2 1 0} tap $taps wn $gate_wn {
     emit [fet xpgaten$select pgate$select sense$select vss vss nfet_01v8 2 0.15]
     emit [fet xngatep$select ngate$select pgate$select vdd vdd pfet_01v8 4 0.15]
     emit [fet xngaten$select ngate$select pgate$select vss vss nfet_01v8 2 0.15]
-    emit "* gate line loads, estimated"
-    emit "cwiren$select ngate$select vss 10f"
-    emit "cwirep$select pgate$select vss 10f"
     emit "* Gates at unit $tap of $total"
     foreach side {p n} {
         emit [fet xgn$side$select $side$tap ngate$select tap$side vss nfet_01v8 $wn 0.15]
@@ -96,12 +77,6 @@ foreach select {3 2 1 0} tap $taps wn $gate_wn {
     incr gain -6
 }
 
-# Write the tap loads
-emit ""
-emit "* tap line loads, estimated"
-emit "cwiretapp tapp vss 20f"
-emit "cwiretapn tapn vss 20f"
-
 # Write the strings
 foreach side {p n} from {inp inn} to {outn outp} {
     emit ""
@@ -109,11 +84,13 @@ foreach side {p n} from {inp inn} to {outn outp} {
     note "Each unit is $strips strips of $strip_w x $strip_l um (44.4 ohm at tt),\
         so every segment has the same share of heads, which have no\
         temperature coefficient. Every strip is its own instance to get its\
-        own mismatch draw."
-    for {set unit 1} {$unit <= $total} {incr unit} {
+        own mismatch draw. Each unit has two strips on either side of the\
+        array's centre line, at mirror places."
+    foreach item [ladder::units $side] {
+        lassign $item unit set row places
         set a [expr {$unit == 1 ? $from : "$side[expr {$unit - 1}]"}]
         set b [expr {$unit == $total ? $to : "$side$unit"}]
-        for {set strip 1} {$strip <= $strips} {incr strip} {
+        for {set strip 1} {$strip <= [llength $places]} {incr strip} {
             emit "xr${side}${unit}_$strip $a $b vss sky130_fd_pr__res_high_po\
                 w=$strip_w l=$strip_l"
         }
