@@ -9,7 +9,7 @@ RECORD_OPTION := $(if $(filter 1,$(RECORD)),-record)
 
 .PHONY: all cells check-cells sim logic flow test unit signoff layout extract layout-png crossings headroom \
 	function-steps gnuplot sweeps sweep-settling sweep-gain sweep-noise sweep-loop sweep-load sweep-step model-records \
-	datasheet clean
+	datasheet clean layout-ladder
 
 all: cells
 
@@ -44,6 +44,16 @@ layout:
 	@grep -i 'error' build/layout/magic.log && exit 1 || true
 	@test -s build/layout/pga_core.gds || { tail -n 20 build/layout/magic.log; exit 1; }
 	@echo "layout: wrote build/layout/pga_core.gds"
+
+# Draw the ladder and write its GDS
+layout-ladder:
+	@echo "layout-ladder: drawing the ladder into build/layout/pga_ladder.gds"
+	mkdir -p build/layout
+	rm -f build/layout/pga_ladder.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/pga_ladder.tcl < /dev/null > build/layout/ladder.log 2>&1
+	@grep -i 'error' build/layout/ladder.log && exit 1 || true
+	@test -s build/layout/pga_ladder.gds || { tail -n 20 build/layout/ladder.log; exit 1; }
+	@echo "layout-ladder: wrote build/layout/pga_ladder.gds"
 
 # Extract the drawn core with its parallel fingers merged
 extract: layout
