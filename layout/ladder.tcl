@@ -228,6 +228,10 @@ proc ladder::driver {cell select x0 y0} {
     set hold_x $x
     set x [expr {$x + [dict get $hold width] + $gap}]
 
+    # Merge the n-wells of the PMOS row
+    cmfb::rect nwell [expr {$x0 - 0.3}] [expr {$row_p - 0.53}] \
+        [expr {$hold_x + [dict get $hold width] + 0.3}] [expr {$row_p + [dict get $hold height] + 0.27}]
+
     # Tie sources, and both hold terminals, to the rings
     foreach pair $placed {
         foreach device $pair {
@@ -347,8 +351,8 @@ proc ladder::gate {cell name x y wn nf_n wp nf_p} {
 
     # Lanes: drain on even strips, source on odd ones
     set lanes [dict create \
-        tap_n [expr {$y + 1.2}] out_n [expr {$y + 0.785 + $fn - 0.35}] \
-        tap_p [expr {$yp + 1.25}] out_p [expr {$yp + 0.83 + $fp - 0.35}]]
+        tap_n [expr {$y + 1.2}] out_n [expr {$y + 0.785 + $fn - 0.5}] \
+        tap_p [expr {$yp + 1.25}] out_p [expr {$yp + 0.83 + $fp - 0.5}]]
     foreach {device parity lane} [list $n 0 tap_n $n 1 out_n $p 0 tap_p $p 1 out_p] {
         set lane_y [dict get $lanes $lane]
         cmfb::strip_vias $device $parity $lane_y
@@ -379,9 +383,10 @@ proc ladder::gate {cell name x y wn nf_n wp nf_p} {
     cmfb::strap_vias $n $low
     cmfb::strap_vias $n $high
     set gate_p [cmfb::strap $p top]
+    cmfb::strap $p bottom
     cmfb::strap_vias $p $gate_p
-    set ngate_x [expr {$right + 1.8}]
-    set pgate_x [expr {$right + 2.7}]
+    set ngate_x [expr {$right + 2.1}]
+    set pgate_x [expr {$right + 3.0}]
     foreach strap_y [list $low $high] {
         cmfb::lane $strap_y [expr {[cmfb::strip_x $n 0] - 0.16}] $ngate_x 0.2
         cross::via2 $ngate_x $strap_y
@@ -481,7 +486,7 @@ proc draw_ladder {} {
     set gap 5.0
     set band_left [expr {$centre - 2 * $stack_w - $gap / 2.0}]
     set stacks {}
-    foreach select {3 2 1 0} wn $ladder::gate_wn nf_n {4 5 5 10} nf_p {2 2 2 4} index {0 1 2 3} {
+    foreach select {3 2 1 0} wn $ladder::gate_wn nf_n {4 5 5 10} nf_p {1 1 2 4} index {0 1 2 3} {
         set x [expr {$band_left + $index * $stack_w + ($index >= 2 ? $gap : 0)}]
         set wp [expr {$wn * $ladder::pmos_share}]
         set gate_p [ladder::gate $cell gp$select $x $gate_y $wn $nf_n $wp $nf_p]
@@ -517,6 +522,14 @@ proc draw_ladder {} {
             }
             set x [dict get $driver $net]
             ladder::drop $x [expr {$driver_y + 6.0 + 1.35}] $line_y
+
+            # Fill the notch where the driver's riser meets a column's
+            foreach column $xs {
+                if {abs($column - $x) < 0.8} {
+                    cmfb::rect metal3 [expr {min($column, $x) - 0.25}] [expr {$line_y - 0.6}] \
+                        [expr {max($column, $x) + 0.25}] [expr {$line_y + 0.6}]
+                }
+            }
             lappend xs $x
             cross::bus $line_y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
         }
