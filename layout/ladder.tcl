@@ -139,8 +139,8 @@ proc ladder::strings {cell} {
                 lassign [ladder::pad 0 $j $head] a1 b1 a2 b2
                 set y_track [expr {$b1 + ($side eq "p" ? 0.5 : 1.5)}]
             }
-            ladder::join $places $y_track
             if {[lsearch -exact $taps $unit] >= 0} {
+                ladder::join $places $y_track
                 lappend found [list $side $unit $y_track]
             }
         }

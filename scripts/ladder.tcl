@@ -86,11 +86,14 @@ foreach side {p n} from {inp inn} to {outn outp} {
         temperature coefficient. Every strip is its own instance to get its\
         own mismatch draw. Each unit has two strips on either side of the\
         array's centre line, at mirror places."
+    note "The strips of a unit form $strips chains, one a column, which are\
+        joined only at the taps, so that the string's inner nodes carry no\
+        join wiring across the array."
     foreach item [ladder::units $side] {
         lassign $item unit set row places
-        set a [expr {$unit == 1 ? $from : "$side[expr {$unit - 1}]"}]
-        set b [expr {$unit == $total ? $to : "$side$unit"}]
         for {set strip 1} {$strip <= [llength $places]} {incr strip} {
+            set a [ladder::node $side [expr {$unit - 1}] $strip $from $to]
+            set b [ladder::node $side $unit $strip $from $to]
             emit "xr${side}${unit}_$strip $a $b vss sky130_fd_pr__res_high_po\
                 w=$strip_w l=$strip_l"
         }

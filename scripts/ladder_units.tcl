@@ -68,3 +68,19 @@ proc ladder::taps {} {
     }
     return $taps
 }
+
+# Name the node after a unit on one chain
+# The chains of a string meet at its ends and at the taps.
+proc ladder::node {side unit chain from to} {
+    variable segments
+    if {$unit == 0} {
+        return $from
+    }
+    if {$unit == [tcl::mathop::+ {*}$segments]} {
+        return $to
+    }
+    if {[lsearch -exact [ladder::taps] $unit] >= 0} {
+        return $side$unit
+    }
+    return $side${unit}_$chain
+}
