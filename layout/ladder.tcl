@@ -415,6 +415,8 @@ proc ladder::drop {x y1 y2} {
 
 # Draw a met3 port square touching the edge
 proc ladder::pin {net x y} {
+    variable pins
+    dict set pins $net [list $x $y]
     cmfb::rect metal3 [expr {$x - 1}] [expr {$y - 1}] [expr {$x + 1}] [expr {$y + 1}]
     box [format %.3fum [expr {$x - 1}]] [format %.3fum [expr {$y - 1}]] \
         [format %.3fum [expr {$x + 1}]] [format %.3fum [expr {$y + 1}]]
@@ -423,6 +425,7 @@ proc ladder::pin {net x y} {
 }
 
 proc draw_ladder {} {
+    set ladder::pins {}
     set cell pga_ladder
     cmfb::open_cell $cell
     set width 172.0
@@ -486,7 +489,7 @@ proc draw_ladder {} {
     set gap 5.0
     set band_left [expr {$centre - 2 * $stack_w - $gap / 2.0}]
     set stacks {}
-    foreach select {3 2 1 0} wn $ladder::gate_wn nf_n {4 5 5 10} nf_p {1 1 2 4} index {0 1 2 3} {
+    foreach select $ladder::selects wn $ladder::gate_wn nf_n {4 5 5 10} nf_p {1 1 2 4} index {0 1 2 3} {
         set x [expr {$band_left + $index * $stack_w + ($index >= 2 ? $gap : 0)}]
         set wp [expr {$wn * $ladder::pmos_share}]
         set gate_p [ladder::gate $cell gp$select $x $gate_y $wn $nf_n $wp $nf_p]
@@ -548,10 +551,9 @@ proc draw_ladder {} {
     }
 
     # Drop the taps onto the gates
-    set tap_index {10 3 18 2 30 1 45 0}
     foreach tap $taps {
         lassign $tap side unit track_y
-        set select [dict get $tap_index $unit]
+        set select [ladder::tap_select $unit]
         foreach stack $stacks {
             if {[dict get $stack select] == $select} {
                 lassign [dict get $stack $side tap] x y
@@ -635,5 +637,5 @@ proc draw_ladder {} {
 
     property FIXED_BBOX [format "0um 0um %.3fum %.3fum" $width $height]
     select clear
-    return [dict create size [list $width $height]]
+    return [dict create size [list $width $height] pins $ladder::pins]
 }

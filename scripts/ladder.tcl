@@ -53,7 +53,7 @@ note "Each gate turns on within 1 ns of its select and off 3.3 to 5.5 ns\
 
 # Write drivers and gates
 set gain 18
-foreach select {3 2 1 0} tap $taps wn $gate_wn {
+foreach select $ladder::selects tap $taps wn $gate_wn {
     set wp [format %.3g [expr {$wn * $pmos_share}]]
     emit ""
     emit "* Driver for sel$select ($gain dB)"

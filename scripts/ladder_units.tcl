@@ -7,7 +7,10 @@ namespace eval ladder {
     variable strip_l 1.855
     variable segments {10 8 12 15 45}
 
-    # Gate widths, sel3 to sel0
+    # Selects of the taps, from R_T/9 to R_T/2
+    variable selects {3 2 1 0}
+
+    # Gate widths, from R_T/9 to R_T/2
     # Size each NMOS for 200 ohm at ss and 1.62 V at both temperature extremes.
     variable gate_wn {12 13.5 16.5 30}
     variable pmos_share 0.4
@@ -83,4 +86,14 @@ proc ladder::node {side unit chain from to} {
         return $side$unit
     }
     return $side${unit}_$chain
+}
+
+# Find the select of a tap
+proc ladder::tap_select {unit} {
+    variable selects
+    set index [lsearch -exact [ladder::taps] $unit]
+    if {$index < 0} {
+        error "unit $unit is no tap"
+    }
+    return [lindex $selects $index]
 }
