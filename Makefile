@@ -7,7 +7,7 @@ CORNER ?= tt
 RECORD ?=
 RECORD_OPTION := $(if $(filter 1,$(RECORD)),-record)
 
-.PHONY: all cells check-cells sim logic flow test unit signoff layout extract layout-png crossings headroom \
+.PHONY: all cells check-cells sim logic flow test unit signoff layout layout-bias extract layout-png crossings headroom \
 	function-steps gnuplot sweeps sweep-settling sweep-gain sweep-noise sweep-loop sweep-load sweep-step model-records \
 	datasheet clean
 
@@ -44,6 +44,17 @@ layout:
 	@grep -i 'error' build/layout/magic.log && exit 1 || true
 	@test -s build/layout/pga_core.gds || { tail -n 20 build/layout/magic.log; exit 1; }
 	@echo "layout: wrote build/layout/pga_core.gds"
+
+# Draw the bias generator and write its GDS
+layout-bias:
+	@echo "layout-bias: drawing the bias generator into build/layout/pga_bias.gds"
+	mkdir -p build/layout
+	rm -f build/layout/pga_bias.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/pga_bias.tcl < /dev/null > build/layout/bias.log 2>&1
+	@grep -i 'error' build/layout/bias.log && exit 1 || true
+	@test -s build/layout/pga_bias.gds || { tail -n 20 build/layout/bias.log; exit 1; }
+	@grep 'pga_bias:' build/layout/bias.log
+	@echo "layout-bias: wrote build/layout/pga_bias.gds"
 
 # Extract the drawn core with its parallel fingers merged
 extract: layout
