@@ -161,7 +161,7 @@ proc draw_bias {} {
     set pmos sky130_fd_pr__pfet_01v8
     set lvt sky130_fd_pr__pfet_01v8_lvt
 
-    # Heights from the bottom
+    # Set the heights from the bottom
     set outer 0.6
     set nmos_y 3.6
     set vss_track [list 3.7 4.6]
@@ -173,7 +173,7 @@ proc draw_bias {} {
     set vdd_track [list 42.6 43.6]
     set pr_y 48.35
 
-    # Lines in the channel, bottom up
+    # Space the lines in the channel, bottom up
     set lines {}
     foreach net {nbias ncas ntail ptail pcas pbias} index {0 1 2 3 4 5} {
         dict set lines $net [expr {$channel_y + 2.1 + $index * $pitch}]
@@ -221,7 +221,7 @@ proc draw_bias {} {
     set height [expr {$well_top + 0.6 + $ring + 0.6}]
     set right_ring [expr {$width - $outer - $ring}]
 
-    # NMOS sources to the vss track
+    # Tie the NMOS sources and dummies to the vss track
     set track_y [expr {([lindex $vss_track 0] + [lindex $vss_track 1]) / 2.0}]
     bias::strip_vias $mn2 1 $track_y
     bias::strip_vias $mn3 {0 2} $track_y
@@ -237,7 +237,7 @@ proc draw_bias {} {
     set track_right [expr {[bias::strip [dict get $nbias_row bi_dummy_n2] 1] + 0.3}]
     bias::rect metal2 4.45 [lindex $vss_track 0] $track_right [lindex $vss_track 1]
 
-    # NMOS diodes and the nbias gates
+    # Join the NMOS diodes and the nbias gates
     set ncas_gate [bias::bar $mn2]
     bias::diode $mn2 0
     set ntail_gate [bias::bar $mn3]
@@ -253,7 +253,7 @@ proc draw_bias {} {
     }
     bias::diode $mn0 0
 
-    # PMOS sources to the vdd track
+    # Tie the PMOS sources and dummies to the vdd track
     set track_y [expr {([lindex $vdd_track 0] + [lindex $vdd_track 1]) / 2.0}]
     bias::strip_vias $mp5 {0 2 4} $track_y
     dict for {name device} $pbias_row {
@@ -267,7 +267,7 @@ proc draw_bias {} {
     }
     bias::rect metal2 1.5 [lindex $vdd_track 0] $right_ring [lindex $vdd_track 1]
 
-    # PMOS diodes and the pbias gates
+    # Join the PMOS diodes and the pbias gates
     set pcas_gate [bias::bar $mp6]
     bias::diode $mp6 1
     set ptail_gate [bias::bar $mp5]
@@ -325,11 +325,15 @@ proc draw_bias {} {
     dict for {net y} $lines {
         bias::rect metal3 0 [expr {$y - 0.5}] [dict get $reach $net] [expr {$y + 0.5}]
     }
-    bias::rect metal3 0 [lindex $vss_shield 0] $channel_right [lindex $vss_shield 1]
-    bias::rect metal3 0 [lindex $vdd_shield 0] $channel_right [lindex $vdd_shield 1]
+    bias::rect metal3 0.3 [lindex $vss_shield 0] $channel_right [lindex $vss_shield 1]
+    bias::rect metal3 0.3 [lindex $vdd_shield 0] $channel_right [lindex $vdd_shield 1]
+
+    # Cover the NMOS lines with vss and the PMOS lines with vdd
+    # Each line then couples to the rail that its devices are referred to,
+    # and no later wire on met4 or met5 can reach it from above.
     set split [expr {([dict get $lines ntail] + [dict get $lines ptail]) / 2.0}]
-    bias::rect metal4 0 [lindex $vss_shield 0] $channel_right [expr {$split - 0.2}]
-    bias::rect metal4 0 [expr {$split + 0.2}] $channel_right [lindex $vdd_shield 1]
+    bias::rect metal4 0.3 [lindex $vss_shield 0] $channel_right [expr {$split - 0.2}]
+    bias::rect metal4 0.3 [expr {$split + 0.2}] $channel_right [lindex $vdd_shield 1]
     foreach x [list 3.0 [expr {$channel_right / 2.0}] [expr {$channel_right - 1.0}]] {
         bias::via via3 $x [expr {([lindex $vss_shield 0] + [lindex $vss_shield 1]) / 2.0}]
         bias::via via3 $x [expr {([lindex $vdd_shield 0] + [lindex $vdd_shield 1]) / 2.0}]
