@@ -190,6 +190,8 @@ proc draw_bias {} {
     set x 5.0
     set mn2 [bias::mos $cell bi_mn2 $nmos 1.2 1.4 1 top $x $nmos_y]
     set x [expr {[dict get $mn2 right] + 1.0}]
+    set mn7 [bias::mos $cell bi_mn7 $nmos 4 1 1 top $x $nmos_y]
+    set x [expr {[dict get $mn7 right] + 1.0}]
     set mn3 [bias::mos $cell bi_mn3 $nmos 13.33 1 3 top $x $nmos_y]
     set x [expr {[dict get $mn3 right] + 1.0}]
     set nbias_row {}
@@ -198,13 +200,19 @@ proc draw_bias {} {
         dict set nbias_row $name $device
         set x [expr {[dict get $device right] + 0.6}]
     }
-    set ri_x [expr {$x + 1.0}]
+    set x [expr {$x + 0.4}]
+    set mn1 [bias::mos $cell bi_mn1 $nmos 9 1 1 top $x $nmos_y]
+    set ri_x [expr {[dict get $mn1 right] + 1.0}]
     set ri [bias::resistor $cell bi_ri sky130_fd_pr__res_high_po_1p41 1.41 8 $ri_x 3.0]
 
     # Place the PMOS row in its well, gates down
     set x 7.0
     set mp6 [bias::mos $cell bi_mp6 $lvt 10.65 1 2 bottom $x $pmos_y]
-    set x [expr {[dict get $mp6 right] + 1.0}]
+    set x [expr {[dict get $mp6 right] + 0.5}]
+    set mp7 [bias::mos $cell bi_mp7 $lvt 10.65 1 2 bottom $x $pmos_y]
+    set x [expr {[dict get $mp7 right] + 0.5}]
+    set mp8 [bias::mos $cell bi_mp8 $lvt 10.65 1 2 bottom $x $pmos_y]
+    set x [expr {[dict get $mp8 right] + 1.0}]
     set mp5 [bias::mos $cell bi_mp5 $pmos 6 1 4 bottom $x $pmos_y]
     set x [expr {[dict get $mp5 right] + 1.0}]
     set pbias_row {}
@@ -240,8 +248,8 @@ proc draw_bias {} {
     # Join the NMOS diodes and the nbias gates
     set ncas_gate [bias::bar $mn2]
     bias::diode $mn2 0
+    set ntail_cascode_gate [bias::bar $mn7]
     set ntail_gate [bias::bar $mn3]
-    bias::diode $mn3 {1 3}
     set mn4 [dict get $nbias_row bi_mn4]
     set mn5 [dict get $nbias_row bi_mn5]
     set mn0 [dict get $nbias_row bi_mn0]
@@ -251,7 +259,18 @@ proc draw_bias {} {
         bias::bar $device
         bias::join_bars $previous $device
     }
-    bias::diode $mn0 0
+    set nbias_cascode_gate [bias::bar $mn1]
+
+    # Run the cascode sources to the diodes below them
+    set source_y 5.5
+    bias::strip_vias $mn7 1 $source_y
+    bias::strip_vias $mn3 {1 3} $source_y
+    bias::rect metal2 [expr {[bias::strip $mn7 1] - 0.25}] [expr {$source_y - 0.25}] \
+        [expr {[bias::strip $mn3 3] + 0.25}] [expr {$source_y + 0.25}]
+    bias::strip_vias $mn0 0 $source_y
+    bias::strip_vias $mn1 1 $source_y
+    bias::rect metal2 [expr {[bias::strip $mn0 0] - 0.25}] [expr {$source_y - 0.25}] \
+        [expr {[bias::strip $mn1 1] + 0.25}] [expr {$source_y + 0.25}]
 
     # Tie the PMOS sources and dummies to the vdd track
     set track_y [expr {([lindex $vdd_track 0] + [lindex $vdd_track 1]) / 2.0}]
@@ -270,6 +289,10 @@ proc draw_bias {} {
     # Join the PMOS diodes and the pbias gates
     set pcas_gate [bias::bar $mp6]
     bias::diode $mp6 1
+    foreach device [list $mp7 $mp8] previous [list $mp6 $mp7] {
+        bias::bar $device
+        bias::join_bars $previous $device
+    }
     set ptail_gate [bias::bar $mp5]
     bias::diode $mp5 {1 3}
     set mp2 [dict get $pbias_row bi_mp2]
@@ -280,7 +303,18 @@ proc draw_bias {} {
         bias::bar $device
         bias::join_bars $previous $device
     }
-    bias::diode $mp4 1
+
+    # Run the cascode sources to the mirror drains beside them
+    set pld_y 40.0
+    set ntld_y 41.3
+    bias::strip_vias $mp7 {0 2} $pld_y
+    bias::strip_vias $mp4 1 $pld_y
+    bias::rect metal2 [expr {[bias::strip $mp7 0] - 0.25}] [expr {$pld_y - 0.25}] \
+        [expr {[bias::strip $mp4 1] + 0.25}] [expr {$pld_y + 0.25}]
+    bias::strip_vias $mp8 {0 2} $ntld_y
+    bias::strip_vias $mp3 1 $ntld_y
+    bias::rect metal2 [expr {[bias::strip $mp8 0] - 0.25}] [expr {$ntld_y - 0.25}] \
+        [expr {[bias::strip $mp3 1] + 0.25}] [expr {$ntld_y + 0.25}]
 
     # Tie pr to the resistor head
     bias::strip_vias $mp6 {0 2} $pr_y
@@ -293,17 +327,22 @@ proc draw_bias {} {
     set drain_p [expr {$pmos_y + 0.6}]
     set risers [list \
         ncas bar [expr {[bias::strip $mn2 0] + 0.45}] $ncas_gate \
+        ncas bar [expr {[bias::strip $mn7 1] - 0.3}] $ntail_cascode_gate \
+        ntail strip [bias::strip $mn7 0] [expr {[dict get $mn7 top] - 0.6}] \
         ntail bar [expr {([bias::strip $mn3 1] + [bias::strip $mn3 2]) / 2.0}] $ntail_gate \
         pbias strip [bias::strip $mn4 0] $drain_n \
         ptail strip [bias::strip $mn5 0] $drain_n \
         nbias bar [expr {([bias::strip $mn0 0] + [bias::strip $mn0 1]) / 2.0}] $nbias_gate \
         pcas strip [bias::strip $mn6 0] $drain_n \
+        nbias strip [bias::strip $mn1 0] [expr {[dict get $mn1 top] - 0.6}] \
+        ncas bar [expr {[bias::strip $mn1 1] - 0.3}] $nbias_cascode_gate \
         nbias strip [dict get $ri x] [dict get $ri high] \
         pcas bar [bias::strip $mp6 1] $pcas_gate \
+        pbias strip [bias::strip $mp7 1] $drain_p \
+        ntail strip [bias::strip $mp8 1] $drain_p \
         ptail bar [expr {([bias::strip $mp5 1] + [bias::strip $mp5 2]) / 2.0}] $ptail_gate \
         ncas strip [bias::strip $mp2 1] $drain_p \
-        pbias bar [expr {([bias::strip $mp4 0] + [bias::strip $mp4 1]) / 2.0}] $pbias_gate \
-        ntail strip [bias::strip $mp3 1] $drain_p]
+        pbias bar [expr {([bias::strip $mp4 0] + [bias::strip $mp4 1]) / 2.0}] $pbias_gate]
     set reach {}
     foreach {net kind x y} $risers {
         set line_y [dict get $lines $net]
@@ -340,11 +379,13 @@ proc draw_bias {} {
     }
 
     # Tie the shields to their tracks
+    # The vdd riser stands at the last dummy, right of the cascode source
+    # wires that cross the PMOS row on met2.
     set vss_x 4.7
     bias::riser $vss_x [lindex $vss_track 1] [lindex $vss_shield 1]
     bias::via via2 $vss_x [expr {([lindex $vss_shield 0] + [lindex $vss_shield 1]) / 2.0}]
-    set vdd_x [expr {([dict get [dict get $pbias_row bi_dummy_p1] left] + \
-        [dict get [dict get $pbias_row bi_dummy_p1] right]) / 2.0}]
+    set vdd_x [expr {([dict get [dict get $pbias_row bi_dummy_p2] left] + \
+        [dict get [dict get $pbias_row bi_dummy_p2] right]) / 2.0}]
     set shield_mid [expr {([lindex $vdd_shield 0] + [lindex $vdd_shield 1]) / 2.0}]
     bias::riser $vdd_x $shield_mid [lindex $vdd_track 0]
     bias::via via2 $vdd_x $shield_mid
