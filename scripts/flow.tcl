@@ -7,6 +7,7 @@ set work [file join $root build flow]
 set config [file join $root flow config.mk]
 set sdc [file join $root flow pga_ctrl.sdc]
 set sta_script [file join $root flow sta.tcl]
+set hooks [list [file join $root flow pins.tcl] [file join $root flow pdn.tcl] [file join $root flow netlist.tcl]]
 set cores 2
 
 proc fail {message} {
@@ -51,7 +52,7 @@ foreach tool {make sta klayout} {
         fail "$tool is not on PATH"
     }
 }
-foreach path [list $config $sdc $sta_script] {
+foreach path [list $config $sdc $sta_script {*}$hooks] {
     if {[catch {measure::read_text $path} message]} {
         fail $message
     }
@@ -61,6 +62,9 @@ foreach path [list $config $sdc $sta_script] {
 file mkdir $work
 foreach folder {logs objects reports results deck} {
     file delete -force [file join $work $folder]
+}
+foreach extension {v def gds} {
+    file delete -force [file join $work pga_ctrl.$extension]
 }
 cd $work
 
@@ -97,6 +101,15 @@ close $channel
 # Take the design to a routed, filled layout, then run the DRC deck
 flow_make route finish
 flow_make drc [list KLAYOUT_DRC_FILE=$deck drc]
+
+# Copy the routed netlist, DEF and GDS under fixed names
+foreach {source extension} {6_final_power.v v 6_final.def def 6_final.gds gds} {
+    set path [file join $results $source]
+    if {![file exists $path] || [file size $path] == 0} {
+        fail "the flow wrote no $source"
+    }
+    file copy -force $path [file join $work pga_ctrl.$extension]
+}
 
 # Time the routed netlist at each corner, with that corner's Liberty alone
 foreach corner {slow fast} {
