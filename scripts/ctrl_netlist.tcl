@@ -1,0 +1,168 @@
+#!/usr/bin/env tclsh
+# Routed gain register netlist
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set verilog [file join $root build flow pga_ctrl.v]
+set netlist [file join $root cells pga_ctrl.spice]
+set top pga_ctrl
+set pins {clk rst_n gain1 gain0 sel3 sel2 sel1 sel0 crossed vdd vss}
+if {[llength $argv] > 0} {
+    lassign $argv verilog netlist
+}
+
+proc fail {message} {
+    puts stderr "ctrl netlist: $message"
+    exit 1
+}
+
+proc read_text {path} {
+    if {[catch {open $path} handle]} {
+        fail "cannot read $path"
+    }
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Read the kit's pin orders and which cells hold devices
+# Tap and fill cells have empty subcircuits in the kit's SPICE. They draw
+# only wells, taps and rails, which extraction turns into wires, so they
+# are left out of the netlist.
+proc kit_cells {path} {
+    set order [dict create]
+    set devices [dict create]
+    set cell ""
+    foreach line [split [regsub -all {\n\+} [read_text $path] " "] "\n"] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s+(.*)$} $line -> name ports]} {
+            set cell $name
+            dict set order $cell [regexp -all -inline {\S+} $ports]
+            dict set devices $cell 0
+        } elseif {[regexp -nocase {^\s*\.ends} $line]} {
+            set cell ""
+        } elseif {$cell ne "" && [regexp -nocase {^\s*[xmdcr]\S*\s} $line]} {
+            dict incr devices $cell
+        }
+    }
+    return [list $order $devices]
+}
+
+# Read the kit's output pins
+proc kit_outputs {path} {
+    set outputs [dict create]
+    set cell ""
+    set pin ""
+    foreach line [split [read_text $path] "\n"] {
+        if {[regexp {^\s*MACRO\s+(\S+)} $line -> cell]} {
+            dict set outputs $cell {}
+        } elseif {[regexp {^\s*PIN\s+(\S+)} $line -> pin]} {
+        } elseif {[regexp {^\s*DIRECTION\s+OUTPUT} $line] && $cell ne ""} {
+            dict lappend outputs $cell $pin
+        }
+    }
+    return $outputs
+}
+
+# Turn a Verilog name into a SPICE one
+proc spice_name {name} {
+    set name [string trim [string trimleft $name "\\"]]
+    set name [string map {\[ _ \] {}} $name]
+    return [string tolower [regsub -all {[^A-Za-z0-9_]} $name _]]
+}
+
+if {![info exists env(PDK_ROOT)]} {
+    fail "PDK_ROOT is not set"
+}
+set kit [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd]
+set kit_spice [file join $kit spice sky130_fd_sc_hd.spice]
+lassign [kit_cells $kit_spice] order devices
+set outputs [kit_outputs [file join $kit lef sky130_fd_sc_hd.lef]]
+
+# Split the routed netlist into statements
+set text [regsub -all {//[^\n]*} [read_text $verilog] ""]
+set text [regsub -all {/\*.*?\*/} $text ""]
+if {![regexp "module\\s+$top\\s*\\((\[^)\]*)\\)\\s*;(.*)endmodule" $text -> header body]} {
+    fail "no module $top in $verilog"
+}
+set ports [lsort [lmap port [split $header ,] {string trim $port}]]
+if {$ports ne [lsort $pins]} {
+    fail "module $top has ports {$ports}, expected {$pins}"
+}
+
+# Collect the instances
+set instances {}
+set names [dict create]
+set skipped [dict create]
+set counter 0
+foreach statement [split $body ";"] {
+    set statement [string trim [regsub -all {\s+} $statement " "]]
+    if {$statement eq "" || [regexp {^(input|output|inout|wire)\s} $statement]} {
+        continue
+    }
+    if {![regexp {^(\S+)\s+(\\\S+ |\S+)\s*\((.*)\)$} $statement -> type instance connections]} {
+        fail "cannot read the statement: [string range $statement 0 80]"
+    }
+    if {![dict exists $order $type]} {
+        fail "cell $type has no subcircuit in $kit_spice"
+    }
+    if {[dict get $devices $type] == 0} {
+        dict incr skipped $type
+        continue
+    }
+    set pinmap [dict create]
+    foreach {-> pin net} [regexp -all -inline {\.(\w+)\s*\(\s*(\\\S+ |[^()\s]*)\s*\)} $connections] {
+        dict set pinmap $pin [string trim $net]
+    }
+    set nodes {}
+    foreach pin [dict get $order $type] {
+        set net [expr {[dict exists $pinmap $pin] ? [dict get $pinmap $pin] : ""}]
+        if {$net eq "" && [dict exists $outputs $type]
+                && $pin in [dict get $outputs $type]} {
+            # An unused output gets a net of its own
+            set net "open_[incr counter]"
+        } elseif {$net eq ""} {
+            fail "pin $pin of $instance is not connected"
+        } elseif {[regexp {^\d*'} $net]} {
+            fail "pin $pin of $instance is tied to the constant $net"
+        }
+        lappend nodes [spice_name $net]
+    }
+    set name x[spice_name $instance]
+    if {[dict exists $names $name]} {
+        fail "two instances map to the name $name"
+    }
+    dict set names $name $type
+    lappend instances [list $name $nodes $type]
+}
+if {[llength $instances] == 0} {
+    fail "no cells with devices in $verilog"
+}
+
+# Write the netlist
+set handle [open $netlist w]
+fconfigure $handle -translation lf
+puts $handle "* pga_ctrl gain register, as routed"
+puts $handle "* Generated by scripts/ctrl_netlist.tcl from the routed netlist of scripts/flow.tcl, do not edit by hand."
+puts $handle "* Regenerate with: make cells"
+puts $handle "* Tap and fill cells hold no devices and are left out."
+puts $handle "* The including deck must also include the kit's sky130_fd_sc_hd cell SPICE."
+puts $handle ""
+puts $handle ".subckt $top [join $pins]"
+foreach instance [lsort -index 0 $instances] {
+    lassign $instance name nodes type
+    puts $handle "$name [join $nodes] $type"
+}
+puts $handle ".ends"
+close $handle
+
+# Report the cells written and left out
+set used [dict create]
+foreach instance $instances {
+    dict incr used [string map {sky130_fd_sc_hd__ {}} [lindex $instance 2]]
+}
+set summary [lmap {type count} [lsort -stride 2 -index 0 $used] {string cat "$count $type"}]
+set left {}
+foreach type [lsort [dict keys $skipped]] {
+    lappend left "[dict get $skipped $type] [string map {sky130_fd_sc_hd__ {}} $type]"
+}
+puts "ctrl netlist: wrote [llength $instances] cells to [file tail $netlist] ([join $summary {, }])"
+puts "ctrl netlist: left out [join $left {, }], which hold no devices"
