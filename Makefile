@@ -7,16 +7,16 @@ CORNER ?= tt
 RECORD ?=
 RECORD_OPTION := $(if $(filter 1,$(RECORD)),-record)
 
-.PHONY: all cells check-cells sim logic flow test unit signoff layout extract layout-png crossings headroom \
+.PHONY: all cells check-cells sim logic flow test unit signoff layout layout-ctrl extract layout-png crossings headroom \
 	function-steps gnuplot sweeps sweep-settling sweep-gain sweep-noise sweep-loop sweep-load sweep-step model-records \
 	datasheet clean
 
 all: cells
 
-# Regenerate the typed-out netlists
-cells:
+# Regenerate the typed-out netlists, the gain register's from a fresh routing
+cells: flow
 	tclsh scripts/ladder.tcl
-	TMPDIR=/tmp yosys -q -c scripts/synth.tcl
+	tclsh scripts/ctrl_netlist.tcl
 
 # Fail if a committed netlist differs from its generator's output
 check-cells: cells
@@ -34,6 +34,20 @@ logic:
 # Take pga_ctrl through the OpenROAD flow and time the routed block
 flow:
 	tclsh scripts/flow.tcl
+
+# Route the gain register when its sources are newer than the last routing
+build/flow/pga_ctrl.gds: rtl/pga_ctrl.sv $(wildcard flow/*) scripts/flow.tcl
+	tclsh scripts/flow.tcl
+
+# Label the routed gain register's ports and write its GDS
+layout-ctrl: build/flow/pga_ctrl.gds
+	@echo "layout-ctrl: labelling the routed block into build/layout/pga_ctrl.gds"
+	mkdir -p build/layout
+	rm -f build/layout/pga_ctrl.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ctrl.tcl < /dev/null > build/layout/ctrl.log 2>&1
+	@grep -i 'error' build/layout/ctrl.log && exit 1 || true
+	@test -s build/layout/pga_ctrl.gds || { tail -n 20 build/layout/ctrl.log; exit 1; }
+	@grep 'ctrl:' build/layout/ctrl.log
 
 # Draw the core and write its GDS
 layout:
