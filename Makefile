@@ -7,9 +7,10 @@ CORNER ?= tt
 RECORD ?=
 RECORD_OPTION := $(if $(filter 1,$(RECORD)),-record)
 
-.PHONY: all cells check-cells sim logic flow test unit signoff layout layout-bias layout-ctrl extract symbol layout-png crossings headroom \
+.PHONY: all cells check-cells sim logic flow test unit signoff layout layout-core layout-ladder layout-bias layout-ctrl \
+	layout-top lef extract symbol layout-png crossings headroom \
 	function-steps gnuplot sweeps sweep-settling sweep-gain sweep-noise sweep-loop sweep-load sweep-step model-records \
-	datasheet clean layout-ladder
+	datasheet clean
 
 all: cells
 
@@ -39,53 +40,52 @@ flow:
 build/flow/pga_ctrl.gds: rtl/pga_ctrl.sv $(wildcard flow/*) scripts/flow.tcl
 	tclsh scripts/flow.tcl
 
-# Label the routed gain register's ports and write its GDS
-layout-ctrl: build/flow/pga_ctrl.gds
-	@echo "layout-ctrl: labelling the routed block into build/layout/pga_ctrl.gds"
+# Draw one layout from its Magic script
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+define draw
+	@echo "$@: drawing build/layout/$(2).gds from $(1)"
 	mkdir -p build/layout
-	rm -f build/layout/pga_ctrl.gds
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ctrl.tcl < /dev/null > build/layout/ctrl.log 2>&1
-	@grep -i 'error' build/layout/ctrl.log && exit 1 || true
-	@test -s build/layout/pga_ctrl.gds || { tail -n 20 build/layout/ctrl.log; exit 1; }
-	@grep 'ctrl:' build/layout/ctrl.log
+	rm -f build/layout/$(2).gds
+	$(MAGIC) $(1) < /dev/null > build/layout/$(2).log 2>&1
+	@grep -i 'error' build/layout/$(2).log && exit 1 || true
+	@test -s build/layout/$(2).gds || { tail -n 20 build/layout/$(2).log; exit 1; }
+endef
 
-# Draw the core and write its GDS
-layout:
-	@echo "layout: drawing the core into build/layout/pga_core.gds"
-	mkdir -p build/layout
-	rm -f build/layout/pga_core.gds
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/pga_core.tcl < /dev/null > build/layout/magic.log 2>&1
-	@grep -i 'error' build/layout/magic.log && exit 1 || true
-	@test -s build/layout/pga_core.gds || { tail -n 20 build/layout/magic.log; exit 1; }
-	@echo "layout: wrote build/layout/pga_core.gds"
+# Draw every block and the macro, with the macro's LEF
+layout: layout-core layout-ladder layout-bias layout-ctrl layout-top
 
-# Draw the ladder and write its GDS
+layout-core:
+	$(call draw,layout/pga_core.tcl,pga_core)
+
 layout-ladder:
-	@echo "layout-ladder: drawing the ladder into build/layout/pga_ladder.gds"
-	mkdir -p build/layout
-	rm -f build/layout/pga_ladder.gds
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/pga_ladder.tcl < /dev/null > build/layout/ladder.log 2>&1
-	@grep -i 'error' build/layout/ladder.log && exit 1 || true
-	@test -s build/layout/pga_ladder.gds || { tail -n 20 build/layout/ladder.log; exit 1; }
-	@echo "layout-ladder: wrote build/layout/pga_ladder.gds"
-# Draw the bias generator and write its GDS
-layout-bias:
-	@echo "layout-bias: drawing the bias generator into build/layout/pga_bias.gds"
-	mkdir -p build/layout
-	rm -f build/layout/pga_bias.gds
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/pga_bias.tcl < /dev/null > build/layout/bias.log 2>&1
-	@grep -i 'error' build/layout/bias.log && exit 1 || true
-	@test -s build/layout/pga_bias.gds || { tail -n 20 build/layout/bias.log; exit 1; }
-	@grep 'pga_bias:' build/layout/bias.log
-	@echo "layout-bias: wrote build/layout/pga_bias.gds"
+	$(call draw,layout/pga_ladder.tcl,pga_ladder)
 
-# Extract the drawn core with its parallel fingers merged
+layout-bias:
+	$(call draw,layout/pga_bias.tcl,pga_bias)
+	@grep 'pga_bias:' build/layout/pga_bias.log
+
+# Label the routed gain register's ports
+layout-ctrl: build/flow/pga_ctrl.gds
+	$(call draw,layout/ctrl.tcl,pga_ctrl)
+	@grep 'ctrl:' build/layout/pga_ctrl.log
+
+layout-top: build/flow/pga_ctrl.gds
+	$(call draw,layout/pga_top.tcl,pga_top)
+	@grep 'macro:' build/layout/pga_top.log
+
+# Write the macro's LEF, which its layout script writes beside its GDS
+lef: layout-top
+	@test -s build/lef/pga_top.lef && echo "lef: wrote build/lef/pga_top.lef"
+
+# Extract the core and the macro with their parallel fingers merged
 extract: layout
-	@echo "extract: extracting the core and merging its fingers"
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/pga_core_extract.tcl < /dev/null > build/layout/extract.log 2>&1
-	@grep -i 'error' build/layout/extract.log && exit 1 || true
-	@grep 'extract:' build/layout/extract.log
-	@grep -q '^.subckt pga_core ' build/layout/pga_core.spice
+	@for cell in pga_core pga_top; do \
+		echo "extract: extracting $$cell and merging its fingers"; \
+		EXTRACT_CELL=$$cell $(MAGIC) layout/extract.tcl < /dev/null > build/layout/extract_$$cell.log 2>&1; \
+		! grep -i 'error' build/layout/extract_$$cell.log || exit 1; \
+		grep 'extract:' build/layout/extract_$$cell.log; \
+		grep -q "^.subckt $$cell " build/layout/$$cell.spice || exit 1; \
+	done
 
 # Netlist the xschem symbol of pga_top and compare its pins with the subcircuit
 symbol:

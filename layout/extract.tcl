@@ -1,14 +1,19 @@
-# pga_core extraction with merged fingers
+# Extraction with merged fingers
 
-set gds build/layout/pga_core_flat.gds
-set netlist build/layout/pga_core.spice
+# Take the cell from the environment, pga_core unless set
+set cell pga_core
+if {[info exists ::env(EXTRACT_CELL)]} {
+    set cell $::env(EXTRACT_CELL)
+}
+set gds build/layout/${cell}_flat.gds
+set netlist build/layout/$cell.spice
 
 # Extract the flat copy in a session of its own, since extracting the cell
 # just flattened from the hierarchical GDS counted the gate capacitance of
 # every device as wiring.
 drc off
 gds read $gds
-load pga_core_flat
+load ${cell}_flat
 select top cell
 expand
 cd build/layout
@@ -24,7 +29,7 @@ ext2spice subcircuit top on
 ext2spice cthresh 0
 ext2spice merge none
 ext2spice format ngspice
-ext2spice -o pga_core_fingers.spice
+ext2spice -o ${cell}_fingers.spice
 cd ../..
 
 # Scale a SPICE number
@@ -120,12 +125,12 @@ proc merge_fingers {text} {
 
 # Merge, and give each merged device its mismatch scaling, which the kit's
 # models take from mult and not from the instance multiplier.
-set channel [open build/layout/pga_core_fingers.spice]
+set channel [open build/layout/${cell}_fingers.spice]
 set text [read $channel]
 close $channel
 set fingers [regexp -all -line {^X\S+ \S+ \S+ \S+ \S+ sky130_fd_pr__[np]fet_} $text]
 lassign [merge_fingers $text] text transistors merged
-regsub {\.subckt pga_core_flat } $text {.subckt pga_core } text
+regsub "\\.subckt ${cell}_flat " $text ".subckt $cell " text
 set channel [open $netlist w]
 puts -nonewline $channel $text
 close $channel
