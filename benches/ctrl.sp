@@ -29,23 +29,27 @@ meas tran vdd_level find v(vdd) at=100n
 let high = 0.9 * vdd_level
 let low = 0.1 * vdd_level
 
-* check every output at the end of each hold: reset, then 01, 10, 11 and 00
+* check every output over the last 200 ns of each hold: reset, then 01, 10, 11 and 00
+* A level that leaves its rail anywhere in the window counts, so that a code
+* lost and reloaded in between is caught as well as a wrong one.
 compose codes values 0 1 2 3 0
+compose ends values 395n 795n 1195n 1595n 1995n
 let errors = 0
 let index = 0
-foreach at 395n 795n 1195n 1595n 1995n
+while index < 5
   let code = codes[index]
-  meas tran level_sel0 find v(sel0) at=$at
-  meas tran level_sel1 find v(sel1) at=$at
-  meas tran level_sel2 find v(sel2) at=$at
-  meas tran level_sel3 find v(sel3) at=$at
-  meas tran level_crossed find v(crossed) at=$at
-  let errors = errors + (code eq 0) * (level_sel0 lt high) + (code ne 0) * (level_sel0 gt low)
-  let errors = errors + (code eq 1) * (level_sel1 lt high) + (code ne 1) * (level_sel1 gt low)
-  let errors = errors + (code eq 2) * (level_sel2 lt high) + (code ne 2) * (level_sel2 gt low)
-  let errors = errors + (code eq 3) * (level_sel3 lt high) + (code ne 3) * (level_sel3 gt low)
-  let errors = errors + (code ge 2) * (level_crossed lt high) + (code lt 2) * (level_crossed gt low)
-  echo "ctrl: code $&code at $at, sel3 $&level_sel3 sel2 $&level_sel2 sel1 $&level_sel1 sel0 $&level_sel0 crossed $&level_crossed"
+  let stop = ends[index]
+  let start = stop - 200n
+  foreach out sel0 sel1 sel2 sel3 crossed
+    meas tran low_$out min v($out) from=$&start to=$&stop
+    meas tran high_$out max v($out) from=$&start to=$&stop
+  end
+  let errors = errors + (code eq 0) * (low_sel0 lt high) + (code ne 0) * (high_sel0 gt low)
+  let errors = errors + (code eq 1) * (low_sel1 lt high) + (code ne 1) * (high_sel1 gt low)
+  let errors = errors + (code eq 2) * (low_sel2 lt high) + (code ne 2) * (high_sel2 gt low)
+  let errors = errors + (code eq 3) * (low_sel3 lt high) + (code ne 3) * (high_sel3 gt low)
+  let errors = errors + (code ge 2) * (low_crossed lt high) + (code lt 2) * (high_crossed gt low)
+  echo "ctrl: code $&code to $&stop s, sel3 $&low_sel3 to $&high_sel3, sel2 $&low_sel2 to $&high_sel2, sel1 $&low_sel1 to $&high_sel1, sel0 $&low_sel0 to $&high_sel0, crossed $&low_crossed to $&high_crossed"
   let index = index + 1
 end
 let select_errors = errors

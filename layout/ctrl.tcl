@@ -95,8 +95,10 @@ proc draw_ctrl {{gds ""} {def ""}} {
     lassign [ctrl::read_def $def] width height pins
 
     # Keep the kit's cells as the flow wrote them, and edit the top cell
+    set readonly [gds readonly]
     gds readonly true
     gds read $gds
+    gds readonly $readonly
     load pga_ctrl
     property GDS_FILE ""
     property GDS_START ""
