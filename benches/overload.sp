@@ -39,9 +39,11 @@ xcln outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 .control
 set num_threads=1
 
-* A 1 ns maximum step loads each code on the same clock edge as 0.25 ns
-* (recorded runs, function bench at two time steps) in half the time.
-tran 0.2n 5.6u 0 1n
+* Resolve the clock edges, so that every flop sees each edge
+* The routed logic's clock buffers switch in about 0.1 ns, and with a 1 ns
+* maximum step the flip-flops can lose their code on an edge (sample bench
+* at ff_cold).
+tran 0.05n 5.6u 0 0.25n
 
 let vdiff = v(outp) - v(outn)
 let vcm = (v(outp) + v(outn))/2
