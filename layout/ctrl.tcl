@@ -130,7 +130,9 @@ proc draw_ctrl {{gds ""} {def ""}} {
         # Make the label of the first strap the port, since a port has one index
         port make
         lassign [lindex $rects 0] x1 y1 x2 y2
-        dict set positions $port [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+        dict set positions $port [lmap value [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]] {
+            expr {round($value * 1000) / 1000.0}
+        }]
         dict set layers $port $layer
         dict set sides $port [ctrl::sides [lindex $rects 0] $width $height]
         if {[llength [dict get $sides $port]] > 1} {
