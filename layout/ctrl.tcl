@@ -95,8 +95,10 @@ proc draw_ctrl {{gds ""} {def ""}} {
     lassign [ctrl::read_def $def] width height pins
 
     # Keep the kit's cells as the flow wrote them, and edit the top cell
+    set readonly [gds readonly]
     gds readonly true
     gds read $gds
+    gds readonly $readonly
     load pga_ctrl
     property GDS_FILE ""
     property GDS_START ""
@@ -128,7 +130,9 @@ proc draw_ctrl {{gds ""} {def ""}} {
         # Make the label of the first strap the port, since a port has one index
         port make
         lassign [lindex $rects 0] x1 y1 x2 y2
-        dict set positions $port [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+        dict set positions $port [lmap value [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]] {
+            expr {round($value * 1000) / 1000.0}
+        }]
         dict set layers $port $layer
         dict set sides $port [ctrl::sides [lindex $rects 0] $width $height]
         if {[llength [dict get $sides $port]] > 1} {
