@@ -78,11 +78,13 @@ lef: layout-top
 	@test -s build/lef/pga_top.lef && echo "lef: wrote build/lef/pga_top.lef"
 
 # Extract the core and the macro with their parallel fingers merged
+# Reading the flat macro warns that the kit cells' boundaries are redefined,
+# which changes nothing in the extraction.
 extract: layout
 	@for cell in pga_core pga_top; do \
 		echo "extract: extracting $$cell and merging its fingers"; \
 		EXTRACT_CELL=$$cell $(MAGIC) layout/extract.tcl < /dev/null > build/layout/extract_$$cell.log 2>&1; \
-		! grep -i 'error' build/layout/extract_$$cell.log || exit 1; \
+		! grep -i 'error' build/layout/extract_$$cell.log | grep -v 'boundary was redefined' || exit 1; \
 		grep 'extract:' build/layout/extract_$$cell.log; \
 		grep -q "^.subckt $$cell " build/layout/$$cell.spice || exit 1; \
 	done

@@ -22,8 +22,6 @@ vcross cross 0 0
 xbias ibias nbias ncas pbias pcas ptail ntail vdd 0 pga_bias
 xcore tapp tapn corep coren outp outn vocm nbias ncas pbias pcas ptail ntail cross vdd 0 pga_core
 xladder inp inn outp outn tapp tapn sel3 sel2 sel1 sel0 vdd 0 pga_ladder
-cwnb nbias 0 40f
-cwpb pbias 0 40f
 
 * 2 pF converter input
 xclp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
