@@ -144,11 +144,24 @@ unit:
 	@echo "unit: measurement tests, about 15 s"
 	tclsh tests/run.tcl
 
+# Run every configuration at once, each into its own log, so that the small
+# ones fill the cores while the whole circuit's longest benches finish, then
+# print the logs in turn
 signoff: extract
-	@for config in $(CONFIGS); do \
-		echo "signoff run $$config, several minutes"; \
-		signoff run $$config || exit 1; \
-	done
+	@mkdir -p build/signoff-logs
+	@echo "signoff: $(words $(CONFIGS)) configurations at once, about 35 minutes on 8 cores"
+	@pids=""; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "signoff run $$config > build/signoff-logs/$$name.log"; \
+		signoff run $$config > build/signoff-logs/$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "== signoff run $$config"; \
+		cat build/signoff-logs/$$name.log; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -23,6 +23,11 @@ ccrossed crossed 0 20f
 
 .control
 set num_threads=1
+
+* Solve with KLU
+* KLU cuts the time of the transistor-level register by a third. It breaks
+* .noise, so no deck that runs one takes it.
+option klu
 * resolve the clock edges, so that every flop sees each edge
 tran 0.05n 2u 0 0.25n
 meas tran vdd_level find v(vdd) at=100n

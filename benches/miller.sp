@@ -78,6 +78,11 @@ xtcln toutn 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 .control
 set num_threads=1
+
+* Solve with KLU
+* KLU cuts the time of the transistor-level register by a third. It breaks
+* .noise, so no deck that runs one takes it.
+option klu
 op
 let vsup = v(vdd)
 set vsupply = "$&vsup"

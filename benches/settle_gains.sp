@@ -39,6 +39,11 @@ xcln outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 .control
 set num_threads=1
+
+* Solve with KLU
+* KLU cuts the time of the transistor-level register by a third. It breaks
+* .noise, so no deck that runs one takes it.
+option klu
 tran 0.05n 3.9u 0 0.25n
 
 meas tran vdd_level find v(vdd) at=0.3u

@@ -1,14 +1,12 @@
-startup: whole circuit at 0 dB from four starts, and its power at rest
+startup: whole circuit at 0 dB from the three fast starts
+
+* The slow start, a 100 us supply ramp, runs alone in startup_ramp.sp, so
+* that these three copies need not be carried through its 110 us.
 
 * start 1, 1 us ramp
 vdd1 vdd1 0 pwl(0 0 1u {vdd})
 ib1 vdd1 ibias1 pwl(0 0 1u 20u)
 vrst1 rst1_src 0 pwl(0 0 1.2u 0 1.201u {vdd})
-
-* start 2, 100 us ramp
-vdd2 vdd2 0 pwl(0 0 100u {vdd})
-ib2 vdd2 ibias2 pwl(0 0 100u 20u)
-vrst2 rst2_src 0 pwl(0 0 100.2u 0 100.201u {vdd})
 
 * start 3, outputs preset to vdd
 vdd3 vdd3 0 {vdd}
@@ -31,7 +29,7 @@ vlow low 0 0
 
 .include $ROOT/cells/pga_top.spice
 
-* four copies of the circuit
+* three copies of the circuit
 rvocm1 vocm_src vocm1 1k
 rsp1 cm inp1 25
 rsn1 cm inn1 25
@@ -41,16 +39,6 @@ rgain1 low gain1 50
 xtop1 inp1 inn1 outp1 outn1 vocm1 ibias1 clk1 rst1 gain1 gain1 vdd1 0 pga_top
 xclp1 outp1 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xcln1 outn1 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-
-rvocm2 vocm_src vocm2 1k
-rsp2 cm inp2 25
-rsn2 cm inn2 25
-rrst2 rst2_src rst2 50
-rclk2 low clk2 50
-rgain2 low gain2 50
-xtop2 inp2 inn2 outp2 outn2 vocm2 ibias2 clk2 rst2 gain2 gain2 vdd2 0 pga_top
-xclp2 outp2 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xcln2 outn2 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 rvocm3 vocm_src vocm3 1k
 rsp3 cm inp3 25
@@ -78,32 +66,29 @@ xpulln4 outn4 hold4 vdd4 vdd4 sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=10 ad=15 a
 .control
 set num_threads=1
 
+* Solve with KLU
+* KLU cuts the time of the transistor-level register by a third. It breaks
+* .noise, so no deck that runs one takes it.
+option klu
+
 * The clock stays low, since reset alone selects 0 dB. The flops then change
 * only on the reset edges, which are breakpoints of their sources, so a 20 ns
-* step is enough.
-tran 1n 110u 0 20n
+* step is enough. The run goes on four times the 5 us limit past the last
+* release, at 1.2 us, so that a late drift shows.
+tran 1n 20u 0 20n
 
 * select levels after reset
-meas tran sel0_1_v find v(xtop1.sel0) at=109u
-meas tran sel0_2_v find v(xtop2.sel0) at=109u
-meas tran sel0_3_v find v(xtop3.sel0) at=109u
-meas tran sel0_4_v find v(xtop4.sel0) at=109u
+meas tran sel0_1_v find v(xtop1.sel0) at=19u
+meas tran sel0_3_v find v(xtop3.sel0) at=19u
+meas tran sel0_4_v find v(xtop4.sel0) at=19u
 
 * output common modes beside their vocm pins
 let vcm1 = (v(outp1) + v(outn1))/2
-let vcm2 = (v(outp2) + v(outn2))/2
 let vcm3 = (v(outp3) + v(outn3))/2
 let vcm4 = (v(outp4) + v(outn4))/2
 set wr_singlescale
 wrdata startup1.dat vcm1 v(vocm1)
-wrdata startup2.dat vcm2 v(vocm2)
 wrdata startup3.dat vcm3 v(vocm3)
 wrdata startup4.dat vcm4 v(vocm4)
-
-* power at rest, bench current included
-meas tran supply_a avg i(vdd1) from=105u to=110u
-meas tran supply_v avg v(vdd1) from=105u to=110u
-let power_mw = -supply_a*supply_v*1000
-print power_mw
 .endc
 .end

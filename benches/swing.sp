@@ -1,4 +1,4 @@
-swing: differential output swing at 0 dB from a DC sweep
+swing: differential output swing at 0 dB from a slow input ramp
 
 * supplies and references
 vdd vdd 0 {vdd}
@@ -7,8 +7,10 @@ vvocm vocm_src 0 0.9
 rvocm vocm_src vocm 1k
 
 * antiphase inputs, 25 ohm per side
+* A 20 us ramp is quasi-static for this loop. A DC sweep of the same range
+* fell back to gmin stepping at every point and took minutes a corner.
 vcm cm 0 0.4
-vip srcp cm dc 0
+vip srcp cm pwl(0 -0.9 20u 0.9)
 ein srcn cm cm srcp 1
 rsp srcp inp 25
 rsn srcn inn 25
@@ -31,16 +33,40 @@ xcln outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 .control
 set num_threads=1
-dc vip -0.9 0.9 0.005
+
+* Solve with KLU
+* KLU cuts the time of the transistor-level register by a third. It breaks
+* .noise, so no deck that runs one takes it.
+option klu
+tran 10n 20u 0 10n
+linearize v(outp) v(outn) v(inp) v(inn)
 
 * swing within 90% of the mid-scale slope
+* Walk out from mid-scale to the first point under 90% on each side. The
+* figure is printed only when both sides reach one.
 let vout = v(outp) - v(outn)
-let slope = deriv(vout)/deriv(v(inp) - v(inn))
-meas dc slope_mid find slope at=0
+let vin = v(inp) - v(inn)
+let slope = deriv(vout)/deriv(vin)
+let count = length(vout)
+let mid = floor(count/2)
+let slope_mid = slope[mid]
 let ratio = slope/slope_mid
-meas dc vlow find vout when ratio=0.9 rise=1
-meas dc vhigh find vout when ratio=0.9 fall=1
-let swing_vpp = vhigh - vlow
-print swing_vpp
+let low = mid
+while low > 1 and ratio[low] >= 0.9
+  let low = low - 1
+end
+let high = mid
+while high < count - 2 and ratio[high] >= 0.9
+  let high = high + 1
+end
+print slope_mid
+if ratio[low] < 0.9 and ratio[high] < 0.9
+  let vlow = vout[low] + (vout[low + 1] - vout[low])*(0.9 - ratio[low])/(ratio[low + 1] - ratio[low])
+  let vhigh = vout[high - 1] + (vout[high] - vout[high - 1])*(ratio[high - 1] - 0.9)/(ratio[high - 1] - ratio[high])
+  let swing_vpp = vhigh - vlow
+  print vlow vhigh swing_vpp
+else
+  echo "swing: the output keeps 90% of its slope to an end of the ramp"
+end
 .endc
 .end

@@ -449,3 +449,60 @@ pga_core through ``signoff sim signoff/nisa-pga.toml`` or ``signoff run``.
        unless a record run is asked for, and the patches apply exactly.
      - ``make sweeps``; signoff's fault runs
 
+
+Review of the drawn macro
+-------------------------
+
+The review of the plan beyond the specification found the first fault below
+(B3 of that review). The others came from the first whole-circuit runs with
+every block drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 36
+     - The macro's LVS against the routed pga_ctrl: the layout holds 8
+       flip-flops, hold buffers and the flow's other cells, while
+       cells/pga_ctrl.spice was the synthesised netlist of 17 cells, so LVS
+       could not match and the benches simulated logic that was not drawn.
+     - serious
+     - The flow writes its routed netlist, and scripts/ctrl_netlist.tcl
+       generates cells/pga_ctrl.spice from it (42 cells with 11 hold
+       buffers, 3 clock buffers and 8 port buffers). The routed block has
+       its own LVS, and the whole circuit simulates its extraction.
+     - ``make check-cells`` in CI (rerouted and compared); ``signoff run
+       signoff/pga-ctrl.toml`` (LVS, and the planted fault
+       ctrl_hold_buffer_dropped caught by LVS); ``signoff run
+       signoff/pga-top.toml`` (the macro's LVS)
+   * - 37
+     - The first drawn ladder joined the four strips of every unit across
+       the array, 45 fF on each inner node and 4.6 pF in all. The worst
+       differential phase margin at 6, 12 and 18 dB fell to 56.2° at
+       ff_cold (extracted core, limit 55°).
+     - serious
+     - The strips of a unit form four chains that meet only at the taps and
+       the ends: 2.46 pF in all, 62.6°.
+     - stab bench, pm_dm_gains row; ``signoff run signoff/pga-ladder.toml``
+   * - 38
+     - The bias generator's simple mirrors copied at drain voltages far from
+       their diodes', and the CMFB tail got 12% less than its width ratio
+       gives at ss_cold.
+     - moderate
+     - Cascodes on ncas and pcas in the nbias reference, the pbias diode,
+       the ntail diode and its feed. 7.5% at ss_cold, and 0.22 mW more at
+       tt.
+     - ``signoff run signoff/pga-bias.toml``, bias_current row; power row
+   * - 39
+     - With the routed register's clock tree, a 1 ns maximum step let one
+       clock edge clear the flip-flops in the sample bench at ff_cold, so
+       the 18 dB code dropped out during two samples.
+     - moderate
+     - The sample and overload benches step at 0.25 ns, as row 12 asks of
+       every deck that holds pga_ctrl.
+     - sample and overload rows at ff_cold

@@ -219,3 +219,96 @@ top and bottom of a single-finger device 0.08 µm from its sides, under the
 0.14 µm of met1 spacing. The drive devices of the crossing switches now take
 met1 on the ring's sides only, where their ties land.
 
+
+Ladder joins across the array
+-----------------------------
+
+The first drawn ladder joined the four strips of every unit on a met3 line
+across the array, so each of its 180 inner nodes carried about 45 fF and the
+strings 4.6 pF of wiring in all. With it the differential phase margin at
+6 dB fell from 66.6° to 56.2° at ff_cold (extracted core, ``signoff sim
+... stab``). The strips of a unit now form four chains, one a column, which
+meet only at the taps and the ends. The ratios stay exact, the mirrored
+chains still cancel a gradient across the array, and the wiring fell to
+2.46 pF, which gave 62.6°.
+
+Layout slips in the ladder
+--------------------------
+
+LVS found the first drawn ladder with vss shorted to both outputs, where
+the met3 strap of the array ring crossed the output buses, the four selects
+shorted together by pin squares 1.2 µm apart, and each driver's pgate riser
+in the same met3 column as its gate's ngate riser. The ring strap now drops
+on met4, the selects are 2.4 µm apart, and the risers sit in their own
+columns.
+
+Bias currents short at ss_cold
+------------------------------
+
+The drawn bias generator's own row (``bias_current``, currents into replicas
+of the core's devices against their width ratios) read 12.3% on the schematic
+and 11.8% extracted at ss_cold, against 10%. Every simple mirror copied at a
+different drain voltage from its diode. The nbias reference sat at its V_GS
+of 0.76 V while the folding sinks sat at 0.26 V, and the ntail diode sat at
+0.67 V while the CMFB tail sat at 0.20 V, so the CMFB tail got 185 µA against
+210. A cascode on ncas over the reference, one on pcas under the pbias diode,
+one on ncas over the ntail diode and one on pcas under the ntail feed make
+each diode copy at its load's drain voltage, and the row reads 7.5% at
+ss_cold. Power at tt rose from 4.34 to 4.56 mW. A 1 µm ntail cascode put the
+ntail diode in triode and a 2 µm one gave 11.4% at ff_cold, so it is 4 µm.
+
+Switched plate crossing o1p
+---------------------------
+
+In the redrawn core the met4 riser that brings the p side's switched plate
+up to the crossing switches crossed the met4 run of o1p, and LVS found five
+MIM units instead of six. The riser now changes to met3 below that run.
+
+Port pins without a via
+-----------------------
+
+The first redrawn core labelled vdd, vocm and ntail on met3 squares at its
+right edge, fed by met4 runs with no via at their inner end, and LVS found
+the right-edge vdd open from the top one. Each run now has a via at both
+ends.
+
+Register pins moved
+-------------------
+
+Moving the gain register's input pins to the other side of its die, so that
+its selects would face the ladder, gave a routing with an nsdm.1 spacing
+error between two kit cells, which the flow's own deck does not check. The
+routing is kept as it was, and the macro places the block mirrored.
+
+ibias shorted to the register's vss
+-----------------------------------
+
+In the first macro, ibias left the bias generator on a met4 run that crossed
+a met4 vss strap of the mirrored register, and LVS found ibias on the
+substrate net. ibias now leaves on met3 under the straps.
+
+Kit cell that fails Magic's rules
+---------------------------------
+
+The flow used sky130_fd_sc_hd__clkdlybuf4s15_1 as port buffers, and Magic's
+full rules flag its layout (licon.8a, two markers a cell). The flow keeps
+that cell out, and uses clkdlybuf4s25_1.
+
+Register ports without labels
+-----------------------------
+
+With GDS readonly set, Magic left the routed register's top cell as the
+flow wrote it, so its ports had only the flow's text labels and every port
+lacked its gates in LVS. The labelling script clears the cell's GDS source
+before it edits, and sets readonly back as it found it.
+
+Routed clock tree at a 1 ns step
+--------------------------------
+
+With the routed register, whose clock passes a tree of clkbuf_8 cells, the
+sample bench read 2.27% at ff_cold and 18 dB. A 0.3 ns step across one clock
+edge cleared all but one flip-flop while their inputs stayed high, and the
+code came back four edges later, during two samples. This is an error of the
+simulation, not of the circuit: at a 0.25 ns maximum step the same deck is
+clean. The sample and overload benches now run at 0.25 ns, as every other
+deck that holds pga_ctrl already did.

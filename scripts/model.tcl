@@ -4,6 +4,7 @@
 set script_dir [file dirname [file normalize [info script]]]
 set root [file dirname $script_dir]
 source [file join $script_dir fit.tcl]
+source [file join $script_dir decks.tcl]
 
 # Response fit limit
 # Keep the fit under 30 MHz. Up to 100 MHz, the crossed settings at ff_hot
@@ -15,40 +16,6 @@ set compression_limit 0.6
 
 proc say {message} {
     puts stderr "model: $message"
-}
-
-proc require_env {name} {
-    global env
-    if {![info exists env($name)] || $env($name) eq ""} {
-        error "$name is not set"
-    }
-    return $env($name)
-}
-
-# Write a deck for the corner
-proc write_deck {source target header netlist} {
-    global root
-    set lines [split [measure::read_text $source] \n]
-    set body [string map [list {$ROOT} $root] [join [lrange $lines 1 end] \n]]
-    set channel [open $target w]
-    puts $channel [lindex $lines 0]
-    puts $channel ".include $header"
-    puts $channel ".include $netlist"
-    puts $channel $body
-    close $channel
-}
-
-# Run ngspice, refusing any error
-proc run_ngspice {deck log} {
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
-        error "ngspice failed on $deck: $message"
-    }
-    set text [measure::read_text $log]
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error} $line]} {
-            error "ngspice reported an error in $log: $line"
-        }
-    }
 }
 
 # Read a script's figures
@@ -76,21 +43,18 @@ proc settling_ns {script wave windows} {
 
 proc main {} {
     global root fit_limit compression_limit
-    set dir [require_env SIGNOFF_DIR]
-    set header [require_env SIGNOFF_HEADER]
-    set netlist [require_env SIGNOFF_NETLIST]
+    set dir [decks::require_env SIGNOFF_DIR]
+    set header [decks::require_env SIGNOFF_HEADER]
+    set netlist [decks::require_env SIGNOFF_NETLIST]
     cd $dir
 
     # simulate the transistors
-    say "closed-loop runs at $::env(SIGNOFF_CORNER)"
-    write_deck [file join $root benches model_blocks.sp] blocks.sp $header $netlist
-    run_ngspice blocks.sp blocks.log
-    say "6 dB step on transistors"
-    write_deck [file join $root benches settle.sp] step.sp $header $netlist
-    run_ngspice step.sp step.log
-    say "18 dB step on transistors"
-    write_deck [file join $root benches model_settle18.sp] step18.sp $header $netlist
-    run_ngspice step18.sp step18.log
+    # The closed-loop runs and the two steps write apart, so they run at once.
+    say "closed-loop runs, 6 dB and 18 dB steps on transistors at $::env(SIGNOFF_CORNER)"
+    decks::write [file join $root benches model_blocks.sp] blocks.sp $header $netlist
+    decks::write [file join $root benches settle.sp] step.sp $header $netlist
+    decks::write [file join $root benches model_settle18.sp] step18.sp $header $netlist
+    decks::run_all {blocks.sp step.sp step18.sp} {blocks.log step.log step18.log}
 
     set parameters {}
 
