@@ -82,10 +82,9 @@ xcsn sampn 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 .control
 set num_threads=1
 
-* Solve with KLU
-* KLU cuts the time of the transistor-level register by a third. It breaks
-* .noise, so no deck that runs one takes it.
-option klu
+* Solve with the default sparse solver
+* KLU, which the other transient decks take, made this deck many times
+* slower: 1.5 us at tt had not finished in 15 minutes against 82 s here.
 
 * Resolve the clock edges, so that every flop sees each edge
 * The routed logic's clock buffers switch in about 0.1 ns, and with a 1 ns
