@@ -77,9 +77,14 @@ Electrical characteristics
 
 Every figure below is simulated. The source column says how:
 
-- extracted: pga_core (the OTA, its CMFB, the Miller capacitors and their
-  crossing switches) from its drawn and extracted layout, with pga_bias,
-  pga_ladder and pga_ctrl from their schematics,
+- extracted: every block from its own drawn and extracted layout, pga_core
+  (the OTA, its CMFB, the Miller capacitors and their crossing switches),
+  pga_bias, pga_ladder and the routed pga_ctrl, joined by pga_top's
+  netlist. The wires between the blocks are left out of these runs. The
+  macro's own configuration runs the function bench on the extracted macro,
+  wires included (see Layout). The supply rejection rows leave the register
+  out, and tie the selects through 100 Ω to the rails as its outputs stand
+  at 6 dB,
 - model: the real-number model with its parameters from the same corner.
 
 The five corners are tt (1.8 V, 27 °C), ss_cold and ff_cold (-40 °C), and
@@ -238,27 +243,59 @@ of its own, since its parameters already belong to one corner.
 Layout
 ------
 
-.. figure:: pga_core_layout.png
+.. figure:: pga_top_layout.png
 
-   pga_core with its crossing switches, 220 by 240 µm.
+   pga_top, 258.5 by 558.6 µm: the ladder at the top, the core below it,
+   the bias generator and the routed register to the ladder's right.
 
-pga_core is drawn in Magic from the kit's device generators. The input pair is
-common-centroid and interdigitated with dummies, in its own n-well inside a
-p+ ring. The folding and output stage lies below it with its halves mirrored
-about the centre line, and the Miller capacitors sit at the bottom. Every port
-is labelled on met3. The inner bottom Miller unit of each side has its top
-plate on a riser of its own, down to the crossing switches under the
-capacitors, which are mirrored about the centre line with their drives on
-either side. The core passes the kit's DRC and matches its schematic in LVS
-(``signoff run signoff/pga-core.toml``). pga_bias and pga_ladder are not
-drawn, and the table above simulates them from their schematics.
+pga_top is a hand-placed macro of four drawn blocks, built in Magic from the
+kit's device generators (``make layout``), with its LEF (``make lef``) and an
+xschem symbol, cells/pga_top.sym. Every pin is on the cell boundary:
 
-pga_ctrl is placed and routed as a 60 by 60 µm block of sky130_fd_sc_hd cells
-by the kit's OpenROAD flow (``make flow``). At a 50 MHz clock with a 5% derate
-its worst slack is 0.458 ns at the slow Liberty view and 0.292 ns at the fast
-one, both hold, with no routing, antenna or DRC violation (``signoff sim
-signoff/nisa-pga.toml flow``). The analog figures simulate its synthesised
-netlist, without the flow's clock tree and hold buffers.
+=================== ============ ======= =======================================
+Pin                 Edge         Layer   Position (µm from the lower left)
+=================== ============ ======= =======================================
+inp, inn            top          met3    x = 88.5 and 94.5
+outp, outn          left         met4    y = 251.64 and 242.04
+vdd, vss            left, right  met4    rails at y = 249.24 and 237.24, 2 µm
+vocm                right        met4    y = 162.1
+ibias               right        met3    y = 310.5
+clk, rst_n          right        met3    y = 352.5 and 349.1
+gain1, gain0        right        met3    y = 345.0 and 340.9
+=================== ============ ======= =======================================
+
+Every pin is a 2 µm square, or a rail 2 µm wide, and the LEF puts everything
+else under obstruction from li1 to met4, so that a router reaches the pins
+from outside the cell only.
+
+- pga_core, 229.5 by 214.8 µm: the input pair in its own n-well,
+  common-centroid and interdigitated with dummies, the folding and output
+  stage mirrored about the centre line, the Miller capacitors below it, and
+  the CMFB and the crossing switches in a column on the right.
+- pga_ladder, 172 by 295.8 µm: both strings in one array of res_high_po
+  strips with dummy strips on every side. Each unit is four strips at
+  mirror places about the centre line, and the p and n strings take
+  alternate groups of columns, so that a gradient across the array cancels
+  in every unit; one along the array moves both strings' ratios alike. The
+  chains of a string meet only at the taps and the ends. The Kelvin gates
+  and their drivers stand under the array, one column a select.
+- pga_bias, 49.9 by 51.9 µm: the mirrors at the finger widths of the core
+  devices that they feed, and the diodes and both resistors inside one p+
+  guard ring, the PMOS in an n-well with an n+ ring of its own.
+- pga_ctrl, 60 by 60 µm: the register as the OpenROAD flow routes it,
+  placed mirrored so that its selects face the ladder.
+
+A p+ ring encloses the analog blocks and steps round the register, which has
+taps of its own. The taps reach the OTA inputs on two routes of the same
+length across a 36 µm channel between the ladder and the core, which also
+carries the outputs, the bias lines and the supply rails. Each block passes
+the kit's KLayout DRC deck and Magic's full rules and matches its schematic
+in LVS in its own configuration, and the macro does the same in
+``signoff run signoff/pga-top.toml``, which also checks the LEF against the
+layout and runs the function bench on the extracted macro at the five
+corners. The macro's wiring adds about 12 fF to each tap and 92 fF to each
+output against the blocks' own extractions (Magic's extraction of the flat
+macro); the table above leaves it out.
 
 Known limitations
 -----------------

@@ -506,3 +506,19 @@ every block drawn.
      - The sample and overload benches step at 0.25 ns, as row 12 asks of
        every deck that holds pga_ctrl.
      - sample and overload rows at ff_cold
+   * - 40
+     - The CPU time of the longest run: with every block simulated from its
+       layout, ``signoff run signoff/nisa-pga.toml`` took 54.7 minutes on
+       8 cores, beyond the specification's aim of 30 minutes for CI. The
+       extracted register is about 80% of the device loading of every
+       whole-circuit transient (ngspice's ``rusage``, function bench, tt).
+     - serious
+     - The transient decks solve with KLU (except the sample deck, which it
+       slowed), the start-up bench runs its 100 µs ramp as a deck of its
+       own, the swing bench sweeps the input with a ramp in a transient, the
+       six configurations run at once, and the longest of the project's
+       own rows start first. CI took @@CI_MIN@@ minutes on a fresh clone,
+       still over the aim; the register stays at transistor level, since
+       the specification asks for the logic that acts during each run.
+     - ``.ci/run`` on a fresh clone; doc/failures.rst, "Whole-circuit
+       transients too slow for CI" and "KLU on the sample bench"

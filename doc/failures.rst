@@ -312,3 +312,31 @@ code came back four edges later, during two samples. This is an error of the
 simulation, not of the circuit: at a 0.25 ns maximum step the same deck is
 clean. The sample and overload benches now run at 0.25 ns, as every other
 deck that holds pga_ctrl already did.
+
+Whole-circuit transients too slow for CI
+----------------------------------------
+
+With every block simulated from its layout, one ``signoff run
+signoff/nisa-pga.toml`` took 54.7 minutes on 8 cores. The routed register
+is most of each step: ngspice's ``rusage`` on the function bench's first
+microsecond at tt gave 2.3 ms of device loading an iteration with the
+extracted register against 0.43 ms with its outputs tied to the rails, and
+it needs a 0.25 ns step (above). Three changes came of it. The transient
+decks solve with KLU, which gave the same figures at tt to the printed digits
+(function, settle, settle_gains, overload, miller, thd and startup) in about
+two thirds of the time. The start-up bench runs its 100 µs supply ramp as a
+deck of its own, so that the three fast starts are no longer carried through
+110 µs (91 s against 395 s at tt, same figures). The swing bench sweeps the
+input with a 20 µs ramp in a transient: its DC sweep fell back to gmin
+stepping at every point under signoff's ngspice settings and took 8 minutes
+a corner, and the ramp gives 2.9656 Vpp at tt against 2.9665 Vpp in about
+10 s. Device bypass (``option bypass=1``) was tried as well and dropped: it
+moved the settling time by 5 ns and the 18 dB overload recovery to 718 ns.
+
+KLU on the sample bench
+-----------------------
+
+With KLU, the sample bench had not finished after 30 minutes at any corner,
+where it had taken about 9 minutes without it. The first 1.5 µs at tt ran
+in 82 s with the default solver and had not finished in 15 minutes with KLU.
+The sample deck keeps the default solver.

@@ -30,6 +30,12 @@ predate the third synchroniser stage, which moves each select one clock
 edge later (161.18, 161.18 and 161.09 ns in the function bench at tt on the
 extracted core, ``signoff sim signoff/nisa-pga.toml function --corner tt``).
 
+They also predate the routed register. With its tree of clkbuf_8 cells, a
+step near 0.3 ns across one clock edge cleared the flip-flops in the sample
+bench at ff_cold (doc/failures.rst, "Routed clock tree at a 1 ns step"), so
+this record no longer shows that 1 ns is safe, and every deck that holds
+pga_ctrl runs at 0.25 ns.
+
 Noise by device group
 ---------------------
 

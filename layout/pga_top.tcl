@@ -123,9 +123,11 @@ set ctrl_straps [dict get $ctrl straps]
 set ctrl [macro_place pga_ctrl xctrl [expr {$ctrl_x + $ctrl_w}] $ctrl_y [dict get $ctrl pins] h]
 
 # Number the channel tracks from the core upward
+# The vss rail runs between the bias lines and the outputs' tracks, to
+# shield the one from the other.
 set pitch 2.4
 set tracks {}
-foreach net {pbias pcas ptail ncas nbias ntail sensep outn tapn tapp vss vdd outp crossed} {
+foreach net {pbias pcas ptail ncas nbias ntail vss sensep outn tapn tapp vdd outp crossed} {
     dict set tracks $net [expr {$core_top + 2.0 + [dict size $tracks] * $pitch}]
 }
 

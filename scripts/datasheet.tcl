@@ -30,8 +30,8 @@ set entries {
     {"Overload recovery to 0.1%" "0 dB, from twice full scale" row:overload_0db ns "none" extracted}
     {"Overload recovery to 0.1%" "6 dB, from twice full scale" row:overload_6db ns "none" extracted}
     {"Overload recovery to 0.1%" "18 dB, from twice full scale" row:overload_18db ns "none" extracted}
-    {"Settling to 0.1%, 1 V step" "6 dB, model" model:settle_model_ns ns "none" model}
-    {"Settling to 0.1%, 1 V step" "18 dB, model" model:settle18_model_ns ns "none" model}
+    {"Settling to 0.1%, 1 V step" "6 dB, model" steps:settle_model_ns ns "none" model}
+    {"Settling to 0.1%, 1 V step" "18 dB, model" steps:settle18_model_ns ns "none" model}
     {"Model against transistors" "6 dB settling time" row:model % "15 at tt" model}
     {"Model against transistors" "18 dB settling time" row:model_settle_18db % "none" model}
     {"Slew rate, differential, rising" "0 dB, 2.4 V step" model:slew_rise_0_v_us V/µs "none" extracted}
@@ -45,6 +45,10 @@ set entries {
     {"Output swing, differential" "0 dB, 90% of the slope" row:swing Vpp "none" extracted}
     {"Output clipping level" "0 dB, positive" model:clip_high_v V "none" extracted}
     {"Output common mode" "vocm at 0.9 V" model:vocm_v V "none" extracted}
+    {"Supply rejection, differential" "10 kHz, 6 dB, 30 samples" row:psrr_dm_10k dB "none" extracted}
+    {"Supply rejection, differential" "1 MHz, 6 dB, 30 samples" row:psrr_dm_1m dB "none" extracted}
+    {"Supply rejection, common mode" "10 kHz, 6 dB, at the outputs" row:psrr_cm_10k dB "none" extracted}
+    {"Supply rejection, common mode" "1 MHz, 6 dB, at the outputs" row:psrr_cm_1m dB "none" extracted}
     {"Start-up to 20 mV of vocm" "worst of four starts" row:startup µs "5" extracted}
     {"Supply power" "at rest" row:power mW "4.7" extracted}
 }
@@ -105,14 +109,20 @@ proc spread {source rows model corners} {
             }
         }
     } else {
-        if {![dict exists $model $name]} {
-            error "the model bench printed no $name"
+        # model: the parameter bench at every corner; steps: the model bench,
+        # which compares the steps at tt alone
+        if {$kind eq "steps"} {
+            set corners {tt}
+        }
+        set figures [dict get $model $kind]
+        if {![dict exists $figures $name]} {
+            error "the $kind figures hold no $name"
         }
         foreach corner $corners {
-            if {![dict exists $model $name $corner]} {
-                error "the model bench printed no $name at $corner"
+            if {![dict exists $figures $name $corner]} {
+                error "the $kind figures hold no $name at $corner"
             }
-            set value [dict get $model $name $corner]
+            set value [dict get $figures $name $corner]
             lappend values $value
             if {$corner eq "tt"} {
                 set typical $value
@@ -138,7 +148,7 @@ proc number {value} {
 
 # Build the table
 set rows [read_rows $run/spec/values.csv]
-set model [read_model $run/spec/model $corners]
+set model [dict create model [read_model $run/spec/model_params $corners] steps [read_model $run/spec/model {tt}]]
 set widths {34 28 8 8 8 7 9 10}
 set titles {Parameter Conditions Min Typ Max Unit Limit Source}
 set rule ""

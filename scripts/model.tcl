@@ -41,8 +41,17 @@ proc settling_ns {script wave windows} {
     return [dict get $figures settle_ns]
 }
 
-proc main {} {
+proc main {arguments} {
     global root fit_limit compression_limit
+    # With -parameters, the bench makes the parameters alone, without the
+    # steps that compare the model with the transistors.
+    if {$arguments eq "-parameters"} {
+        set steps 0
+    } elseif {[llength $arguments] == 0} {
+        set steps 1
+    } else {
+        error "usage: model.tcl \[-parameters\]"
+    }
     set dir [decks::require_env SIGNOFF_DIR]
     set header [decks::require_env SIGNOFF_HEADER]
     set netlist [decks::require_env SIGNOFF_NETLIST]
@@ -50,11 +59,19 @@ proc main {} {
 
     # simulate the transistors
     # The closed-loop runs and the two steps write apart, so they run at once.
-    say "closed-loop runs, 6 dB and 18 dB steps on transistors at $::env(SIGNOFF_CORNER)"
     decks::write [file join $root benches model_blocks.sp] blocks.sp $header $netlist
-    decks::write [file join $root benches settle.sp] step.sp $header $netlist
-    decks::write [file join $root benches model_settle18.sp] step18.sp $header $netlist
-    decks::run_all {blocks.sp step.sp step18.sp} {blocks.log step.log step18.log}
+    set decks {blocks.sp}
+    set logs {blocks.log}
+    if {$steps} {
+        say "closed-loop runs, 6 dB and 18 dB steps on transistors at $::env(SIGNOFF_CORNER)"
+        decks::write [file join $root benches settle.sp] step.sp $header $netlist
+        decks::write [file join $root benches model_settle18.sp] step18.sp $header $netlist
+        lappend decks step.sp step18.sp
+        lappend logs step.log step18.log
+    } else {
+        say "closed-loop runs on transistors at $::env(SIGNOFF_CORNER)"
+    }
+    decks::run_all $decks $logs
 
     set parameters {}
 
@@ -127,41 +144,46 @@ proc main {} {
     }
     close $channel
 
-    # compile the model's step
-    if {[catch {
-        exec iverilog -g2012 -o model_step.vvp \
-            [file join $root model pga_model.sv] [file join $root benches model_step_tb.sv]
-    } message]} {
-        error "iverilog failed: $message"
-    }
-
-    # settle the 6 and 18 dB steps on both
-    set settle [file join $root scripts settle.tcl]
-    set agreement {}
-    foreach {name setting decibels transistor_wave transistor_windows model_wave} {
-        settle 1 6 settle.dat {0.5e-6 1e-6 1e-6 1.5e-6} model_step.dat
-        settle18 3 18 settle18.dat {0.6e-6 1.1e-6 1.1e-6 1.6e-6} model_step18.dat
-    } {
-        say "$decibels dB step on the model"
-        set amplitude [expr {1.0 / [dict get $parameters gain_$setting]}]
+    # compare the model's steps with the transistors'
+    if {$steps} {
+        # compile the model's step
         if {[catch {
-            exec vvp -n model_step.vvp +model_params=model.params +model_noise=0 \
-                +setting=$setting +amplitude=$amplitude +out=$model_wave
+            exec iverilog -g2012 -o model_step.vvp \
+                [file join $root model pga_model.sv] [file join $root benches model_step_tb.sv]
         } message]} {
-            error "vvp failed: $message"
+            error "iverilog failed: $message"
         }
-        set transistor_ns [settling_ns $settle $transistor_wave $transistor_windows]
-        set model_ns [settling_ns $settle $model_wave {0.5e-6 1e-6 1e-6 1.5e-6}]
-        dict set agreement $name [list $transistor_ns $model_ns]
+
+        # settle the 6 and 18 dB steps on both
+        set settle [file join $root scripts settle.tcl]
+        set agreement {}
+        foreach {name setting decibels transistor_wave transistor_windows model_wave} {
+            settle 1 6 settle.dat {0.5e-6 1e-6 1e-6 1.5e-6} model_step.dat
+            settle18 3 18 settle18.dat {0.6e-6 1.1e-6 1.1e-6 1.6e-6} model_step18.dat
+        } {
+            say "$decibels dB step on the model"
+            set amplitude [expr {1.0 / [dict get $parameters gain_$setting]}]
+            if {[catch {
+                exec vvp -n model_step.vvp +model_params=model.params +model_noise=0 \
+                    +setting=$setting +amplitude=$amplitude +out=$model_wave
+            } message]} {
+                error "vvp failed: $message"
+            }
+            set transistor_ns [settling_ns $settle $transistor_wave $transistor_windows]
+            set model_ns [settling_ns $settle $model_wave {0.5e-6 1e-6 1e-6 1.5e-6}]
+            dict set agreement $name [list $transistor_ns $model_ns]
+        }
+
+        # print the agreement
+        dict for {name times} $agreement {
+            lassign $times transistor_ns model_ns
+            puts [format "%s_transistor_ns = %.4g" $name $transistor_ns]
+            puts [format "%s_model_ns = %.4g" $name $model_ns]
+            puts [format "%s_error_pct = %.4g" $name [expr {100.0 * abs($model_ns - $transistor_ns) / $transistor_ns}]]
+        }
     }
 
-    # print agreement and parameters
-    dict for {name times} $agreement {
-        lassign $times transistor_ns model_ns
-        puts [format "%s_transistor_ns = %.4g" $name $transistor_ns]
-        puts [format "%s_model_ns = %.4g" $name $model_ns]
-        puts [format "%s_error_pct = %.4g" $name [expr {100.0 * abs($model_ns - $transistor_ns) / $transistor_ns}]]
-    }
+    # print the parameters
     foreach setting {0 1 2 3} {
         puts [format "gain_%d = %.6g" $setting [dict get $parameters gain_$setting]]
         puts [format "tau_%d_ns = %.4g" $setting [expr {1e9 * [dict get $parameters tau_$setting]}]]
@@ -175,7 +197,7 @@ proc main {} {
     puts [format "vocm_v = %.4g" [dict get $parameters vocm]]
 }
 
-if {[catch main message]} {
+if {[catch {main $argv} message]} {
     puts stderr "model: $message"
     exit 1
 }

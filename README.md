@@ -2,7 +2,7 @@
 
 nisa-pga is a fully differential programmable-gain ADC driver for SKY130. It gives 0, 6, 12 or 18 dB of gain in front of a 2 pF switched-capacitor converter input, with the output common mode at 0.9 V, from 1.62 to 1.98 V and -40 to 125 °C. The inputs are driven at a 0.4 V common mode by a low-impedance stage.
 
-The amplifier is an inverting resistive-feedback stage around a two-stage Miller OTA. Each side has one res_high_po string of 4 kΩ from its input pin to the opposite output. The OTA input of that side sits on one tap of the string through a transmission gate, which carries no signal current, so its on-resistance never enters the gain. The first stage is a folded cascode with a pfet_01v8_lvt input pair, the second a common-source LVT driver. Continuous-time common-mode feedback senses both outputs through res_high_po resistors and steers 40% of each folding sink (72 of 180 µm). Each side's Miller capacitor is four MIM units, and at 12 and 18 dB pga_cross switches the top plate of one unit of each side to the other side's first-stage output. For a differential signal that unit cancels one of the other three, so the differential compensation halves where the feedback factor is low, while the common-mode loop still sees four units. A wide-swing bias generator copies a 20 µA bench current, and a small SystemVerilog register selects the gain. The user's guide, with the pins, operating conditions and electrical characteristics over the five corners, is [doc/datasheet.rst](doc/datasheet.rst).
+The amplifier is an inverting resistive-feedback stage around a two-stage Miller OTA. Each side has one res_high_po string of 4 kΩ from its input pin to the opposite output. The OTA input of that side sits on one tap of the string through a transmission gate, which carries no signal current, so its on-resistance never enters the gain. The first stage is a folded cascode with a pfet_01v8_lvt input pair, the second a common-source LVT driver. Continuous-time common-mode feedback senses both outputs through res_high_po resistors and steers 40% of each folding sink (72 of 180 µm). Each side's Miller capacitor is four MIM units, and at 12 and 18 dB pga_cross switches the top plate of one unit of each side to the other side's first-stage output. For a differential signal that unit cancels one of the other three, so the differential compensation halves where the feedback factor is low, while the common-mode loop still sees four units. A wide-swing bias generator copies a 20 µA bench current, and a small SystemVerilog register selects the gain. It ships as a drawn macro, pga_top, of 258.5 by 558.6 µm (144,398 µm²), with its LEF, an xschem symbol and a real-number model. The user's guide, with the pins, operating conditions and electrical characteristics over the five corners, is [doc/datasheet.rst](doc/datasheet.rst).
 
 ```
             +--------------------- pga_ladder ---------------------+
@@ -23,16 +23,18 @@ The amplifier is an inverting resistive-feedback stage around a two-stage Miller
 
 ## Pins
 
-| Pin | Direction | Function |
-|---|---|---|
-| inp, inn | input | differential input at 0.4 V common mode |
-| outp, outn | output | differential output at 0.9 V common mode, 2 pF load each |
-| vocm | input | output common-mode reference, 0.9 V (gate input) |
-| ibias | input | 20 µA into the pin, from a source referred to VDD |
-| clk | input | register clock, up to 50 MHz |
-| rst_n | input | asynchronous reset, active low, selects 0 dB |
-| gain1, gain0 | input | gain code, asynchronous to clk, loaded when two successive synchronised samples agree |
-| vdd, vss | supply | 1.62 to 1.98 V |
+| Pin | Direction | Function | Macro edge, layer |
+|---|---|---|---|
+| inp, inn | input | differential input at 0.4 V common mode | top, met3 |
+| outp, outn | output | differential output at 0.9 V common mode, 2 pF load each | left, met4 |
+| vocm | input | output common-mode reference, 0.9 V (gate input) | right, met4 |
+| ibias | input | 20 µA into the pin, from a source referred to VDD | right, met3 |
+| clk | input | register clock, up to 50 MHz | right, met3 |
+| rst_n | input | asynchronous reset, active low, selects 0 dB | right, met3 |
+| gain1, gain0 | input | gain code, asynchronous to clk, loaded when two successive synchronised samples agree | right, met3 |
+| vdd, vss | supply | 1.62 to 1.98 V | met4 rails across the macro, ending on both sides |
+
+The symbol cells/pga_top.sym has its pins in this order, and doc/datasheet.rst gives each pin's position.
 
 | Code (gain1 gain0) | Gain | Tap from the input pin |
 |---|---|---|
@@ -104,26 +106,50 @@ The miller bench checks the crossing switches. Its first part reads the on-resis
 
 The rows of the logic bench and the logic flow are met (see Gain register below). The three planted faults of this configuration are caught: the 6 and 12 dB selects swapped in pga_ladder (gain row), the tail bias diode at twice its width, which halves the tail current (model_noise row), and a code that loads on one sample in pga_ctrl (logic row). The run ends in SIGNOFF PASS, and `signoff/pending`, which CI prints, lists nothing. doc/datasheet.rst gives the minimum, typical and maximum of each figure over the five corners from the same run.
 
-## Drawn core
+## Layout
 
-![pga_core layout](doc/pga_core_layout.png)
+![pga_top layout](doc/pga_top_layout.png)
 
-pga_core (pga_ota and pga_cmfb, with the Miller capacitors, nulling resistors, sense resistors and bypass capacitors) is drawn by layout/pga_core.tcl from the kit's device generators. The input pair sits at the top in its own n-well on the tail, common-centroid and interdigitated with dummies at the row ends, inside a p+ ring. The folding and output stage is below it, its two halves mirror images about the centre line, and the Miller capacitors (four 27 µm MIM units a side, placed one by one at the array pitch) are at the bottom. The inner bottom unit of each side has no met4 stub to the others, and its top plate leaves on its own met3 riser below the capacitors. The crossing switches (pga_cross, layout/cross.tcl) sit under the capacitors on the centre line: four transmission gates in columns, mirrored about the vss riser, with each gate's NMOS below its LVT PMOS in one merged n-well, and a drive half on each side, the straight one on the left. Each drive is a row of single-finger devices with their own guard rings and its RC ramp of two res_high_po strips in series at the outer edge. The first-stage outputs come down the core's edges to the switches on met4 lanes of equal length. The CMFB stands beside the folding stage, so that `cmctl` runs straight across, and every guard ring of its error pair has a via to a vss lane. Every port and the probed inner nets (`xota_foldp`, `xota_foldn`, `xota_tail`, `o1n`, `o1p` and the four switch gate lines `xcross_straighton`, `xcross_straightoff`, `xcross_crosson`, `xcross_crossoff`) are labelled on met3 in the top cell.
+pga_top (258.5 by 558.6 µm, 144,398 µm²) is placed and wired by hand in layout/pga_top.tcl. The ladder stands on the core with its taps centred over the OTA inputs, and the bias generator and the gain register stand to the ladder's right. A 36 µm channel between the ladder and the core carries the taps, the outputs and their sense lines, the six bias lines and the supply rails on numbered met3 and met4 tracks, with the bias lines nearest the core and the vss rail between them and the outputs. The two tap routes run the channel's height and the same distance across. A p+ ring encloses the analog blocks and steps round the register, which has taps of its own. Every pin is on the cell boundary, the signal pins as 2 µm squares on met3 or met4 and vdd and vss as 2 µm met4 rails across the macro. The script writes build/layout/pga_top.gds, a flat copy for extraction, and build/lef/pga_top.lef (Magic's `lef write -hide`: the pins on their metal and everything else under obstruction). The macro's inner nets that the benches read (the selects, `crossed`, the taps and the bias lines) are labelled in its top cell.
 
-`signoff run signoff/pga-core.toml` signs the drawn core off on signoff's own extraction, and ends in SIGNOFF PASS.
+Each block is a short Magic Tcl script from the kit's device generators, which returns its size and its pins to the macro's script:
 
-| Check | Result |
-|---|---|
-| DRC, the kit's KLayout deck and Magic's full rules | 0 errors |
-| LVS, Magic and netgen | match |
-| Open-loop gain of the extracted core, 18 dB ladder and 2 pF (limit ≥ 66 dB) | 72.8 dB at ff_hot |
-| Planted layout fault (the pair's n-well joined to the supply well) | caught by LVS |
-| Area | 52,795 µm² (220 by 240 µm) |
-| Wiring capacitance | 3,549 fF |
+| Block | Script | Size | Area | Wiring capacitance |
+|---|---|---|---|---|
+| pga_core | layout/core.tcl (input stage, folding stage, CMFB, Miller capacitors, crossing switches) | 229.5 by 214.8 µm | 49,306 µm² | 3,685 fF |
+| pga_ladder | layout/ladder.tcl, with scripts/ladder_units.tcl | 172 by 295.8 µm | 50,871 µm² | 2,459 fF |
+| pga_bias | layout/bias.tcl | 49.9 by 51.9 µm | 2,591 µm² | 258 fF |
+| pga_ctrl | the OpenROAD flow, labelled by layout/ctrl.tcl | 60 by 60 µm | 3,600 µm² | 454 fF |
+| pga_top | layout/pga_top.tcl | 258.5 by 558.6 µm | 144,398 µm² | 7,133 fF |
 
-The whole-circuit configuration simulates `build/layout/pga_core.spice`, written by `make extract`. It is Magic's extraction of the same layout with its parallel fingers merged (75 devices for 642 fingers), which runs the transient benches near four times faster. Fingers are merged when they share the model, W, L and all four nets, with source and drain in either order. Each merged transistor gets the finger count as m and mult, and its ad, as, pd and ps are the sums of its fingers' drain and source junctions divided by that count. The junction area and perimeter on every net are therefore those of the unmerged extraction, which match signoff's own extraction net by net. Resistors, MIM capacitors and the 3,549 fF of wiring capacitance are kept as extracted.
+Areas and wiring capacitance are signoff's figures from the runs below (Magic's extraction, capacitance only).
 
-Magic's own merge had copied one finger's junctions to all of them, which gave the first-stage and second-stage outputs 10 to 14% too little junction area, `cmctl` 22% and the CMFB common source 52% too much, and the tail 4.6 times its drawn junction area through its shorted dummies. Every figure under Results comes from the corrected netlist.
+**pga_core.** The input pair sits at the top in its own n-well on the tail, common-centroid and interdigitated with dummies at the row ends, inside a p+ ring. The folding and output stage is below it, its two halves mirror images about the centre line, and the CMFB stands in the right column, flipped so that `cmctl` runs straight across. The Miller capacitors (four 27 µm MIM units a side) are at the bottom, and the crossing switches (pga_cross) sit under the CMFB, turned so that their gate lines run down the right column: four transmission gates, each gate's NMOS below its LVT PMOS in one merged n-well, with a drive half for each direction and its RC ramp of two res_high_po strips. The inner bottom Miller unit of each side leaves on its own riser. Every port is on the boundary: the inputs, outputs, bias lines, sense lines and supplies on the top edge, `crossed`, `vocm`, `ntail` and a second vdd on the right. The core was redrawn for the macro from 220 by 240 µm (52,795 µm²), with its ports inside the cell, to 229.5 by 214.8 µm.
+
+**pga_ladder.** Both strings are drawn from the unit list of scripts/ladder_units.tcl, which scripts/ladder.tcl also reads to write cells/pga_ladder.spice, so that netlist and layout cannot disagree. The strips form one array of res_high_po_5p73 strips, 1.86 µm long, 24 columns by 30 rows, with a row and a column of dummy strips on every side tied to the array's ring. Each unit is four strips in one row, two on each side of the centre line at mirror places, and from the centre outward the columns go to the p and n strings in alternate groups of three, twice over. A gradient across the array therefore cancels within every unit of both strings. Along the array both strings run the same rows in the same order, so a gradient in that direction moves the tap ratios of both strings alike and does not cancel. The strips of a unit form four chains, one a column, which meet only at the taps and the string ends, so that no inner node carries a line across the array. The Kelvin gates and their drivers stand under the array, one column a select, and each tap drops onto its gate on its own riser.
+
+**pga_bias.** The mirrors take the finger widths of the core devices that they feed, because the models are binned by finger width, and the cascodes on ncas and pcas make each diode copy at its load's drain voltage. The diodes and both resistors stand inside one p+ guard ring, the PMOS in an n-well with its own n+ ring. The bias lines drop from the generator straight into the channel, where the vss rail runs between them and the outputs' tracks.
+
+**pga_ctrl.** The flow's routed GDS is read as a cell, and layout/ctrl.tcl labels its ports on met3 at the edges (the flow's pins are text on another datatype). The macro places it mirrored, so that its selects face the ladder.
+
+### Sign-off of the drawn blocks
+
+Every configuration is kind analog, and each ends in SIGNOFF PASS in the CI run: zero errors in the kit's KLayout DRC deck and in Magic's full rules, an LVS match in Magic and netgen, and its rows met on signoff's own extraction at the five corners.
+
+| Configuration | Row | Limit | Worst | Where | Planted fault |
+|---|---|---|---|---|---|
+| signoff/pga-core.toml | Open-loop DC gain of the extracted core, 18 dB ladder and 2 pF | ≥ 66 dB | 72.5 dB | ff_hot | the pair's n-well joined to the supply well, caught by LVS |
+| signoff/pga-ladder.toml | Gain error that the taps set, worst setting and string | ≤ 0.7% | 0.0125% | tt | none |
+| | the same, each of 30 mismatch samples | ≤ 0.7% | 0.358% | tt, sample 29 | |
+| signoff/pga-bias.toml | Error of the currents into replicas of the core's devices against their width ratios | ≤ 10% | 7.46% | ss_cold | none |
+| | Margin above V_DS,sat of the cascoded folding sink and PMOS load | ≥ 0 mV | 93.7 mV | ff_cold | |
+| signoff/pga-ctrl.toml | Selects and `crossed` off their expected rail after each code is loaded through the pins | 0 | 0 | all | one hold buffer dropped from the netlist, caught by LVS |
+| signoff/pga-top.toml | Gain error of the four codes through the register, extracted macro | ≤ 1% | 0.230% | ff_hot | the taps crossed to the wrong OTA inputs, caught by LVS |
+@@TOP_SETTLE@@
+
+The whole-circuit configuration simulates each block from its own extraction: signoff's for pga_ladder, pga_bias and pga_ctrl, and `build/layout/pga_core.spice` for the core, written by `make extract`. That is Magic's extraction of the same layout with its parallel fingers merged (75 devices for 642 fingers), which runs the transient benches near four times faster. Fingers are merged when they share the model, W, L and all four nets, with source and drain in either order. Each merged transistor gets the finger count as m and mult, and its ad, as, pd and ps are the sums of its fingers' junctions divided by that count, so that every net keeps the junction area and perimeter of the unmerged extraction. Resistors, MIM capacitors and the wiring capacitance are kept as extracted. `make extract` writes the macro's merged netlist, `build/layout/pga_top.spice`, in the same way, for signoff/pga-top.toml.
+
+The whole-circuit rows leave out the wires between the blocks. Against the blocks' own extractions, the flat macro's adds about 12 fF to each tap and 92 fF to each output (Magic's extraction of build/layout/pga_top_flat.gds, read net by net). The macro's own rows cover them: the function row at five corners and the settling rows at ss_hot.
 
 ## Real-number model
 
@@ -145,7 +171,7 @@ The two edges of each step agree within 0.1% at every corner, so the NMOS loads 
 
 ## Gain register
 
-pga_ctrl is the only logic. The gain pins are asynchronous to `clk` and pass three register stages. The code register loads the third stage only when the second and third agree, and a one-hot decode drives the four selects. The register's MSB is the `crossed` output, with no decode gate, and it changes on the same clock edge as the selects. Under reset every output but sel0 is low. The analog benches simulate `cells/pga_ctrl.spice`, which `scripts/synth.tcl` maps from the RTL to kit cells.
+pga_ctrl is the only logic. The gain pins are asynchronous to `clk` and pass three register stages. The code register loads the third stage only when the second and third agree, and a one-hot decode drives the four selects. The register's MSB is the `crossed` output, with no decode gate, and it changes on the same clock edge as the selects. Under reset every output but sel0 is low. The analog benches simulate the routed block as drawn, from its extraction. Its schematic, `cells/pga_ctrl.spice`, is generated by `scripts/ctrl_netlist.tcl` from the flow's routed netlist: 42 cells, of which 8 are flip-flops, 11 hold buffers, 3 clock buffers and 8 port buffers. CI reroutes the block and fails if the regenerated netlist differs from the committed one (`make check-cells`), and the block's LVS runs alone in signoff/pga-ctrl.toml before the macro's.
 
 | Output | High for code | Use |
 |---|---|---|
@@ -191,36 +217,38 @@ The bench prints each case as it runs. `signoff sim signoff/nisa-pga.toml logic`
 | Worst setup or hold slack, fast view | ≥ 0 ns | 0.292 ns (hold; setup 9.81 ns) |
 | Routing, antenna and DRC violations | 0 | 0 |
 
-These figures are from `signoff sim signoff/nisa-pga.toml flow`. The routed block has 8 flip-flops and 10 hold buffers in a 60 by 60 µm die. The analog benches still simulate the netlist of `scripts/synth.tcl`, without the flow's clock tree and hold buffers.
+These figures are from the flow bench of the CI run (`signoff run signoff/nisa-pga.toml`). The routed block has 8 flip-flops, 11 hold buffers and a clock tree of 3 clkbuf_8 cells in a 60 by 60 µm die. The flow keeps sky130_fd_sc_hd__clkdlybuf4s15_1 out, because Magic's full rules flag its layout, and uses clkdlybuf4s25_1 as port buffers.
 
 ## Using it
 
-You need the machine's EDA tools on PATH: `signoff` (the project's sign-off command), ngspice, Magic, KLayout, Yosys with the sky130_fd_sc_hd Liberty, Icarus Verilog, OpenSTA and tclsh with tcllib, with `PDK_ROOT` pointing at the kit and `FLOW_HOME` at the OpenROAD flow scripts. Only a `signoff run` that ends in SIGNOFF PASS is signed off.
+You need the machine's EDA tools on PATH: `signoff` (the project's sign-off command), ngspice, Magic, KLayout, xschem, Yosys with the sky130_fd_sc_hd Liberty, the OpenROAD flow scripts, Icarus Verilog, OpenSTA and tclsh with tcllib, with `PDK_ROOT` pointing at the kit and `FLOW_HOME` at the OpenROAD flow scripts. Only a `signoff run` that ends in SIGNOFF PASS is signed off.
+
+To place nisa-pga, take build/layout/pga_top.gds and build/lef/pga_top.lef from `make lef`, cells/pga_top.sym with cells/pga_top.spice and the block netlists for a schematic, and model/pga_model.sv for a mixed-signal bench.
 
 ```
 make sim     # the whole circuit's function bench at typical, with its figures
 make test    # the measurement tests, then signoff run on each configuration
 ```
 
-On a fresh clone, both commands draw and extract the core first, which takes about 5 s. `make sim` takes about 90 s in all. `make test` runs the measurement tests in about 15 s and then `signoff run` on the two configurations, about 11 minutes for the whole circuit and 1 minute for the drawn core on 8 cores. `.ci/run` takes about 12 minutes in all on a fresh clone. Each long step prints a line as it starts.
+On a fresh clone, both commands route the register and draw and extract every block and the macro first, which takes about @@BUILD_MIN@@ minutes. `make sim` then takes about 4 minutes. `make test` runs the measurement tests in about 20 s and then `signoff run` on the six configurations at once, each into build/signoff-logs/, and prints their logs in turn; on 8 cores that took @@SIGNOFF_MIN@@ minutes, and `.ci/run` @@CI_MIN@@ minutes in all on a fresh clone, beyond the specification's aim of 30 minutes (see doc/design_review.rst, row 40). Each long step prints a line as it starts.
 
-`make sim CORNER=ss_cold` runs another corner. `make layout` draws the core into build/layout/pga_core.gds, `make extract` writes its netlist with merged fingers, and `make layout-png` redraws the picture above. `make crossings`, `make headroom` and `make function-steps` repeat the recorded runs in doc/ (they take 10 to 40 minutes and are not part of CI). `make sweeps` runs the recorded sweeps of scripts/sweep.tcl through review/sweeps.toml (settling against gain and corner, gain error, noise density, loop gain, load and the 6 dB step) and writes each one's table and plot to build/doc/, while `make sweep-settling`, `sweep-gain`, `sweep-noise`, `sweep-loop`, `sweep-load` and `sweep-step` run one. They start at most `JOBS` simulations at once (3 unless set), take about 4 minutes in all, and install Debian's gnuplot-nox without its recommended packages when gnuplot is missing. With `RECORD=1` they write doc/sweep_*.rst and doc/sweep_*.png, the recorded copies, instead. `make logic` and `make flow` run the logic bench and the flow (about a minute each). `make model-records` makes the model's long records in build/doc/ (in doc/ with `RECORD=1`), in about 15 minutes with `JOBS=1`, and `make datasheet` fills the characteristics table of doc/datasheet.rst from the last `signoff run signoff/nisa-pga.toml`, and stops if a bench, cell or limit has changed since that run. `make cells` regenerates the two typed-out netlists, `cells/pga_ladder.spice` from `scripts/ladder.tcl` and `cells/pga_ctrl.spice` from `rtl/pga_ctrl.sv` through `scripts/synth.tcl`.
+`make sim CORNER=ss_cold` runs another corner. `make layout` draws every block and the macro into build/layout/, `make lef` the macro's LEF into build/lef/, `make extract` writes the merged netlists of the core and the macro, `make symbol` netlists the symbol in xschem and checks its pins against cells/pga_top.spice, and `make layout-png` redraws the pictures above. `make crossings`, `make headroom` and `make function-steps` repeat the recorded runs in doc/ (they take 10 to 40 minutes and are not part of CI). `make sweeps` runs the recorded sweeps of scripts/sweep.tcl through review/sweeps.toml (settling against gain and corner, gain error, noise density, loop gain, load and the 6 dB step) and writes each one's table and plot to build/doc/, while `make sweep-settling`, `sweep-gain`, `sweep-noise`, `sweep-loop`, `sweep-load` and `sweep-step` run one. They start at most `JOBS` simulations at once (3 unless set) and install Debian's gnuplot-nox without its recommended packages when gnuplot is missing. With `RECORD=1` they write doc/sweep_*.rst and doc/sweep_*.png, the recorded copies, instead. The sweeps, the recorded runs and the model's records in doc/ were made before the bias, the ladder and the register were drawn, with those three blocks from their schematics, and each says so. `make logic` and `make flow` run the logic bench and the flow (about a minute each). `make model-records` makes the model's long records in build/doc/ (in doc/ with `RECORD=1`), and `make datasheet` fills the characteristics table of doc/datasheet.rst from the last `signoff run signoff/nisa-pga.toml`, and stops if a bench, cell or layout has changed since that run. `make cells` regenerates the two typed-out netlists, `cells/pga_ladder.spice` from `scripts/ladder.tcl` and `cells/pga_ctrl.spice` from a fresh routing through `scripts/ctrl_netlist.tcl`.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit a file: pga_bias, pga_ota, pga_cmfb, pga_core, pga_cross, pga_ladder (generated), pga_ctrl (generated), pga_top |
-| layout/ | Magic Tcl for the drawn core: the input stage, the folding and output stage, the CMFB and Miller capacitors, the top cell and its extraction |
+| cells/ | one SPICE subcircuit a file: pga_bias, pga_ota, pga_cmfb, pga_core, pga_cross, pga_ladder (generated), pga_ctrl (generated), pga_top; the xschem symbol pga_top.sym |
+| layout/ | Magic Tcl, one script a drawn block (core with its input stage, folding stage, CMFB and crossing switches; ladder; bias), the register's labels, the macro, and the merged extraction |
 | rtl/ | pga_ctrl.sv |
 | model/ | pga_model.sv, the real-number model of the whole amplifier |
 | benches/ | one ngspice deck a bench, and the SystemVerilog testbenches of the logic bench |
-| flow/ | configuration, constraints and timing script of the logic flow |
-| scripts/ | Tcl generators, the measurement scripts that the benches call, the logic bench and flow scripts, the recorded-run scripts, and the KLayout script (Python, since KLayout has no Tcl interface) that draws the layout picture |
+| flow/ | configuration, constraints, pin placement, power straps and timing script of the logic flow |
+| scripts/ | Tcl generators, the measurement scripts that the benches call, the deck runner of the command benches, the logic bench and flow scripts, the recorded-run scripts, and the KLayout script (Python, since KLayout has no Tcl interface) that draws the layout pictures |
 | tests/ | tests of the measurement scripts (`tclsh tests/run.tcl`), inputs in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | the two configurations (whole circuit and drawn core), the locked limits and the pending list |
+| signoff/ | the six configurations (whole circuit, core, ladder, bias, register and macro), their shared corners, the locked limits and the pending list |
 | review/ | configurations and decks of the recorded runs outside CI |
-| doc/ | datasheet, design review, design failures, recorded runs, model records, headroom and crossings tables, sweep tables and plots, layout picture |
+| doc/ | datasheet, design review, design failures, recorded runs, model records, headroom and crossings tables, sweep tables and plots, layout pictures |
 
 ## Licence
 
