@@ -2,11 +2,13 @@
 
 .subckt pga_ota inp inn outp outn cmctl nbias ncas pbias pcas ptail o1n o1p topn topp vdd vss
 
+* Currents are the schematic's operating point at tt, 1.8 V and 27 C, with
+* the register at reset.
 * Junction areas assume shared-drain fingers, with 0.15 um2 and 1 um of
 * perimeter per um of width. Give nf as the drawn finger count, because the
 * models are binned by the width of one finger.
 
-* tail, 295 uA
+* tail, 308 uA at tt
 xm0 tail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=360 l=1 nf=60 ad=54 as=54 pd=360 ps=360
 
 * input pair, 250 um2 each for offset
@@ -14,17 +16,17 @@ xm0 tail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=360 l=1 nf=60 ad=54 as=54 pd=36
 xm1 foldp inp tail tail sky130_fd_pr__pfet_01v8_lvt w=600 l=0.5 nf=96 ad=90 as=90 pd=600 ps=600
 xm2 foldn inn tail tail sky130_fd_pr__pfet_01v8_lvt w=600 l=0.5 nf=96 ad=90 as=90 pd=600 ps=600
 
-* folding sinks, 196 uA on nbias
+* folding sinks, 203 uA on nbias at tt
 * Keep them under the PMOS loads' current at every corner, so that the CMFB
 * alone can raise the first-stage outputs when the pair carries nothing.
 xm5a foldn nbias vss vss sky130_fd_pr__nfet_01v8 w=108 l=2 nf=12 ad=16.2 as=16.2 pd=108 ps=108
 xm6a foldp nbias vss vss sky130_fd_pr__nfet_01v8 w=108 l=2 nf=12 ad=16.2 as=16.2 pd=108 ps=108
 
-* folding sinks, 168 uA on cmctl
+* folding sinks, 181 uA on cmctl at tt
 xm5b foldn cmctl vss vss sky130_fd_pr__nfet_01v8 w=72 l=2 nf=8 ad=10.8 as=10.8 pd=72 ps=72
 xm6b foldp cmctl vss vss sky130_fd_pr__nfet_01v8 w=72 l=2 nf=8 ad=10.8 as=10.8 pd=72 ps=72
 
-* NMOS cascodes, 217 uA
+* NMOS cascodes, 230 uA at tt
 xm3 o1n ncas foldn vss sky130_fd_pr__nfet_01v8 w=90 l=1 nf=10 ad=13.5 as=13.5 pd=90 ps=90
 xm4 o1p ncas foldp vss sky130_fd_pr__nfet_01v8 w=90 l=1 nf=10 ad=13.5 as=13.5 pd=90 ps=90
 

@@ -96,50 +96,54 @@ a transient.
 .. begin characteristics
 
 .. The table below is written by scripts/datasheet.tcl from build/signoff/nisa-pga/spec/values.csv
-   and the model bench's logs of the same run. Do not edit it by hand.
+   and the logs of the model and model_params benches of the same run. Do not edit it by hand.
 
-The figures come from ``signoff run signoff/nisa-pga.toml`` on commit 469dc4f,
+The figures come from ``signoff run signoff/nisa-pga.toml`` on commit d430ee3,
 over the five corners (typical is tt).
 
 ================================== ============================ ======== ======== ======== ======= ========= ==========
 Parameter                          Conditions                   Min      Typ      Max      Unit    Limit     Source
 ================================== ============================ ======== ======== ======== ======= ========= ==========
-Gain error, each code              through the pins and logic   0.06356  0.0715   0.2218   %       ±1        extracted
-Gain error, each setting           at the input pins, untrimmed 0.06356  0.0715   0.2218   %       ±1        extracted
-Gain error, 30 mismatch samples    worst setting                0.03139           0.5161   %       ±1        extracted
-Input offset, sigma                0 dB, 30 mismatch samples             2.072             mV      3         extracted
-Open-loop DC gain                  18 dB ladder and 2 pF        72.76    82.06    83.06    dB      66 min    extracted
-Phase margin, differential loop    0 dB                         77.94    86.79    89.63    deg     55 min    extracted
-Phase margin, differential loop    6, 12 and 18 dB, worst       66.63    68.33    69.34    deg     55 min    extracted
-Phase margin, common-mode loop     worst setting                60.51    72.36    82.7     deg     50 min    extracted
-Settling to 0.1%, 1 V step         0 dB                         53.16    66.96    85.49    ns      200       extracted
-Settling to 0.1%, 1 V step         6 dB                         66.65    85.21    110.4    ns      200       extracted
-Settling to 0.1%, 1 V step         12 dB, units crossed         36.6     56.25    71.84    ns      200       extracted
-Settling to 0.1%, 1 V step         18 dB, units crossed         74.45    98.38    135.6    ns      200       extracted
-Sampling error, 200 ns track       0 dB, 100 Ω and 2 pF         5.2e-08  1.3e-06  1.3e-06  %       0.1       extracted
-Sampling error, 200 ns track       6 dB, 100 Ω and 2 pF         2e-07    8.2e-07  1.5e-05  %       0.1       extracted
-Sampling error, 200 ns track       12 dB, 100 Ω and 2 pF        4e-09    6.9e-07  3.9e-06  %       0.1       extracted
-Sampling error, 200 ns track       18 dB, 100 Ω and 2 pF        6.5e-07  2.4e-06  0.00041  %       0.1       extracted
-Overload recovery to 0.1%          0 dB, from twice full scale  81.41    105.3    114.3    ns      none      extracted
-Overload recovery to 0.1%          6 dB, from twice full scale  98.32    122.7    141.7    ns      none      extracted
-Overload recovery to 0.1%          18 dB, from twice full scale 95.5     130.9    183.7    ns      none      extracted
-Settling to 0.1%, 1 V step         6 dB, model                  66.19    84.14    105.3    ns      none      model
-Settling to 0.1%, 1 V step         18 dB, model                 78.41    102      129.9    ns      none      model
-Model against transistors          6 dB settling time                    1.26              %       15 at tt  model
-Model against transistors          18 dB settling time                   3.641             %       none      model
-Slew rate, differential, rising    0 dB, 2.4 V step             31.95    36.02    40.26    V/µs    none      extracted
-Slew rate, differential, falling   0 dB, 2.4 V step             31.96    36.03    40.26    V/µs    none      extracted
-Slew rate, differential, rising    18 dB, 2.4 V step            46.1     61.47    71.1     V/µs    none      extracted
-Slew rate, differential, falling   18 dB, 2.4 V step            46.04    61.44    71.07    V/µs    none      extracted
-Input noise density, 1 MHz         18 dB (.noise estimate)      10.47    12.44    14.87    nV/√Hz  18        extracted
-Input noise density, 1 MHz         0 dB (.noise estimate)       20.89    24.71    29.61    nV/√Hz  none      extracted
-Output noise over the gain         18 dB, 1 kHz to 10 MHz                35                µVrms   60        extracted
-THD                                12 dB, 1.2 Vpp, 100 kHz               -89.04            dBc     -66       extracted
-Output swing, differential         0 dB, 90% of the slope       2.027    3        3.122    Vpp     none      extracted
-Output clipping level              0 dB, positive               1.305    1.57     1.617    V       none      extracted
-Output common mode                 vocm at 0.9 V                0.8917   0.8993   0.9061   V       none      extracted
-Start-up to 20 mV of vocm          worst of four starts         0.05941  0.07222  0.08254  µs      5         extracted
-Supply power                       at rest                               4.345             mW      4.7       extracted
+Gain error, each code              through the pins and logic   0.06089  0.07097  0.2297   %       ±1        extracted
+Gain error, each setting           at the input pins, untrimmed 0.06089  0.07071  0.2297   %       ±1        extracted
+Gain error, 30 mismatch samples    worst setting                0.03556           0.2465   %       ±1        extracted
+Input offset, sigma                0 dB, 30 mismatch samples             1.724             mV      3         extracted
+Open-loop DC gain                  18 dB ladder and 2 pF        72.49    82.16    83.41    dB      66 min    extracted
+Phase margin, differential loop    0 dB                         73.7     81.16    81.38    deg     55 min    extracted
+Phase margin, differential loop    6, 12 and 18 dB, worst       61.6     62.84    62.86    deg     55 min    extracted
+Phase margin, common-mode loop     worst setting                59.11    69.46    75.03    deg     50 min    extracted
+Settling to 0.1%, 1 V step         0 dB                         48.97    62.32    80.3     ns      200       extracted
+Settling to 0.1%, 1 V step         6 dB                         61.06    79.11    103.6    ns      200       extracted
+Settling to 0.1%, 1 V step         12 dB, units crossed         48.71    59.95    75.42    ns      200       extracted
+Settling to 0.1%, 1 V step         18 dB, units crossed         64.22    87.33    123.3    ns      200       extracted
+Sampling error, 200 ns track       0 dB, 100 Ω and 2 pF         5e-08    8.8e-07  8.8e-07  %       0.1       extracted
+Sampling error, 200 ns track       6 dB, 100 Ω and 2 pF         4.8e-08  6.4e-07  5.9e-06  %       0.1       extracted
+Sampling error, 200 ns track       12 dB, 100 Ω and 2 pF        5e-08    6.1e-07  4.1e-06  %       0.1       extracted
+Sampling error, 200 ns track       18 dB, 100 Ω and 2 pF        5.2e-07  9.9e-07  0.00014  %       0.1       extracted
+Overload recovery to 0.1%          0 dB, from twice full scale  74.8     98.86    107.8    ns      none      extracted
+Overload recovery to 0.1%          6 dB, from twice full scale  91.58    114.2    131.6    ns      none      extracted
+Overload recovery to 0.1%          18 dB, from twice full scale 84.36    117.1    170.2    ns      none      extracted
+Settling to 0.1%, 1 V step         6 dB, model                           78.38             ns      none      model
+Settling to 0.1%, 1 V step         18 dB, model                          90.83             ns      none      model
+Model against transistors          6 dB settling time                    0.9218            %       15 at tt  model
+Model against transistors          18 dB settling time                   4.009             %       none      model
+Slew rate, differential, rising    0 dB, 2.4 V step             33.98    37.46    42.25    V/µs    none      extracted
+Slew rate, differential, falling   0 dB, 2.4 V step             33.92    37.38    42.14    V/µs    none      extracted
+Slew rate, differential, rising    18 dB, 2.4 V step            47.25    64.38    75.17    V/µs    none      extracted
+Slew rate, differential, falling   18 dB, 2.4 V step            47.19    64.3     75.04    V/µs    none      extracted
+Input noise density, 1 MHz         18 dB (.noise estimate)      10.38    12.31    14.74    nV/√Hz  18        extracted
+Input noise density, 1 MHz         0 dB (.noise estimate)       20.7     24.49    29.42    nV/√Hz  none      extracted
+Output noise over the gain         18 dB, 1 kHz to 10 MHz                35.12             µVrms   60        extracted
+THD                                12 dB, 1.2 Vpp, 100 kHz               -88.91            dBc     -66       extracted
+Output swing, differential         0 dB, 90% of the slope       1.993    2.966    3.142    Vpp     none      extracted
+Output clipping level              0 dB, positive               1.304    1.573    1.646    V       none      extracted
+Output common mode                 vocm at 0.9 V                0.8983   0.9037   0.9085   V       none      extracted
+Supply rejection, differential     10 kHz, 6 dB, 30 samples     80.17             103.5    dB      none      extracted
+Supply rejection, differential     1 MHz, 6 dB, 30 samples      75                97.21    dB      none      extracted
+Supply rejection, common mode      10 kHz, 6 dB, at the outputs 41.86    42.79    54.65    dB      none      extracted
+Supply rejection, common mode      1 MHz, 6 dB, at the outputs  28.91    31.86    34.19    dB      none      extracted
+Start-up to 20 mV of vocm          worst of four starts         0.05495  0.07429  0.07429  µs      5         extracted
+Supply power                       at rest                               4.562             mW      4.7       extracted
 ================================== ============================ ======== ======== ======== ======= ========= ==========
 
 .. end characteristics
@@ -162,7 +166,7 @@ rows give the error at the end of a 200 ns track against the static output.
 When the input exceeds full scale, both outputs clip and the output common
 mode moves, because the side whose driver is cut off is pulled toward vss by
 its NMOS load and the CMFB loses its hold on it. The fall reaches about
-129 mV at ss_hot, 6 dB (overload bench, signoff run). The common mode returns with the
+133 mV at ss_hot, the largest of its three gains (overload bench, signoff run). The common mode returns with the
 differential output, within the overload recovery times in the table, so no
 clamp is fitted. If your converter samples during an overload, expect a
 common-mode error of that size.
@@ -222,21 +226,23 @@ zero from the file that ``+model_params=PATH`` names, one "name value" line a
 parameter, and ``+model_seed=N`` and ``+model_noise=SCALE`` set the noise.
 With no select or more than one select high, both outputs become NaN.
 
-The model bench (``signoff sim signoff/nisa-pga.toml model --corner CORNER``)
-makes the parameter file for a corner. It runs the whole circuit with the
-extracted core at that corner: operating points for the gains, an AC sweep
+The model_params bench (``signoff sim signoff/nisa-pga.toml model_params
+--corner CORNER``) makes the parameter file for a corner. It runs the whole
+circuit from its extracted blocks at that corner: operating points for the
+gains, an AC sweep
 that it fits with three poles and two zeros for each setting, .noise, a slow
 ramp across the output range, and a 2.4 V step up and down at each setting.
 SR_rise and SR_fall are the slopes of that step's rising and falling edges
 between 20% and 50% of the swing, where the OTA still slews at 18 dB. The
-bench then runs the model's 6 and 18 dB steps in Icarus and compares their
-settling times with the transistors' steps through the pins.
-model_records.rst lists the parameters at the five corners.
+model bench does the same and then runs the model's 6 and 18 dB steps in
+Icarus and compares their settling times with the transistors' steps
+through the pins. model_records.rst lists the parameters at the five
+corners, from a run with pga_core alone extracted.
 
 The model leaves out what its equations do not name. Its distortion is the
 static compression at DC, so it reads lower than the transistors at 100 kHz:
 -105.9 dBc at 12 dB, 1.2 Vpp and tt in the model's long record, against
--89.0 dBc from the transistors in the thd row of the table.
+-88.9 dBc from the transistors in the thd row of the table.
 Its noise has no 1/f part. It has no supply, temperature or common-mode input
 of its own, since its parameters already belong to one corner.
 
@@ -283,7 +289,10 @@ from outside the cell only.
   devices that they feed, and the diodes and both resistors inside one p+
   guard ring, the PMOS in an n-well with an n+ ring of its own.
 - pga_ctrl, 60 by 60 µm: the register as the OpenROAD flow routes it,
-  placed mirrored so that its selects face the ladder.
+  placed mirrored so that its selects face the ladder. At a 50 MHz clock
+  with a 5% derate its worst slack is 0.554 ns at the slow Liberty view and
+  0.308 ns at the fast one, both hold, with no routing, antenna or DRC
+  violation (flow bench).
 
 A p+ ring encloses the analog blocks and steps round the register, which has
 taps of its own. The taps reach the OTA inputs on two routes of the same
@@ -293,9 +302,12 @@ the kit's KLayout DRC deck and Magic's full rules and matches its schematic
 in LVS in its own configuration, and the macro does the same in
 ``signoff run signoff/pga-top.toml``, which also checks the LEF against the
 layout and runs the function bench on the extracted macro at the five
-corners. The macro's wiring adds about 12 fF to each tap and 92 fF to each
-output against the blocks' own extractions (Magic's extraction of the flat
-macro); the table above leaves it out.
+corners and the settling benches at ss_hot. The macro's wiring adds about
+12 fF to each tap and 87 to 93 fF to each output against the blocks' own
+extractions (Magic's extraction of the flat macro). The table above leaves
+it out; on the macro, the four steps settle in 80.1, 103.4, 76.0 and
+122.9 ns at ss_hot (0, 6, 12 and 18 dB), against 80.3, 103.6, 75.4 and
+123.3 ns in the table.
 
 Known limitations
 -----------------
@@ -304,7 +316,7 @@ Known limitations
   output swing at the sf corner, 1.62 V, 125 °C and low resistors. No row fails
   there (design review row 20).
 - While the outputs are clipped, the output common mode leaves vocm by up to
-  about 130 mV.
+  about 135 mV.
 - At 12 and 18 dB the wider bandwidth of the crossed units lets more output
   noise through, a sizeable part of the 1 mV band of a 1 V step to 0.1%. The
   settling figures are those of the quiet circuit, and the model's records

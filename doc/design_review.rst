@@ -271,8 +271,11 @@ row. Its findings are below.
    * - 23
      - The power budget of the plan (1.77 mA, 3.2 mW) is out of date.
      - low
-     - The whole circuit now draws 4.35 mW at tt (extracted), 7% under the
-       4.7 mW limit. The bias draws 118.7 µA of the 120 µA planned.
+     - The whole circuit drew 4.35 mW at tt with the core extracted, and
+       draws 4.56 mW with every block extracted and the bias generator's
+       four cascodes (row 38), 3% under the 4.7 mW limit (power row, CI
+       run). The bias drew 118.7 µA of the 120 µA planned before the
+       cascodes.
      - startup bench (power row); ``make headroom`` prints the supply
        current
 
@@ -517,7 +520,7 @@ every block drawn.
        slowed), the start-up bench runs its 100 µs ramp as a deck of its
        own, the swing bench sweeps the input with a ramp in a transient, the
        six configurations run at once, and the longest of the project's
-       own rows start first. CI took @@CI_MIN@@ minutes on a fresh clone,
+       own rows start first. CI took 46 minutes on a fresh clone,
        still over the aim; the register stays at transistor level, since
        the specification asks for the logic that acts during each run.
      - ``.ci/run`` on a fresh clone; doc/failures.rst, "Whole-circuit

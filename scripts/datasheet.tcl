@@ -199,7 +199,7 @@ if {[string trim [exec git status --porcelain -- {*}$tracked]] ne ""} {
 }
 set note [list \
     ".. The table below is written by scripts/datasheet.tcl from $run/spec/values.csv" \
-    "   and the model bench's logs of the same run. Do not edit it by hand." \
+    "   and the logs of the model and model_params benches of the same run. Do not edit it by hand." \
     "" \
     "The figures come from \`\`signoff run signoff/nisa-pga.toml\`\` on commit $commit," \
     "over the five corners (typical is tt)." \

@@ -47,64 +47,69 @@ A new code reaches the selects on the fourth rising clock edge after it is appli
 
 ## Results
 
-Every figure below comes from `signoff run signoff/nisa-pga.toml` on the committed design (the CI run). pga_core, with its crossing switches, is simulated from its extracted layout, and pga_bias, pga_ladder and pga_ctrl from their schematics, because they are not drawn yet. signoff therefore words each row as "met on the schematic". Each figure is the worst over the five corners unless a corner is named. Gain figures divide by the voltage measured at the input pins.
+Every figure below comes from `signoff run signoff/nisa-pga.toml` in the CI run of commit d430ee3, with every block simulated from its drawn and extracted layout: pga_core with its crossing switches, pga_ladder, pga_bias and the routed pga_ctrl, joined by the netlist of pga_top (the wires between the blocks are covered by the macro's own rows, under Layout). Each figure is the worst over the five corners unless a corner is named. Gain figures divide by the voltage measured at the input pins.
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
-| Gain error, whole circuit, four codes through the logic | ≤ 1% | 0.222% | ff_hot | function |
-| Start-up to 20 mV of vocm, worst of four starts | ≤ 5 µs | 0.0825 µs | ss_cold | startup |
-| Open-loop DC gain, 18 dB ladder and 2 pF | ≥ 66 dB | 72.8 dB | ff_hot | loop |
-| Phase margin, differential loop at 0 dB | ≥ 55° | 77.9° | ff_hot | stab |
-| Phase margin, common-mode loop, worst setting | ≥ 50° | 60.5° | ff_hot | stab |
-| Settling of a 1 V step at 6 dB to 0.1% | ≤ 200 ns | 110 ns | ss_hot | settle |
-| Input-referred noise at 1 MHz, 18 dB (.noise estimate) | ≤ 18 nV/√Hz | 14.9 nV/√Hz | ss_hot | noise |
-| Gain error at the four settings | ≤ 1% | 0.222% | ff_hot | gain |
-| Input offset sigma at 0 dB, 30 mismatch samples | ≤ 3 mV | 2.07 mV | tt | offset |
-| Power at rest | ≤ 4.7 mW | 4.34 mW | tt | startup |
-| THD at 1.2 Vpp, 100 kHz, 12 dB (stretch) | ≤ -66 dBc | -89.0 dBc | tt | thd |
-| Output noise 1 kHz to 10 MHz over the gain (stretch, .noise estimate) | ≤ 60 µVrms | 35.0 µVrms | tt | noise |
-| Differential output swing at 0 dB | printed | 2.03 Vpp | ss_hot | swing |
-| Model's 6 dB settling time against the transistors' | ≤ 15% | 1.26% | tt | model |
+| Gain error, whole circuit, four codes through the logic, at tt | ≤ 1% | 0.0710% | tt | function |
+| Gain error, whole circuit, four codes through the logic | ≤ 1% | 0.230% | ff_hot | function |
+| Start-up to 20 mV of vocm, worst of four starts | ≤ 5 µs | 0.0743 µs | tt | startup |
+| Open-loop DC gain, 18 dB ladder and 2 pF | ≥ 66 dB | 72.5 dB | ff_hot | loop |
+| Phase margin, differential loop at 0 dB | ≥ 55° | 73.7° | ff_hot | stab |
+| Phase margin, common-mode loop, worst setting | ≥ 50° | 59.1° | ff_hot | stab |
+| Settling of a 1 V step at 6 dB to 0.1% | ≤ 200 ns | 103.6 ns | ss_hot | settle |
+| Input-referred noise at 1 MHz, 18 dB (.noise estimate) | ≤ 18 nV/√Hz | 14.7 nV/√Hz | ss_hot | noise |
+| Gain error at the four settings | ≤ 1% | 0.230% | ff_hot | gain |
+| Input offset sigma at 0 dB, 30 mismatch samples | ≤ 3 mV | 1.72 mV | tt | offset |
+| Power at rest | ≤ 4.7 mW | 4.56 mW | tt | startup |
+| THD at 1.2 Vpp, 100 kHz, 12 dB (stretch) | ≤ -66 dBc | -88.9 dBc | tt | thd |
+| Output noise 1 kHz to 10 MHz over the gain (stretch, .noise estimate) | ≤ 60 µVrms | 35.1 µVrms | tt | noise |
+| Differential output swing at 0 dB (stretch) | printed | 1.99 Vpp (2.97 at tt) | ss_hot | swing |
+| Model's 6 dB settling time against the transistors' | ≤ 15% | 0.92% | tt | model |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | logic |
+| Worst slack of the routed register, slow and fast Liberty views, 5% derate | ≥ 0 ns | 0.554 ns, 0.308 ns (hold) | | flow |
+| Routing, antenna and DRC violations of the routed register | 0 | 0 | | flow |
 
-The locked words of the startup row still say three starts, while the bench now has four (see below).
+The locked words of the startup row still say three starts, while the bench has four (see below).
 
-The project adds rows of its own in the same run. They gate like the rows above, except the three stretch rows at the end.
+The project adds rows of its own in the same run. They gate like the rows above, except the stretch rows.
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
-| Tail V_SD above its V_DS,sat at 0 dB | ≥ 0 mV | 222 mV | ss_cold | loop |
-| Input pair V_SD above its V_DS,sat at 0 dB | ≥ 0 mV | 394 mV | ff_hot | loop |
-| Folding pole over the OTA's unity-gain frequency, worst setting | ≥ 3 | 3.90 | ss_cold | loop |
-| Differential phase margin at 6, 12 and 18 dB | ≥ 55° | 66.6° | ff_hot | stab |
-| Gain error of 30 mismatch samples, worst setting | ≤ 1% | 0.516% | tt, sample 5 | gain |
-| Settling of a 1 V step at 0 dB | ≤ 200 ns | 85.5 ns | ss_hot | settle_gains |
-| Settling of a 1 V step at 12 dB, units crossed | ≤ 200 ns | 71.8 ns | ss_cold | settle_gains |
-| Settling of a 1 V step at 18 dB, units crossed | ≤ 200 ns | 136 ns | ss_hot | settle_gains |
-| Sampling error after a 200 ns track, 0 dB | ≤ 0.1% | < 0.001% | tt | sample |
-| Sampling error after a 200 ns track, 6 dB | ≤ 0.1% | < 0.001% | ss_hot | sample |
-| Sampling error after a 200 ns track, 12 dB | ≤ 0.1% | < 0.001% | ss_hot | sample |
-| Sampling error after a 200 ns track, 18 dB | ≤ 0.1% | < 0.001% | ss_hot | sample |
-| On-resistance of a crossing switch (replica at the core's o1 level) | ≤ 150 Ω | 122 Ω | ss_hot | miller |
-| Break before make of the crossing switches, clock stopped | ≥ 0.1 ns | 1.25 ns | ff_hot | miller |
-| Time a switched unit floats during a change | ≤ 10 ns | 3.01 ns | ss_cold | miller |
+| Tail V_SD above its V_DS,sat at 0 dB | ≥ 0 mV | 212 mV | ss_cold | loop |
+| Input pair V_SD above its V_DS,sat at 0 dB | ≥ 0 mV | 387 mV | ff_hot | loop |
+| Folding pole over the OTA's unity-gain frequency, worst setting | ≥ 3 | 4.13 | ss_cold | loop |
+| Differential phase margin at 6, 12 and 18 dB | ≥ 55° | 61.6° | ss_cold | stab |
+| Gain error of 30 mismatch samples, worst setting | ≤ 1% | 0.247% | tt, sample 5 | gain |
+| Settling of a 1 V step at 0 dB | ≤ 200 ns | 80.3 ns | ss_hot | settle_gains |
+| Settling of a 1 V step at 12 dB, units crossed | ≤ 200 ns | 75.4 ns | ss_hot | settle_gains |
+| Settling of a 1 V step at 18 dB, units crossed | ≤ 200 ns | 123.3 ns | ss_hot | settle_gains |
+| Sampling error after a 200 ns track, 0, 6, 12 and 18 dB (four rows) | ≤ 0.1% | 0.00014% | ss_hot, 18 dB | sample |
+| On-resistance of a crossing switch (replica at the core's o1 level) | ≤ 150 Ω | 119 Ω | ss_hot | miller |
+| Break before make of the crossing switches, clock stopped | ≥ 0.1 ns | 1.21 ns | ff_hot | miller |
+| Time a switched unit floats during a change | ≤ 10 ns | 2.91 ns | ss_cold | miller |
 | Switch pairs in the wrong state after the clock stops | 0 | 0 | all | miller |
-| Model's input noise parameter at 1 MHz and 18 dB (.noise estimate) | ≤ 18 nV/√Hz | 14.9 nV/√Hz | ss_hot | model |
-| Overload recovery to 0.1%, 0 dB (stretch) | ≤ 500 ns | 114 ns | ss_hot | overload |
-| Overload recovery to 0.1%, 6 dB (stretch) | ≤ 500 ns | 142 ns | ss_hot | overload |
-| Overload recovery to 0.1%, 18 dB (stretch) | ≤ 500 ns | 184 ns | ss_hot | overload |
-| Model's 18 dB settling time against the transistors' (stretch) | ≤ 15% | 3.64% | tt | model |
+| Model's input noise parameter at 1 MHz and 18 dB (.noise estimate) | ≤ 18 nV/√Hz | 14.7 nV/√Hz | ss_hot | model_params |
+| Overload recovery to 0.1%, 0 dB (stretch) | ≤ 500 ns | 108 ns | ss_hot | overload |
+| Overload recovery to 0.1%, 6 dB (stretch) | ≤ 500 ns | 132 ns | ss_hot | overload |
+| Overload recovery to 0.1%, 18 dB (stretch) | ≤ 500 ns | 170 ns | ss_hot | overload |
+| Model's 18 dB settling time against the transistors' (stretch) | ≤ 15% | 4.01% | tt | model |
+| Differential supply rejection at 10 kHz and 6 dB, input-referred, 30 mismatch samples (stretch) | printed | 80.2 dB | tt, sample 22 | psrr |
+| Differential supply rejection at 1 MHz and 6 dB, input-referred, 30 mismatch samples (stretch) | printed | 75.0 dB | tt, sample 16 | psrr |
+| Common-mode supply rejection at the outputs, 10 kHz and 6 dB (stretch) | printed | 41.9 dB | ff_cold | psrr |
+| Common-mode supply rejection at the outputs, 1 MHz and 6 dB (stretch) | printed | 28.9 dB | ss_hot | psrr |
 
 The loop bench reads the folding nodes and the tail at labelled nets of the extracted core and takes V_DS,sat from replica devices. It measures the folding pole at every setting against the larger of the 0 dB crossing and the dominant-pole asymptote at 1 MHz, because the nulling resistor holds the crossing up at the straight settings while the crossed ones double the asymptote. The settle_gains bench loads each code through the pins before its step.
 
 The sample bench drives the converter's sampling capacitor as it is. Each output connects through a transmission gate of nfet_01v8 (90/0.15 µm) and pfet_01v8 (270/0.15 µm), at most 155 Ω over the output range, to a 2 pF cap_mim_m3_1 with no other load, and a smaller gate resets the capacitor to the 0.9 V vocm source between samples. Each 250 ns cycle tracks for 200 ns and resets for 42 ns, with 2 ns of non-overlap and 1 ns edges. At each gain, with the input held at a 0.5 V differential output, the switch is first held closed for at least 0.9 µs to give the static output, and three samples follow. Each row takes the worst of its three samples, read as the switch starts to open, against the static output. The output falls by about half when the switch closes, but the capacitor is within a few percent 10 ns later, and only that remainder decays with the closed loop's time constant.
 
-The overload bench holds the input for 500 ns at twice full scale (2 V differential divided by the gain, with 1 V of differential output taken as full scale), which clips both outputs, and then returns it to the level of a 0.5 V differential output of the same sign. Each row is the time from the input's return until the output stays within 0.1% of its final value. While the outputs are clipped, the output common mode falls, because the side whose driver is cut off is pulled low by its NMOS load. The bench prints that fall as `overload_cm_drop_mv` (the average over the last 100 ns of the overload against the common mode before it), which has no row. It reaches 129 mV at ss_hot, and at ff_cold the common mode rises instead.
+The overload bench holds the input for 500 ns at twice full scale (2 V differential divided by the gain, with 1 V of differential output taken as full scale), which clips both outputs, and then returns it to the level of a 0.5 V differential output of the same sign. Each row is the time from the input's return until the output stays within 0.1% of its final value. While the outputs are clipped, the output common mode falls, because the side whose driver is cut off is pulled low by its NMOS load. The bench prints that fall as `overload_cm_drop_mv` (the average over the last 100 ns of the overload against the common mode before it), which has no row. It reaches 133 mV at ss_hot, and at ff_cold the common mode rises instead, by 80 mV.
 
 The startup bench compares each copy's output common mode with its own vocm pin, so that the row holds for any vocm. Its fourth start holds both outputs at VDD with two pfet_01v8 pull-ups until 1 µs, so that the ladder holds the OTA inputs high and the first stage starts cut off, and the folding sinks on `nbias` alone then carry less than the PMOS loads, so that the CMFB can raise the first-stage outputs.
 
 The miller bench checks the crossing switches. Its first part reads the on-resistance of a replica of one switch (the same two devices, on) with 1 A of AC current at 1 kHz, held at the level that the circuit's operating point gives o1n or o1p in each state, because the drawn switches have no port on their terminals. Its second part runs the whole circuit through the codes 00 to 10 and back to 00, with the clock stopped for 1.1 µs right after the fourth edge loads each code, and probes the four gate lines of the drawn switches. The script takes the gap from the time the old pair is fully off (NMOS gate under 10% of VDD and PMOS gate over 90%) to the time the new pair starts to conduct, and counts the pairs that are not fully on or fully off as they should be at the end of each stop.
 
-The rows of the logic bench and the logic flow are met (see Gain register below). The three planted faults of this configuration are caught: the 6 and 12 dB selects swapped in pga_ladder (gain row), the tail bias diode at twice its width, which halves the tail current (model_noise row), and a code that loads on one sample in pga_ctrl (logic row). The run ends in SIGNOFF PASS, and `signoff/pending`, which CI prints, lists nothing. doc/datasheet.rst gives the minimum, typical and maximum of each figure over the five corners from the same run.
+The rows of the logic bench and the logic flow are met (see Gain register below). The three planted faults of this configuration are caught: the 6 and 12 dB selects swapped in the ladder's unit list, which both its netlist and its layout read (gain row), the tail bias diode drawn and netlisted at twice its width, which halves the tail current (model_noise row), and a code that loads on one sample in pga_ctrl (logic row). The run ends in SIGNOFF PASS, and `signoff/pending`, which CI prints, lists nothing. doc/datasheet.rst gives the minimum, typical and maximum of each figure over the five corners from the same run.
 
 ## Layout
 
@@ -120,7 +125,7 @@ Each block is a short Magic Tcl script from the kit's device generators, which r
 | pga_ladder | layout/ladder.tcl, with scripts/ladder_units.tcl | 172 by 295.8 µm | 50,871 µm² | 2,459 fF |
 | pga_bias | layout/bias.tcl | 49.9 by 51.9 µm | 2,591 µm² | 258 fF |
 | pga_ctrl | the OpenROAD flow, labelled by layout/ctrl.tcl | 60 by 60 µm | 3,600 µm² | 454 fF |
-| pga_top | layout/pga_top.tcl | 258.5 by 558.6 µm | 144,398 µm² | 7,133 fF |
+| pga_top | layout/pga_top.tcl | 258.5 by 558.6 µm | 144,398 µm² | 7,117 fF |
 
 Areas and wiring capacitance are signoff's figures from the runs below (Magic's extraction, capacitance only).
 
@@ -145,29 +150,31 @@ Every configuration is kind analog, and each ends in SIGNOFF PASS in the CI run:
 | | Margin above V_DS,sat of the cascoded folding sink and PMOS load | ≥ 0 mV | 93.7 mV | ff_cold | |
 | signoff/pga-ctrl.toml | Selects and `crossed` off their expected rail after each code is loaded through the pins | 0 | 0 | all | one hold buffer dropped from the netlist, caught by LVS |
 | signoff/pga-top.toml | Gain error of the four codes through the register, extracted macro | ≤ 1% | 0.230% | ff_hot | the taps crossed to the wrong OTA inputs, caught by LVS |
-@@TOP_SETTLE@@
+| | Settling of a 1 V step to 0.1%, extracted macro, at 0, 6, 12 and 18 dB (four rows) | ≤ 200 ns | 80.1, 103.4, 76.0 and 122.9 ns | ss_hot | |
 
 The whole-circuit configuration simulates each block from its own extraction: signoff's for pga_ladder, pga_bias and pga_ctrl, and `build/layout/pga_core.spice` for the core, written by `make extract`. That is Magic's extraction of the same layout with its parallel fingers merged (75 devices for 642 fingers), which runs the transient benches near four times faster. Fingers are merged when they share the model, W, L and all four nets, with source and drain in either order. Each merged transistor gets the finger count as m and mult, and its ad, as, pd and ps are the sums of its fingers' junctions divided by that count, so that every net keeps the junction area and perimeter of the unmerged extraction. Resistors, MIM capacitors and the wiring capacitance are kept as extracted. `make extract` writes the macro's merged netlist, `build/layout/pga_top.spice`, in the same way, for signoff/pga-top.toml.
 
-The whole-circuit rows leave out the wires between the blocks. Against the blocks' own extractions, the flat macro's adds about 12 fF to each tap and 92 fF to each output (Magic's extraction of build/layout/pga_top_flat.gds, read net by net). The macro's own rows cover them: the function row at five corners and the settling rows at ss_hot.
+The whole-circuit rows leave out the wires between the blocks. Against the blocks' own extractions, the flat macro's wiring adds about 12 fF to each tap and 87 to 93 fF to each output (Magic's extraction of build/layout/pga_top_flat.gds, read net by net). The macro's own rows cover them: the function row at five corners and the settling rows at ss_hot.
 
 ## Real-number model
 
 model/pga_model.sv is a SystemVerilog model of the whole amplifier, from the input pins to the outputs, for mixed-signal testbenches. For the setting that the one-hot selects choose, it has a dominant pole limited by a rising and a falling slew rate, two more poles and two zeros, static cubic compression, clipping at the measured output levels, the output common mode, and white input noise from a seeded source at the density that .noise gives at 1 MHz. It reads its parameters at time zero from the file named by `+model_params=`, with `+model_seed=` and `+model_noise=` for the noise, and stops on a missing or unknown parameter. Both outputs are NaN unless exactly one select is high.
 
-The `model` bench (`signoff sim signoff/nisa-pga.toml model --corner CORNER`, scripts/model.tcl) makes every parameter at the corner it runs: it simulates the whole circuit with the extracted core (operating points for the gains, an AC sweep fitted with three poles and two zeros per setting, .noise, a slow ramp across the output range, and a 2.4 V step up and down at each setting for the slew rate of each edge), writes the parameter file, runs the model's 6 and 18 dB 1 V steps in Icarus, and measures their settling times and those of the transistors with the same script as the settle bench. The transistors' 18 dB step (benches/model_settle18.sp) loads its code through the pins, as the 6 dB step of the settle bench does. The bench takes about 80 s at tt.
+The `model_params` bench (`signoff sim signoff/nisa-pga.toml model_params --corner CORNER`, scripts/model.tcl with `-parameters`) makes every parameter at the corner it runs: it simulates the whole circuit from its extracted blocks (operating points for the gains, an AC sweep fitted with three poles and two zeros per setting, .noise, a slow ramp across the output range, and a 2.4 V step up and down at each setting for the slew rate of each edge) and writes the parameter file. The `model` bench, which the two model rows run at tt, does the same and also runs the model's 6 and 18 dB 1 V steps in Icarus, and measures their settling times and those of the transistors with the same script as the settle bench. The transistors' 18 dB step (benches/model_settle18.sp) loads its code through the pins, as the 6 dB step of the settle bench does. The transistor decks of each bench run at once, one ngspice process each, and the `model` bench takes about 150 s at tt.
 
-| Figure (signoff run, extracted core) | tt | Worst corner |
+| Figure (signoff run, extracted blocks) | tt | Worst corner |
 |---|---|---|
-| Model settling against the transistors, 6 dB | 1.3% (84.1 against 85.2 ns) | 6.7% at ff_hot (not a limit there) |
-| Model settling against the transistors, 18 dB | 3.6% (102.0 against 98.4 ns) | 7.5% at ff_hot |
-| Slew rate at 0 dB, either edge | 36.0 V/µs | 32.0 V/µs at ss_cold |
-| Slew rate at 18 dB, units crossed, either edge | 61.5 V/µs | 46.0 V/µs at ss_hot |
-| Input noise at 18 dB, 1 MHz | 12.4 nV/√Hz | 14.9 nV/√Hz at ss_hot |
+| Model settling against the transistors, 6 dB | 0.92% (78.4 against 79.1 ns) | 6.9% at ff_hot (not a limit there) |
+| Model settling against the transistors, 18 dB | 4.0% (90.8 against 87.3 ns) | 6.4% at ff_cold |
+| Slew rate at 0 dB, either edge | 37.4 V/µs | 33.9 V/µs at ss_cold |
+| Slew rate at 18 dB, units crossed, either edge | 64.3 V/µs | 47.2 V/µs at ss_hot |
+| Input noise at 18 dB, 1 MHz | 12.3 nV/√Hz | 14.7 nV/√Hz at ss_hot |
 
-The two edges of each step agree within 0.1% at every corner, so the NMOS loads do not limit the falling edge at this swing. The crossed settings slew 1.4 to 1.8 times faster than the straight ones. The model fits the closed-loop response up to 30 MHz, since a fit up to 100 MHz put a third pole in the right half-plane at the crossed settings at ff_hot.
+The worst-corner settling figures come from the run of commit f9d1eae, whose model bench still compared the steps at every corner; the CI run compares them at tt alone, which is where the specification compares the model with the transistors.
 
-`make model-records RECORD=1` runs the records too long for the transistors and writes doc/model_records.rst with its plots: the parameters at the five corners, the settling of all four gains with and without input noise, and a 65,536-point THD record at 12 dB. The model's THD there is -105.9 dBc against the transistors' -89.0 dBc, because its distortion is the static compression at DC and leaves out the fall of the loop gain at 100 kHz. With input noise, the 12 and 18 dB outputs never stay in the 0.1% band for long, because the crossed units widen their bandwidth, so that record gives the last excursion (about 450 to 470 ns) rather than a settling time.
+The two edges of each step agree within 0.1% at every corner, so the NMOS loads do not limit the falling edge at this swing. The crossed settings slew 1.35 to 1.8 times faster than the straight ones. The model fits the closed-loop response up to 30 MHz, since a fit up to 100 MHz put a third pole in the right half-plane at the crossed settings at ff_hot.
+
+`make model-records RECORD=1` runs the records too long for the transistors and writes doc/model_records.rst with its plots (the recorded copy was made with pga_core alone extracted): the parameters at the five corners, the settling of all four gains with and without input noise, and a 65,536-point THD record at 12 dB. The model's THD there is -105.9 dBc against the transistors' -88.9 dBc (thd row, every block extracted), because its distortion is the static compression at DC and leaves out the fall of the loop gain at 100 kHz. With input noise, the 12 and 18 dB outputs never stay in the 0.1% band for long, because the crossed units widen their bandwidth, so that record gives the last excursion (about 450 to 470 ns) rather than a settling time.
 
 ## Gain register
 
@@ -213,8 +220,8 @@ The bench prints each case as it runs. `signoff sim signoff/nisa-pga.toml logic`
 
 | Figure | Limit | Result |
 |---|---|---|
-| Worst setup or hold slack, slow view | ≥ 0 ns | 0.458 ns (hold; setup 9.26 ns) |
-| Worst setup or hold slack, fast view | ≥ 0 ns | 0.292 ns (hold; setup 9.81 ns) |
+| Worst setup or hold slack, slow view | ≥ 0 ns | 0.554 ns (hold; setup 9.14 ns) |
+| Worst setup or hold slack, fast view | ≥ 0 ns | 0.308 ns (hold; setup 9.76 ns) |
 | Routing, antenna and DRC violations | 0 | 0 |
 
 These figures are from the flow bench of the CI run (`signoff run signoff/nisa-pga.toml`). The routed block has 8 flip-flops, 11 hold buffers and a clock tree of 3 clkbuf_8 cells in a 60 by 60 µm die. The flow keeps sky130_fd_sc_hd__clkdlybuf4s15_1 out, because Magic's full rules flag its layout, and uses clkdlybuf4s25_1 as port buffers.
@@ -230,7 +237,7 @@ make sim     # the whole circuit's function bench at typical, with its figures
 make test    # the measurement tests, then signoff run on each configuration
 ```
 
-On a fresh clone, both commands route the register and draw and extract every block and the macro first, which takes about @@BUILD_MIN@@ minutes. `make sim` then takes about 4 minutes. `make test` runs the measurement tests in about 20 s and then `signoff run` on the six configurations at once, each into build/signoff-logs/, and prints their logs in turn; on 8 cores that took @@SIGNOFF_MIN@@ minutes, and `.ci/run` @@CI_MIN@@ minutes in all on a fresh clone, beyond the specification's aim of 30 minutes (see doc/design_review.rst, row 40). Each long step prints a line as it starts.
+On a fresh clone, both commands route the register and draw and extract every block and the macro first, which takes about 2 minutes. `make sim` then takes about 4 minutes. `make test` runs the measurement tests in about 20 s and then `signoff run` on the six configurations at once, each into build/signoff-logs/, and prints their logs in turn; on 8 cores that took 44 minutes, and `.ci/run` 46 minutes in all on a fresh clone, beyond the specification's aim of 30 minutes (see doc/design_review.rst, row 40). Each long step prints a line as it starts.
 
 `make sim CORNER=ss_cold` runs another corner. `make layout` draws every block and the macro into build/layout/, `make lef` the macro's LEF into build/lef/, `make extract` writes the merged netlists of the core and the macro, `make symbol` netlists the symbol in xschem and checks its pins against cells/pga_top.spice, and `make layout-png` redraws the pictures above. `make crossings`, `make headroom` and `make function-steps` repeat the recorded runs in doc/ (they take 10 to 40 minutes and are not part of CI). `make sweeps` runs the recorded sweeps of scripts/sweep.tcl through review/sweeps.toml (settling against gain and corner, gain error, noise density, loop gain, load and the 6 dB step) and writes each one's table and plot to build/doc/, while `make sweep-settling`, `sweep-gain`, `sweep-noise`, `sweep-loop`, `sweep-load` and `sweep-step` run one. They start at most `JOBS` simulations at once (3 unless set) and install Debian's gnuplot-nox without its recommended packages when gnuplot is missing. With `RECORD=1` they write doc/sweep_*.rst and doc/sweep_*.png, the recorded copies, instead. The sweeps, the recorded runs and the model's records in doc/ were made before the bias, the ladder and the register were drawn, with those three blocks from their schematics, and each says so. `make logic` and `make flow` run the logic bench and the flow (about a minute each). `make model-records` makes the model's long records in build/doc/ (in doc/ with `RECORD=1`), and `make datasheet` fills the characteristics table of doc/datasheet.rst from the last `signoff run signoff/nisa-pga.toml`, and stops if a bench, cell or layout has changed since that run. `make cells` regenerates the two typed-out netlists, `cells/pga_ladder.spice` from `scripts/ladder.tcl` and `cells/pga_ctrl.spice` from a fresh routing through `scripts/ctrl_netlist.tcl`.
 
