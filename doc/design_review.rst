@@ -520,8 +520,9 @@ every block drawn.
        slowed), the start-up bench runs its 100 µs ramp as a deck of its
        own, the swing bench sweeps the input with a ramp in a transient, the
        six configurations run at once, and the longest of the project's
-       own rows start first. CI took 46 minutes on a fresh clone,
-       still over the aim; the register stays at transistor level, since
-       the specification asks for the logic that acts during each run.
+       own rows start first. CI took 46 and 51 minutes in two runs on a
+       fresh clone, still over the aim; the register stays at transistor
+       level, since the specification asks for the logic that acts during
+       each run.
      - ``.ci/run`` on a fresh clone; doc/failures.rst, "Whole-circuit
        transients too slow for CI" and "KLU on the sample bench"

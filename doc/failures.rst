@@ -333,8 +333,9 @@ a corner, and the ramp gives 2.9656 Vpp at tt against 2.9665 Vpp in about
 10 s. Device bypass (``option bypass=1``) was tried as well and dropped: it
 moved the settling time by 5 ns and the 18 dB overload recovery to 718 ns.
 With these, the model bench comparing its steps at tt alone, and the six
-configurations run at once, ``.ci/run`` took 46 minutes on a fresh clone,
-still over the specification's aim of 30 minutes (design review, row 40).
+configurations run at once, ``.ci/run`` took 46 and 51 minutes in two runs
+on a fresh clone, still over the specification's aim of 30 minutes (design
+review, row 40).
 
 KLU on the sample bench
 -----------------------

@@ -237,7 +237,7 @@ make sim     # the whole circuit's function bench at typical, with its figures
 make test    # the measurement tests, then signoff run on each configuration
 ```
 
-On a fresh clone, both commands route the register and draw and extract every block and the macro first, which takes about 2 minutes. `make sim` then takes about 4 minutes. `make test` runs the measurement tests in about 20 s and then `signoff run` on the six configurations at once, each into build/signoff-logs/, and prints their logs in turn; on 8 cores that took 44 minutes, and `.ci/run` 46 minutes in all on a fresh clone, beyond the specification's aim of 30 minutes (see doc/design_review.rst, row 40). Each long step prints a line as it starts.
+On a fresh clone, both commands route the register and draw and extract every block and the macro first, which takes about 2 minutes. `make sim` then takes about 4 minutes. `make test` runs the measurement tests in about 20 s and then `signoff run` on the six configurations at once, each into build/signoff-logs/, and prints their logs in turn; on 8 cores that took 44 and 49 minutes in two runs, and `.ci/run` 46 and 51 minutes in all on a fresh clone, beyond the specification's aim of 30 minutes (see doc/design_review.rst, row 40). Each long step prints a line as it starts.
 
 `make sim CORNER=ss_cold` runs another corner. `make layout` draws every block and the macro into build/layout/, `make lef` the macro's LEF into build/lef/, `make extract` writes the merged netlists of the core and the macro, `make symbol` netlists the symbol in xschem and checks its pins against cells/pga_top.spice, and `make layout-png` redraws the pictures above. `make crossings`, `make headroom` and `make function-steps` repeat the recorded runs in doc/ (they take 10 to 40 minutes and are not part of CI). `make sweeps` runs the recorded sweeps of scripts/sweep.tcl through review/sweeps.toml (settling against gain and corner, gain error, noise density, loop gain, load and the 6 dB step) and writes each one's table and plot to build/doc/, while `make sweep-settling`, `sweep-gain`, `sweep-noise`, `sweep-loop`, `sweep-load` and `sweep-step` run one. They start at most `JOBS` simulations at once (3 unless set) and install Debian's gnuplot-nox without its recommended packages when gnuplot is missing. With `RECORD=1` they write doc/sweep_*.rst and doc/sweep_*.png, the recorded copies, instead. The sweeps, the recorded runs and the model's records in doc/ were made before the bias, the ladder and the register were drawn, with those three blocks from their schematics, and each says so. `make logic` and `make flow` run the logic bench and the flow (about a minute each). `make model-records` makes the model's long records in build/doc/ (in doc/ with `RECORD=1`), and `make datasheet` fills the characteristics table of doc/datasheet.rst from the last `signoff run signoff/nisa-pga.toml`, and stops if a bench, cell or layout has changed since that run. `make cells` regenerates the two typed-out netlists, `cells/pga_ladder.spice` from `scripts/ladder.tcl` and `cells/pga_ctrl.spice` from a fresh routing through `scripts/ctrl_netlist.tcl`.
 
