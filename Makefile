@@ -25,7 +25,7 @@ check-cells: cells
 
 # Run the whole circuit's function bench at one corner
 sim: extract
-	@echo "sim: function bench at $(CORNER), about a minute"
+	@echo "sim: function bench at $(CORNER), about 4 minutes"
 	signoff sim signoff/nisa-pga.toml function --corner $(CORNER)
 
 # Run the logic bench and the reset test in Icarus
