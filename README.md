@@ -109,7 +109,7 @@ The startup bench compares each copy's output common mode with its own vocm pin,
 
 The miller bench checks the crossing switches. Its first part reads the on-resistance of a replica of one switch (the same two devices, on) with 1 A of AC current at 1 kHz, held at the level that the circuit's operating point gives o1n or o1p in each state, because the drawn switches have no port on their terminals. Its second part runs the whole circuit through the codes 00 to 10 and back to 00, with the clock stopped for 1.1 µs right after the fourth edge loads each code, and probes the four gate lines of the drawn switches. The script takes the gap from the time the old pair is fully off (NMOS gate under 10% of VDD and PMOS gate over 90%) to the time the new pair starts to conduct, and counts the pairs that are not fully on or fully off as they should be at the end of each stop.
 
-The rows of the logic bench and the logic flow are met (see Gain register below). The three planted faults of this configuration are caught: the 6 and 12 dB selects swapped in the ladder's unit list, which both its netlist and its layout read (gain row), the tail bias diode drawn and netlisted at twice its width, which halves the tail current (model_noise row), and a code that loads on one sample in pga_ctrl (logic row). The run ends in SIGNOFF PASS, and `signoff/pending`, which CI prints, lists nothing. doc/datasheet.rst gives the minimum, typical and maximum of each figure over the five corners from the same run.
+The rows of the logic bench and the logic flow are met (see Gain register below). The three planted faults of this configuration are caught: the 6 and 12 dB selects swapped in the ladder's unit list, which both its netlist and its layout read (gain row), the tail bias diode drawn and netlisted at twice its width, which halves the tail current (model_noise row), and a code that loads on one sample in pga_ctrl (logic row). The run ends in SIGNOFF PASS. `signoff/pending`, which CI prints, lists no sign-off row; its one row, `ci:time`, is the project's own and records that CI takes longer than the specification's aim of 30 minutes (see Using it). doc/datasheet.rst gives the minimum, typical and maximum of each figure over the five corners from the same run.
 
 ## Layout
 
