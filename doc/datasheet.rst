@@ -3,9 +3,10 @@ nisa-pga datasheet
 
 nisa-pga is a fully differential programmable-gain amplifier that drives the
 2 pF switched-capacitor input of an ADC on SKY130. You select a gain of 0, 6,
-12 or 18 dB with two pins, and the output settles a 1 V differential step to
-0.1% within 200 ns at every gain. The output common mode follows the vocm pin
-(0.9 V). It runs from 1.62 to 1.98 V and from -40 to 125 °C.
+12 or 18 dB with two pins, and the output settles a 1 V differential step,
+from -0.5 V to +0.5 V, to 0.1% within 200 ns at every gain. The output common
+mode follows the vocm pin (0.9 V). It runs from 1.62 to 1.98 V and from -40 to
+125 °C.
 
 Each side is an inverting resistive-feedback stage around one two-stage Miller
 OTA. A res_high_po string of 4 kΩ runs from each input pin to the opposite
@@ -88,10 +89,10 @@ Every figure below is simulated. The source column says how:
 - model: the real-number model with its parameters from the same corner.
 
 The five corners are tt (1.8 V, 27 °C), ss_cold and ff_cold (-40 °C), and
-ss_hot and ff_hot (125 °C), with the supply at 1.62 V on the slow corners and
-1.98 V on the fast ones. Rows with no minimum or maximum are simulated at tt
-alone. Noise is an estimate from .noise, since ngspice's devices are silent in
-a transient.
+ss_hot and ff_hot (125 °C), with the supply at 1.62 V on ss_cold, ss_hot and
+ff_hot, and at 1.98 V on ff_cold. Rows with no minimum or maximum are
+simulated at tt alone. Noise is an estimate from .noise, since ngspice's
+devices are silent in a transient.
 
 .. begin characteristics
 
@@ -101,50 +102,50 @@ a transient.
 The figures come from ``signoff run signoff/nisa-pga.toml`` on commit d430ee3,
 over the five corners (typical is tt).
 
-================================== ============================ ======== ======== ======== ======= ========= ==========
-Parameter                          Conditions                   Min      Typ      Max      Unit    Limit     Source
-================================== ============================ ======== ======== ======== ======= ========= ==========
-Gain error, each code              through the pins and logic   0.06089  0.07097  0.2297   %       ±1        extracted
-Gain error, each setting           at the input pins, untrimmed 0.06089  0.07071  0.2297   %       ±1        extracted
-Gain error, 30 mismatch samples    worst setting                0.03556           0.2465   %       ±1        extracted
-Input offset, sigma                0 dB, 30 mismatch samples             1.724             mV      3         extracted
-Open-loop DC gain                  18 dB ladder and 2 pF        72.49    82.16    83.41    dB      66 min    extracted
-Phase margin, differential loop    0 dB                         73.7     81.16    81.38    deg     55 min    extracted
-Phase margin, differential loop    6, 12 and 18 dB, worst       61.6     62.84    62.86    deg     55 min    extracted
-Phase margin, common-mode loop     worst setting                59.11    69.46    75.03    deg     50 min    extracted
-Settling to 0.1%, 1 V step         0 dB                         48.97    62.32    80.3     ns      200       extracted
-Settling to 0.1%, 1 V step         6 dB                         61.06    79.11    103.6    ns      200       extracted
-Settling to 0.1%, 1 V step         12 dB, units crossed         48.71    59.95    75.42    ns      200       extracted
-Settling to 0.1%, 1 V step         18 dB, units crossed         64.22    87.33    123.3    ns      200       extracted
-Sampling error, 200 ns track       0 dB, 100 Ω and 2 pF         5e-08    8.8e-07  8.8e-07  %       0.1       extracted
-Sampling error, 200 ns track       6 dB, 100 Ω and 2 pF         4.8e-08  6.4e-07  5.9e-06  %       0.1       extracted
-Sampling error, 200 ns track       12 dB, 100 Ω and 2 pF        5e-08    6.1e-07  4.1e-06  %       0.1       extracted
-Sampling error, 200 ns track       18 dB, 100 Ω and 2 pF        5.2e-07  9.9e-07  0.00014  %       0.1       extracted
-Overload recovery to 0.1%          0 dB, from twice full scale  74.8     98.86    107.8    ns      none      extracted
-Overload recovery to 0.1%          6 dB, from twice full scale  91.58    114.2    131.6    ns      none      extracted
-Overload recovery to 0.1%          18 dB, from twice full scale 84.36    117.1    170.2    ns      none      extracted
-Settling to 0.1%, 1 V step         6 dB, model                           78.38             ns      none      model
-Settling to 0.1%, 1 V step         18 dB, model                          90.83             ns      none      model
-Model against transistors          6 dB settling time                    0.9218            %       15 at tt  model
-Model against transistors          18 dB settling time                   4.009             %       none      model
-Slew rate, differential, rising    0 dB, 2.4 V step             33.98    37.46    42.25    V/µs    none      extracted
-Slew rate, differential, falling   0 dB, 2.4 V step             33.92    37.38    42.14    V/µs    none      extracted
-Slew rate, differential, rising    18 dB, 2.4 V step            47.25    64.38    75.17    V/µs    none      extracted
-Slew rate, differential, falling   18 dB, 2.4 V step            47.19    64.3     75.04    V/µs    none      extracted
-Input noise density, 1 MHz         18 dB (.noise estimate)      10.38    12.31    14.74    nV/√Hz  18        extracted
-Input noise density, 1 MHz         0 dB (.noise estimate)       20.7     24.49    29.42    nV/√Hz  none      extracted
-Output noise over the gain         18 dB, 1 kHz to 10 MHz                35.12             µVrms   60        extracted
-THD                                12 dB, 1.2 Vpp, 100 kHz               -88.91            dBc     -66       extracted
-Output swing, differential         0 dB, 90% of the slope       1.993    2.966    3.142    Vpp     none      extracted
-Output clipping level              0 dB, positive               1.304    1.573    1.646    V       none      extracted
-Output common mode                 vocm at 0.9 V                0.8983   0.9037   0.9085   V       none      extracted
-Supply rejection, differential     10 kHz, 6 dB, 30 samples     80.17             103.5    dB      none      extracted
-Supply rejection, differential     1 MHz, 6 dB, 30 samples      75                97.21    dB      none      extracted
-Supply rejection, common mode      10 kHz, 6 dB, at the outputs 41.86    42.79    54.65    dB      none      extracted
-Supply rejection, common mode      1 MHz, 6 dB, at the outputs  28.91    31.86    34.19    dB      none      extracted
-Start-up to 20 mV of vocm          worst of four starts         0.05495  0.07429  0.07429  µs      5         extracted
-Supply power                       at rest                               4.562             mW      4.7       extracted
-================================== ============================ ======== ======== ======== ======= ========= ==========
+========================================== ============================ ======== ======== ======== ======= ========= ==========
+Parameter                                  Conditions                   Min      Typ      Max      Unit    Limit     Source
+========================================== ============================ ======== ======== ======== ======= ========= ==========
+Gain error, each code                      through the pins and logic   0.06089  0.07097  0.2297   %       ±1        extracted
+Gain error, each setting                   at the input pins, untrimmed 0.06089  0.07071  0.2297   %       ±1        extracted
+Gain error, 30 mismatch samples            worst setting                0.03556           0.2465   %       ±1        extracted
+Input offset, sigma                        0 dB, 30 mismatch samples             1.724             mV      3         extracted
+Open-loop DC gain                          18 dB ladder and 2 pF        72.49    82.16    83.41    dB      66 min    extracted
+Phase margin, differential loop            0 dB                         73.7     81.16    81.38    deg     55 min    extracted
+Phase margin, differential loop            6, 12 and 18 dB, worst       61.6     62.84    62.86    deg     55 min    extracted
+Phase margin, common-mode loop             worst setting                59.11    69.46    75.03    deg     50 min    extracted
+Settling to 0.1%, 1 V step, -0.5 to +0.5 V 0 dB                         48.97    62.32    80.3     ns      200       extracted
+Settling to 0.1%, 1 V step, -0.5 to +0.5 V 6 dB                         61.06    79.11    103.6    ns      200       extracted
+Settling to 0.1%, 1 V step, -0.5 to +0.5 V 12 dB, units crossed         48.71    59.95    75.42    ns      200       extracted
+Settling to 0.1%, 1 V step, -0.5 to +0.5 V 18 dB, units crossed         64.22    87.33    123.3    ns      200       extracted
+Sampling error, 200 ns track               0 dB, 100 Ω and 2 pF         5e-08    8.8e-07  8.8e-07  %       0.1       extracted
+Sampling error, 200 ns track               6 dB, 100 Ω and 2 pF         4.8e-08  6.4e-07  5.9e-06  %       0.1       extracted
+Sampling error, 200 ns track               12 dB, 100 Ω and 2 pF        5e-08    6.1e-07  4.1e-06  %       0.1       extracted
+Sampling error, 200 ns track               18 dB, 100 Ω and 2 pF        5.2e-07  9.9e-07  0.00014  %       0.1       extracted
+Overload recovery to 0.1%                  0 dB, from twice full scale  74.8     98.86    107.8    ns      none      extracted
+Overload recovery to 0.1%                  6 dB, from twice full scale  91.58    114.2    131.6    ns      none      extracted
+Overload recovery to 0.1%                  18 dB, from twice full scale 84.36    117.1    170.2    ns      none      extracted
+Settling to 0.1%, 1 V step                 6 dB, model                           78.38             ns      none      model
+Settling to 0.1%, 1 V step                 18 dB, model                          90.83             ns      none      model
+Model against transistors                  6 dB settling time                    0.9218            %       15 at tt  model
+Model against transistors                  18 dB settling time                   4.009             %       none      model
+Slew rate, differential, rising            0 dB, 2.4 V step             33.98    37.46    42.25    V/µs    none      extracted
+Slew rate, differential, falling           0 dB, 2.4 V step             33.92    37.38    42.14    V/µs    none      extracted
+Slew rate, differential, rising            18 dB, 2.4 V step            47.25    64.38    75.17    V/µs    none      extracted
+Slew rate, differential, falling           18 dB, 2.4 V step            47.19    64.3     75.04    V/µs    none      extracted
+Input noise density, 1 MHz                 18 dB (.noise estimate)      10.38    12.31    14.74    nV/√Hz  18        extracted
+Input noise density, 1 MHz                 0 dB (.noise estimate)       20.7     24.49    29.42    nV/√Hz  none      extracted
+Output noise over the gain                 18 dB, 1 kHz to 10 MHz                35.12             µVrms   60        extracted
+THD                                        12 dB, 1.2 Vpp, 100 kHz               -88.91            dBc     -66       extracted
+Output swing, differential                 0 dB, 90% of the slope       1.993    2.966    3.142    Vpp     none      extracted
+Output clipping level                      0 dB, positive               1.304    1.573    1.646    V       none      extracted
+Output common mode                         vocm at 0.9 V                0.8983   0.9037   0.9085   V       none      extracted
+Supply rejection, differential             10 kHz, 6 dB, 30 samples     80.17             103.5    dB      none      extracted
+Supply rejection, differential             1 MHz, 6 dB, 30 samples      75                97.21    dB      none      extracted
+Supply rejection, common mode              10 kHz, 6 dB, at the outputs 41.86    42.79    54.65    dB      none      extracted
+Supply rejection, common mode              1 MHz, 6 dB, at the outputs  28.91    31.86    34.19    dB      none      extracted
+Start-up to 20 mV of vocm                  worst of four starts         0.05495  0.07429  0.07429  µs      5         extracted
+Supply power                               at rest                               4.562             mW      4.7       extracted
+========================================== ============================ ======== ======== ======== ======= ========= ==========
 
 .. end characteristics
 
@@ -156,7 +157,8 @@ compensation halves and the OTA's bandwidth about doubles, while the common
 mode still sees all four units and its loop is unchanged. The switches move on
 the same clock edge as the tap selects and finish on their own local delays,
 so a clock that stops during a change never leaves a unit floating or joined
-to both sides. Every setting therefore settles within 200 ns at every corner.
+to both sides. Every setting therefore settles a step between -0.5 V
+and +0.5 V within 200 ns at every corner.
 
 The converter's sampling capacitor sees the output through its switch. When
 the switch closes on a capacitor reset to vocm, the output first falls by
@@ -313,8 +315,11 @@ Known limitations
 -----------------
 
 - The NMOS cascodes of the folding stage leave saturation at the ends of the
-  output swing at the sf corner, 1.62 V, 125 °C and low resistors. No row fails
-  there (design review row 20).
+  output swing at the sf corner, 1.62 V, 125 °C and low resistors. There the
+  gain error over ±1 V of differential output exceeds 1%; within ±0.5 V the
+  rows are met (design review row 20).
+- At 18 dB, 1.62 V and 125 °C, a 1 V step that ends at ±1 V of differential
+  output does not settle to 0.1% within 200 ns.
 - While the outputs are clipped, the output common mode leaves vocm by up to
   about 135 mV.
 - At 12 and 18 dB the wider bandwidth of the crossed units lets more output

@@ -19,10 +19,10 @@ set entries {
     {"Phase margin, differential loop" "0 dB" row:pm_dm deg "55 min" extracted}
     {"Phase margin, differential loop" "6, 12 and 18 dB, worst" row:pm_dm_gains deg "55 min" extracted}
     {"Phase margin, common-mode loop" "worst setting" row:pm_cm deg "50 min" extracted}
-    {"Settling to 0.1%, 1 V step" "0 dB" row:settle_0db ns "200" extracted}
-    {"Settling to 0.1%, 1 V step" "6 dB" row:settle ns "200" extracted}
-    {"Settling to 0.1%, 1 V step" "12 dB, units crossed" row:settle_12db ns "200" extracted}
-    {"Settling to 0.1%, 1 V step" "18 dB, units crossed" row:settle_18db ns "200" extracted}
+    {"Settling to 0.1%, 1 V step, -0.5 to +0.5 V" "0 dB" row:settle_0db ns "200" extracted}
+    {"Settling to 0.1%, 1 V step, -0.5 to +0.5 V" "6 dB" row:settle ns "200" extracted}
+    {"Settling to 0.1%, 1 V step, -0.5 to +0.5 V" "12 dB, units crossed" row:settle_12db ns "200" extracted}
+    {"Settling to 0.1%, 1 V step, -0.5 to +0.5 V" "18 dB, units crossed" row:settle_18db ns "200" extracted}
     {"Sampling error, 200 ns track" "0 dB, 100 Ω and 2 pF" row:sample_0db % "0.1" extracted}
     {"Sampling error, 200 ns track" "6 dB, 100 Ω and 2 pF" row:sample_6db % "0.1" extracted}
     {"Sampling error, 200 ns track" "12 dB, 100 Ω and 2 pF" row:sample_12db % "0.1" extracted}
@@ -149,7 +149,7 @@ proc number {value} {
 # Build the table
 set rows [read_rows $run/spec/values.csv]
 set model [dict create model [read_model $run/spec/model_params $corners] steps [read_model $run/spec/model {tt}]]
-set widths {34 28 8 8 8 7 9 10}
+set widths {42 28 8 8 8 7 9 10}
 set titles {Parameter Conditions Min Typ Max Unit Limit Source}
 set rule ""
 foreach width $widths {

@@ -57,7 +57,7 @@ Every figure below comes from `signoff run signoff/nisa-pga.toml` in the CI run 
 | Open-loop DC gain, 18 dB ladder and 2 pF | ≥ 66 dB | 72.5 dB | ff_hot | loop |
 | Phase margin, differential loop at 0 dB | ≥ 55° | 73.7° | ff_hot | stab |
 | Phase margin, common-mode loop, worst setting | ≥ 50° | 59.1° | ff_hot | stab |
-| Settling of a 1 V step at 6 dB to 0.1% | ≤ 200 ns | 103.6 ns | ss_hot | settle |
+| Settling of a 1 V step, -0.5 to +0.5 V, at 6 dB to 0.1% | ≤ 200 ns | 103.6 ns | ss_hot | settle |
 | Input-referred noise at 1 MHz, 18 dB (.noise estimate) | ≤ 18 nV/√Hz | 14.7 nV/√Hz | ss_hot | noise |
 | Gain error at the four settings | ≤ 1% | 0.230% | ff_hot | gain |
 | Input offset sigma at 0 dB, 30 mismatch samples | ≤ 3 mV | 1.72 mV | tt | offset |
@@ -81,9 +81,9 @@ The project adds rows of its own in the same run. They gate like the rows above,
 | Folding pole over the OTA's unity-gain frequency, worst setting | ≥ 3 | 4.13 | ss_cold | loop |
 | Differential phase margin at 6, 12 and 18 dB | ≥ 55° | 61.6° | ss_cold | stab |
 | Gain error of 30 mismatch samples, worst setting | ≤ 1% | 0.247% | tt, sample 5 | gain |
-| Settling of a 1 V step at 0 dB | ≤ 200 ns | 80.3 ns | ss_hot | settle_gains |
-| Settling of a 1 V step at 12 dB, units crossed | ≤ 200 ns | 75.4 ns | ss_hot | settle_gains |
-| Settling of a 1 V step at 18 dB, units crossed | ≤ 200 ns | 123.3 ns | ss_hot | settle_gains |
+| Settling of a 1 V step, -0.5 to +0.5 V, at 0 dB | ≤ 200 ns | 80.3 ns | ss_hot | settle_gains |
+| Settling of a 1 V step, -0.5 to +0.5 V, at 12 dB, units crossed | ≤ 200 ns | 75.4 ns | ss_hot | settle_gains |
+| Settling of a 1 V step, -0.5 to +0.5 V, at 18 dB, units crossed | ≤ 200 ns | 123.3 ns | ss_hot | settle_gains |
 | Sampling error after a 200 ns track, 0, 6, 12 and 18 dB (four rows) | ≤ 0.1% | 0.00014% | ss_hot, 18 dB | sample |
 | On-resistance of a crossing switch (replica at the core's o1 level) | ≤ 150 Ω | 119 Ω | ss_hot | miller |
 | Break before make of the crossing switches, clock stopped | ≥ 0.1 ns | 1.21 ns | ff_hot | miller |
@@ -150,7 +150,7 @@ Every configuration is kind analog, and each ends in SIGNOFF PASS in the CI run:
 | | Margin above V_DS,sat of the cascoded folding sink and PMOS load | ≥ 0 mV | 93.7 mV | ff_cold | |
 | signoff/pga-ctrl.toml | Selects and `crossed` off their expected rail after each code is loaded through the pins | 0 | 0 | all | one hold buffer dropped from the netlist, caught by LVS |
 | signoff/pga-top.toml | Gain error of the four codes through the register, extracted macro | ≤ 1% | 0.230% | ff_hot | the taps crossed to the wrong OTA inputs, caught by LVS |
-| | Settling of a 1 V step to 0.1%, extracted macro, at 0, 6, 12 and 18 dB (four rows) | ≤ 200 ns | 80.1, 103.4, 76.0 and 122.9 ns | ss_hot | |
+| | Settling of a 1 V step, -0.5 to +0.5 V, to 0.1%, extracted macro, at 0, 6, 12 and 18 dB (four rows) | ≤ 200 ns | 80.1, 103.4, 76.0 and 122.9 ns | ss_hot | |
 
 The whole-circuit configuration simulates each block from its own extraction: signoff's for pga_ladder, pga_bias and pga_ctrl, and `build/layout/pga_core.spice` for the core, written by `make extract`. That is Magic's extraction of the same layout with its parallel fingers merged (75 devices for 642 fingers), which runs the transient benches near four times faster. Fingers are merged when they share the model, W, L and all four nets, with source and drain in either order. Each merged transistor gets the finger count as m and mult, and its ad, as, pd and ps are the sums of its fingers' junctions divided by that count, so that every net keeps the junction area and perimeter of the unmerged extraction. Resistors, MIM capacitors and the wiring capacitance are kept as extracted. `make extract` writes the macro's merged netlist, `build/layout/pga_top.spice`, in the same way, for signoff/pga-top.toml.
 
